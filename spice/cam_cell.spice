@@ -11,12 +11,12 @@ Xaxq BL WL q VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 
 Xaxqb BLB WL qb VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * compare: g = q xor key
-* long lvt channels for a lower threshold, 0.33 um2 for mismatch
-Xpassq q SLB g VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.55 ad=0.174 as=0.174 pd=1.78 ps=1.78
-Xpassqb qb SL g VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.55 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* minimum lvt width, long channel for a lower threshold; the search lines' load sets the energy
+Xpassq q SLB g VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpassqb qb SL g VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* match device, 0.5 um2
-Xms ML g SML VSS sky130_fd_pr__nfet_01v8_lvt w=0.9 l=0.55 ad=0.261 as=0.261 pd=2.38 ps=2.38
+* match device
+Xms ML g SML VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * read port
 Xrdw RBL RWL rd VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=1.14

@@ -2,38 +2,38 @@
 
 * each line gates the pass devices of the 15 other rows, lumped into one device 15 times wider
 * its source is a compare node of its own and its drain a low storage node, the heavier of the two loads
-Xsl0 VSS SL0 gsl0 VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.55 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Xsl1 VSS SL1 gsl1 VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.55 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Xsl2 VSS SL2 gsl2 VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.55 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Xsl3 VSS SL3 gsl3 VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.55 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Xsl4 VSS SL4 gsl4 VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.55 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Xsl5 VSS SL5 gsl5 VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.55 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Xsl6 VSS SL6 gsl6 VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.55 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Xsl7 VSS SL7 gsl7 VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.55 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Xsl8 VSS SL8 gsl8 VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.55 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Xsl9 VSS SL9 gsl9 VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.55 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Xsl10 VSS SL10 gsl10 VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.55 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Xsl11 VSS SL11 gsl11 VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.55 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Xsl12 VSS SL12 gsl12 VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.55 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Xsl13 VSS SL13 gsl13 VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.55 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Xsl14 VSS SL14 gsl14 VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.55 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Xsl15 VSS SL15 gsl15 VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.55 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Xslb0 VSS SLB0 gslb0 VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.55 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Xslb1 VSS SLB1 gslb1 VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.55 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Xslb2 VSS SLB2 gslb2 VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.55 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Xslb3 VSS SLB3 gslb3 VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.55 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Xslb4 VSS SLB4 gslb4 VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.55 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Xslb5 VSS SLB5 gslb5 VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.55 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Xslb6 VSS SLB6 gslb6 VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.55 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Xslb7 VSS SLB7 gslb7 VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.55 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Xslb8 VSS SLB8 gslb8 VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.55 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Xslb9 VSS SLB9 gslb9 VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.55 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Xslb10 VSS SLB10 gslb10 VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.55 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Xslb11 VSS SLB11 gslb11 VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.55 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Xslb12 VSS SLB12 gslb12 VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.55 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Xslb13 VSS SLB13 gslb13 VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.55 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Xslb14 VSS SLB14 gslb14 VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.55 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Xslb15 VSS SLB15 gslb15 VSS sky130_fd_pr__nfet_01v8_lvt w=9 l=0.55 ad=2.61 as=2.61 pd=18.58 ps=18.58
+Xsl0 VSS SL0 gsl0 VSS sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.55 ad=1.827 as=1.827 pd=13.18 ps=13.18
+Xsl1 VSS SL1 gsl1 VSS sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.55 ad=1.827 as=1.827 pd=13.18 ps=13.18
+Xsl2 VSS SL2 gsl2 VSS sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.55 ad=1.827 as=1.827 pd=13.18 ps=13.18
+Xsl3 VSS SL3 gsl3 VSS sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.55 ad=1.827 as=1.827 pd=13.18 ps=13.18
+Xsl4 VSS SL4 gsl4 VSS sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.55 ad=1.827 as=1.827 pd=13.18 ps=13.18
+Xsl5 VSS SL5 gsl5 VSS sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.55 ad=1.827 as=1.827 pd=13.18 ps=13.18
+Xsl6 VSS SL6 gsl6 VSS sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.55 ad=1.827 as=1.827 pd=13.18 ps=13.18
+Xsl7 VSS SL7 gsl7 VSS sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.55 ad=1.827 as=1.827 pd=13.18 ps=13.18
+Xsl8 VSS SL8 gsl8 VSS sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.55 ad=1.827 as=1.827 pd=13.18 ps=13.18
+Xsl9 VSS SL9 gsl9 VSS sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.55 ad=1.827 as=1.827 pd=13.18 ps=13.18
+Xsl10 VSS SL10 gsl10 VSS sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.55 ad=1.827 as=1.827 pd=13.18 ps=13.18
+Xsl11 VSS SL11 gsl11 VSS sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.55 ad=1.827 as=1.827 pd=13.18 ps=13.18
+Xsl12 VSS SL12 gsl12 VSS sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.55 ad=1.827 as=1.827 pd=13.18 ps=13.18
+Xsl13 VSS SL13 gsl13 VSS sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.55 ad=1.827 as=1.827 pd=13.18 ps=13.18
+Xsl14 VSS SL14 gsl14 VSS sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.55 ad=1.827 as=1.827 pd=13.18 ps=13.18
+Xsl15 VSS SL15 gsl15 VSS sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.55 ad=1.827 as=1.827 pd=13.18 ps=13.18
+Xslb0 VSS SLB0 gslb0 VSS sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.55 ad=1.827 as=1.827 pd=13.18 ps=13.18
+Xslb1 VSS SLB1 gslb1 VSS sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.55 ad=1.827 as=1.827 pd=13.18 ps=13.18
+Xslb2 VSS SLB2 gslb2 VSS sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.55 ad=1.827 as=1.827 pd=13.18 ps=13.18
+Xslb3 VSS SLB3 gslb3 VSS sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.55 ad=1.827 as=1.827 pd=13.18 ps=13.18
+Xslb4 VSS SLB4 gslb4 VSS sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.55 ad=1.827 as=1.827 pd=13.18 ps=13.18
+Xslb5 VSS SLB5 gslb5 VSS sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.55 ad=1.827 as=1.827 pd=13.18 ps=13.18
+Xslb6 VSS SLB6 gslb6 VSS sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.55 ad=1.827 as=1.827 pd=13.18 ps=13.18
+Xslb7 VSS SLB7 gslb7 VSS sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.55 ad=1.827 as=1.827 pd=13.18 ps=13.18
+Xslb8 VSS SLB8 gslb8 VSS sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.55 ad=1.827 as=1.827 pd=13.18 ps=13.18
+Xslb9 VSS SLB9 gslb9 VSS sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.55 ad=1.827 as=1.827 pd=13.18 ps=13.18
+Xslb10 VSS SLB10 gslb10 VSS sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.55 ad=1.827 as=1.827 pd=13.18 ps=13.18
+Xslb11 VSS SLB11 gslb11 VSS sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.55 ad=1.827 as=1.827 pd=13.18 ps=13.18
+Xslb12 VSS SLB12 gslb12 VSS sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.55 ad=1.827 as=1.827 pd=13.18 ps=13.18
+Xslb13 VSS SLB13 gslb13 VSS sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.55 ad=1.827 as=1.827 pd=13.18 ps=13.18
+Xslb14 VSS SLB14 gslb14 VSS sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.55 ad=1.827 as=1.827 pd=13.18 ps=13.18
+Xslb15 VSS SLB15 gslb15 VSS sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.55 ad=1.827 as=1.827 pd=13.18 ps=13.18
 
 * wire of the 15 other rows, 69 um a line
 Csl0 SL0 VSS 13.8f
