@@ -5,8 +5,8 @@ disturb bench: 100 key changes on one search-line column, storage nodes of a cel
 
 * other rows of the column: a pass-device gate and 1.6 fF of wire on each line
 .subckt sl_row_load SL SLB VSS
-Xpass_sl VSS SL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.55 ad=0.174 as=0.174 pd=1.78 ps=1.78
-Xpass_slb VSS SLB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.55 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xpass_sl VSS SL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpass_slb VSS SLB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Cwire_sl SL VSS 1.6f
 Cwire_slb SLB VSS 1.6f
 .ends sl_row_load
