@@ -1,12 +1,17 @@
-search energy of the whole array, random stored words and keys
+search energy of the whole array by supply group, random stored words and keys
 .include ../spice/keamatch_core.spice
 .include search_energy_stimulus.spice
 
 .param vdd=1.8
 .param period=8n
 
-* supplies: the core alone is measured
-Vcore vcore 0 {vdd}
+* one supply for each energy group, and one for the bench's own buffers
+Vsl vsl 0 {vdd}
+Vcell vcell 0 {vdd}
+Vsense vsense 0 {vdd}
+Vreference vreference 0 {vdd}
+Vclock vclock 0 {vdd}
+Vlatch vlatch 0 {vdd}
 Vbench vbench 0 {vdd}
 
 * clock, high first (reset phase)
@@ -39,7 +44,7 @@ Xcore clk 0 0 se 0 0 0 0
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + match0 match1 match2 match3 match4 match5 match6 match7 match8 match9 match10 match11 match12 match13 match14 match15
 + matchb0 matchb1 matchb2 matchb3 matchb4 matchb5 matchb6 matchb7 matchb8 matchb9 matchb10 matchb11 matchb12 matchb13 matchb14 matchb15
-+ vcore 0 keamatch_core
++ vsl vcell vsense vreference vclock vlatch 0 keamatch_core_groups
 
 * outputs drive kit buffer inputs
 Xlq0 q0 0 0 vbench vbench nq0 sky130_fd_sc_hd__buf_1
@@ -91,10 +96,37 @@ Xlb13 matchb13 0 0 vbench vbench nb13 sky130_fd_sc_hd__buf_1
 Xlb14 matchb14 0 0 vbench vbench nb14 sky130_fd_sc_hd__buf_1
 Xlb15 matchb15 0 0 vbench vbench nb15 sky130_fd_sc_hd__buf_1
 
-.save i(vcore) v(clk) v(se) v(match0) v(matchb0)
+.save i(vsl) i(vcell) i(vsense) i(vreference) i(vclock) i(vlatch) v(clk) v(se) v(xcore.search0) v(xcore.search15) v(match0) v(matchb0)
 .option klu method=gear
 .tran 20p {last_search} 0 100p
 
-.meas tran core_charge integ i(vcore) from={first_search} to={last_search}
-.meas tran energy_fj_per_bit param='-core_charge*vdd*1e15/(256*searches)'
+* charge of each group over the searches, in fJ per bit per search
+.meas tran sl_charge integ i(vsl) from={first_search} to={last_search}
+.meas tran cell_charge integ i(vcell) from={first_search} to={last_search}
+.meas tran sense_charge integ i(vsense) from={first_search} to={last_search}
+.meas tran reference_charge integ i(vreference) from={first_search} to={last_search}
+.meas tran clock_charge integ i(vclock) from={first_search} to={last_search}
+.meas tran latch_charge integ i(vlatch) from={first_search} to={last_search}
+.meas tran sl_fj_per_bit param='-sl_charge*vdd*1e15/(256*searches)'
+.meas tran cells_fj_per_bit param='-cell_charge*vdd*1e15/(256*searches)'
+.meas tran charger_fj_per_bit param='charger_charge*vdd*1e15/(256*searches)'
+.meas tran sense_fj_per_bit param='-(sense_charge+charger_charge)*vdd*1e15/(256*searches)'
+.meas tran reference_fj_per_bit param='-reference_charge*vdd*1e15/(256*searches)'
+.meas tran clock_fj_per_bit param='-clock_charge*vdd*1e15/(256*searches)'
+.meas tran latch_fj_per_bit param='-latch_charge*vdd*1e15/(256*searches)'
+.meas tran energy_fj_per_bit param='sl_fj_per_bit+cells_fj_per_bit+charger_fj_per_bit+sense_fj_per_bit+reference_fj_per_bit+clock_fj_per_bit+latch_fj_per_bit'
+
+* the last cycle with no search, every group
+.meas tran sl_idle integ i(vsl) from={idle_start} to={first_search}
+.meas tran cell_idle integ i(vcell) from={idle_start} to={first_search}
+.meas tran sense_idle integ i(vsense) from={idle_start} to={first_search}
+.meas tran reference_idle integ i(vreference) from={idle_start} to={first_search}
+.meas tran clock_idle integ i(vclock) from={idle_start} to={first_search}
+.meas tran latch_idle integ i(vlatch) from={idle_start} to={first_search}
+.meas tran idle_fj_per_cycle param='-(sl_idle+cell_idle+sense_idle+reference_idle+clock_idle+latch_idle)*vdd*1e15'
+
+* clk fall at the core to search at the first and last row, first search
+.meas tran t_search_first trig v(clk) val={vdd/2} fall=3 targ v(xcore.search0) val={vdd/2} rise=1
+.meas tran t_search_last trig v(clk) val={vdd/2} fall=3 targ v(xcore.search15) val={vdd/2} rise=1
+.meas tran clk_to_search_ns param='1e9*max(t_search_first,t_search_last)'
 .end

@@ -2,12 +2,14 @@ sl_driver block bench: one search-line column of 16 rows
 .include ../../spice/sl_driver.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* one row of column load: a long lvt pass-device gate and 1.6 fF of wire on each line
-.subckt sl_row_load SL SLB VSS
-Xpass_sl VSS SL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.55 ad=0.174 as=0.174 pd=1.78 ps=1.78
-Xpass_slb VSS SLB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.55 ad=0.174 as=0.174 pd=1.78 ps=1.78
-Cwire_sl SL VSS 1.6f
-Cwire_slb SLB VSS 1.6f
+* one row of column load: the cell's pass devices, one from a low and one from a high storage node
+* to its compare node, and the row's share of wire from cam_row_wires
+.subckt sl_row_load SL SLB VDD VSS
+Xpass_sl VSS SL g VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpass_slb VDD SLB g VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xms VSS g VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Cwire_sl SL VSS 0.92f
+Cwire_slb SLB VSS 0.92f
 .ends sl_row_load
 
 Vvdd vdd 0 {vdd}
@@ -19,22 +21,22 @@ Xbuf kin 0 0 vdd vdd k sky130_fd_sc_hd__buf_2
 
 Xdut k sl slb vdrv 0 sl_driver
 
-Xrow0 sl slb 0 sl_row_load
-Xrow1 sl slb 0 sl_row_load
-Xrow2 sl slb 0 sl_row_load
-Xrow3 sl slb 0 sl_row_load
-Xrow4 sl slb 0 sl_row_load
-Xrow5 sl slb 0 sl_row_load
-Xrow6 sl slb 0 sl_row_load
-Xrow7 sl slb 0 sl_row_load
-Xrow8 sl slb 0 sl_row_load
-Xrow9 sl slb 0 sl_row_load
-Xrow10 sl slb 0 sl_row_load
-Xrow11 sl slb 0 sl_row_load
-Xrow12 sl slb 0 sl_row_load
-Xrow13 sl slb 0 sl_row_load
-Xrow14 sl slb 0 sl_row_load
-Xrow15 sl slb 0 sl_row_load
+Xrow0 sl slb vdd 0 sl_row_load
+Xrow1 sl slb vdd 0 sl_row_load
+Xrow2 sl slb vdd 0 sl_row_load
+Xrow3 sl slb vdd 0 sl_row_load
+Xrow4 sl slb vdd 0 sl_row_load
+Xrow5 sl slb vdd 0 sl_row_load
+Xrow6 sl slb vdd 0 sl_row_load
+Xrow7 sl slb vdd 0 sl_row_load
+Xrow8 sl slb vdd 0 sl_row_load
+Xrow9 sl slb vdd 0 sl_row_load
+Xrow10 sl slb vdd 0 sl_row_load
+Xrow11 sl slb vdd 0 sl_row_load
+Xrow12 sl slb vdd 0 sl_row_load
+Xrow13 sl slb vdd 0 sl_row_load
+Xrow14 sl slb vdd 0 sl_row_load
+Xrow15 sl slb vdd 0 sl_row_load
 
 .tran 5p 18n
 
