@@ -1,101 +1,11 @@
-Search path of one word row, all-match and one-bit mismatch in the first and last bit
-.include ../spice/word_row.spice
-.include ../spice/charge_reference.spice
-.include ../spice/sl_driver.spice
-.include ../spice/row_load.spice
-.include ../spice/out_latch.spice
-
-.param vdd=1.8
-.param reset=4n evaluate=8n cycle={reset+evaluate} edge=100p
-
-* gear integration keeps the supply currents free of trapezoidal ringing
-.option method=gear klu
-
-* supplies, the sense amplifier on its own source
-Vrow vrow 0 {vdd}
-Vsa vsa 0 {vdd}
-Vbuf vbuf 0 {vdd}
-
-* search rises at the end of each reset phase
-Vsearch search_in 0 PULSE(0 {vdd} {reset} {edge} {edge} {evaluate-edge} {cycle})
-Xsearch search_in 0 0 vbuf vbuf search sky130_fd_sc_hd__buf_4
-Xsearchref search_in 0 0 vbuf vbuf search_ref sky130_fd_sc_hd__buf_4
-
-* stored word b4d2, keys 4b2d b4d2 b4d3 34d2 from the start of each reset phase
-Vk0 k0_in 0 PWL(0 {vdd} {cycle} {vdd} {cycle+edge} 0 {2*cycle} 0 {2*cycle+edge} {vdd} {3*cycle} {vdd} {3*cycle+edge} 0)
-Vk1 k1_in 0 PWL(0 0 {cycle} 0 {cycle+edge} {vdd})
-Vk2 k2_in 0 PWL(0 {vdd} {cycle} {vdd} {cycle+edge} 0)
-Vk3 k3_in 0 PWL(0 {vdd} {cycle} {vdd} {cycle+edge} 0)
-Vk4 k4_in 0 PWL(0 0 {cycle} 0 {cycle+edge} {vdd})
-Vk5 k5_in 0 PWL(0 {vdd} {cycle} {vdd} {cycle+edge} 0)
-Vk6 k6_in 0 PWL(0 0 {cycle} 0 {cycle+edge} {vdd})
-Vk7 k7_in 0 PWL(0 0 {cycle} 0 {cycle+edge} {vdd})
-Vk8 k8_in 0 PWL(0 {vdd} {cycle} {vdd} {cycle+edge} 0)
-Vk9 k9_in 0 PWL(0 {vdd} {cycle} {vdd} {cycle+edge} 0)
-Vk10 k10_in 0 PWL(0 0 {cycle} 0 {cycle+edge} {vdd})
-Vk11 k11_in 0 PWL(0 {vdd} {cycle} {vdd} {cycle+edge} 0)
-Vk12 k12_in 0 PWL(0 0 {cycle} 0 {cycle+edge} {vdd})
-Vk13 k13_in 0 PWL(0 0 {cycle} 0 {cycle+edge} {vdd})
-Vk14 k14_in 0 PWL(0 {vdd} {cycle} {vdd} {cycle+edge} 0)
-Vk15 k15_in 0 PWL(0 0 {cycle} 0 {cycle+edge} {vdd} {3*cycle} {vdd} {3*cycle+edge} 0)
-Xkey0 k0_in 0 0 vbuf vbuf k0 sky130_fd_sc_hd__buf_2
-Xkey1 k1_in 0 0 vbuf vbuf k1 sky130_fd_sc_hd__buf_2
-Xkey2 k2_in 0 0 vbuf vbuf k2 sky130_fd_sc_hd__buf_2
-Xkey3 k3_in 0 0 vbuf vbuf k3 sky130_fd_sc_hd__buf_2
-Xkey4 k4_in 0 0 vbuf vbuf k4 sky130_fd_sc_hd__buf_2
-Xkey5 k5_in 0 0 vbuf vbuf k5 sky130_fd_sc_hd__buf_2
-Xkey6 k6_in 0 0 vbuf vbuf k6 sky130_fd_sc_hd__buf_2
-Xkey7 k7_in 0 0 vbuf vbuf k7 sky130_fd_sc_hd__buf_2
-Xkey8 k8_in 0 0 vbuf vbuf k8 sky130_fd_sc_hd__buf_2
-Xkey9 k9_in 0 0 vbuf vbuf k9 sky130_fd_sc_hd__buf_2
-Xkey10 k10_in 0 0 vbuf vbuf k10 sky130_fd_sc_hd__buf_2
-Xkey11 k11_in 0 0 vbuf vbuf k11 sky130_fd_sc_hd__buf_2
-Xkey12 k12_in 0 0 vbuf vbuf k12 sky130_fd_sc_hd__buf_2
-Xkey13 k13_in 0 0 vbuf vbuf k13 sky130_fd_sc_hd__buf_2
-Xkey14 k14_in 0 0 vbuf vbuf k14 sky130_fd_sc_hd__buf_2
-Xkey15 k15_in 0 0 vbuf vbuf k15 sky130_fd_sc_hd__buf_2
-
-* search line drivers and the other fifteen rows
-Xdriver0 k0 sl0 slb0 vrow 0 sl_driver
-Xdriver1 k1 sl1 slb1 vrow 0 sl_driver
-Xdriver2 k2 sl2 slb2 vrow 0 sl_driver
-Xdriver3 k3 sl3 slb3 vrow 0 sl_driver
-Xdriver4 k4 sl4 slb4 vrow 0 sl_driver
-Xdriver5 k5 sl5 slb5 vrow 0 sl_driver
-Xdriver6 k6 sl6 slb6 vrow 0 sl_driver
-Xdriver7 k7 sl7 slb7 vrow 0 sl_driver
-Xdriver8 k8 sl8 slb8 vrow 0 sl_driver
-Xdriver9 k9 sl9 slb9 vrow 0 sl_driver
-Xdriver10 k10 sl10 slb10 vrow 0 sl_driver
-Xdriver11 k11 sl11 slb11 vrow 0 sl_driver
-Xdriver12 k12 sl12 slb12 vrow 0 sl_driver
-Xdriver13 k13 sl13 slb13 vrow 0 sl_driver
-Xdriver14 k14 sl14 slb14 vrow 0 sl_driver
-Xdriver15 k15 sl15 slb15 vrow 0 sl_driver
-Xload sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 vrow 0 row_load
-
-* row under test, word and read lines idle, bit lines held high
-Xword 0 0 vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow search bias match matchb vsa vrow 0 word_row
-
-* charge reference and the bias load of the other fifteen sense amplifiers, with 74 um of wire
-Xreference search_ref bias vrow 0 charge_reference
-Xbiasload vrow bias vrow vrow sky130_fd_pr__pfet_01v8_lvt w=150 l=0.4 ad=43.5 as=43.5 pd=300.58 ps=300.58
-Cbias bias 0 14.8f
-
-* outputs load the output latches, transparent
-Xlatchm match 0 match_q vrow 0 out_latch
-Xlatchmb matchb 0 matchb_q vrow 0 out_latch
-
-* stored word
-.ic v(xword.xrow.xbit0.q)=0 v(xword.xrow.xbit0.qb)={vdd} v(xword.xrow.xbit1.q)={vdd} v(xword.xrow.xbit1.qb)=0 v(xword.xrow.xbit2.q)=0 v(xword.xrow.xbit2.qb)={vdd} v(xword.xrow.xbit3.q)=0 v(xword.xrow.xbit3.qb)={vdd}
-.ic v(xword.xrow.xbit4.q)={vdd} v(xword.xrow.xbit4.qb)=0 v(xword.xrow.xbit5.q)=0 v(xword.xrow.xbit5.qb)={vdd} v(xword.xrow.xbit6.q)={vdd} v(xword.xrow.xbit6.qb)=0 v(xword.xrow.xbit7.q)={vdd} v(xword.xrow.xbit7.qb)=0
-.ic v(xword.xrow.xbit8.q)=0 v(xword.xrow.xbit8.qb)={vdd} v(xword.xrow.xbit9.q)=0 v(xword.xrow.xbit9.qb)={vdd} v(xword.xrow.xbit10.q)={vdd} v(xword.xrow.xbit10.qb)=0 v(xword.xrow.xbit11.q)=0 v(xword.xrow.xbit11.qb)={vdd}
-.ic v(xword.xrow.xbit12.q)={vdd} v(xword.xrow.xbit12.qb)=0 v(xword.xrow.xbit13.q)={vdd} v(xword.xrow.xbit13.qb)=0 v(xword.xrow.xbit14.q)=0 v(xword.xrow.xbit14.qb)={vdd} v(xword.xrow.xbit15.q)={vdd} v(xword.xrow.xbit15.qb)=0
+Search path of one word row, a one-bit mismatch after idle, all-match, and one-bit mismatch in the first and last bit
+.include search_setup.spice
 
 .save v(search) v(match) v(matchb) v(vrow) i(vsa) v(xword.ml) v(xword.sml) v(xword.xrow.xbit0.g) v(xword.xrow.xbit15.g)
+.save v(vhit) v(vmiss) v(xreference.grep)
 
 .control
-tran 10p 48.5n 0 10p
+tran 10p 36.5n 0 10p
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
@@ -108,7 +18,10 @@ let ml = v(xword.ml)
 let sml = v(xword.sml)
 let g_first = v(xword.xrow.xbit0.g)
 let g_last = v(xword.xrow.xbit15.g)
-wrdata search.txt search match matchb vdd isa ml sml g_first g_last
+let vhit = v(vhit)
+let vmiss = v(vmiss)
+let g_replica = v(xreference.grep)
+wrdata search.txt search match matchb vdd isa ml sml g_first g_last vhit vmiss g_replica
 .endc
 
 .end

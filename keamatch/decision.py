@@ -6,6 +6,11 @@ run, in the order given; earlier pulses only warm the row up.
 
 The charge current is the magnitude of the sense amplifier's supply current 1 ns after the decision.
 Current flowing back into the supply counts as much as current drawn.
+
+With the compare nodes, each case also gets the margins of the sense path: for a mismatch, VHIT minus ML
+when MATCHB crosses VDD/2 (the race margin), dML/dSML where SML first crosses VMISS, and the SML peak
+minus VMISS; for an all-match row, the SML rise from SEARCH until MATCH crosses VDD/2 and VMISS minus
+that rise; for every case, the replica compare node and a cell's G at SEARCH rise.
 """
 
 import argparse
@@ -17,10 +22,11 @@ from pathlib import Path
 
 import numpy
 
-RIGHT_RAIL = {"match": "match", "miss_first": "matchb", "miss_last": "matchb"}
-COMPARE_NODE = {"miss_first": ("g_first",), "miss_last": ("g_last",), "match": ("g_first", "g_last")}
+RIGHT_RAIL = {"first_search": "matchb", "match": "match", "miss_first": "matchb", "miss_last": "matchb"}
+COMPARE_NODE = {"first_search": ("g_last",), "miss_first": ("g_first",), "miss_last": ("g_last",), "match": ("g_first", "g_last")}
 NEEDED = ("search", "match", "matchb", "vdd", "isa")
-COMPARE_NEEDED = ("ml", "sml", "g_first", "g_last")
+COMPARE_NEEDED = ("ml", "sml", "g_first", "g_last", "vhit", "vmiss", "g_replica")
+SLOPE_WINDOW_S = 20e-12
 CHARGE_SAMPLE_S = 1e-9
 OTHER_RAIL_SHARE = 0.3
 
@@ -38,6 +44,12 @@ class Case:
     compare_node_v: float = math.nan
     sml_peak_v: float = math.nan
     ml_minus_sml_v: float = math.nan
+    replica_v: float = math.nan
+    race_margin_v: float = math.nan
+    race_slope: float = math.nan
+    sml_margin_v: float = math.nan
+    match_sml_rise_v: float = math.nan
+    match_sml_margin_v: float = math.nan
     why: str = ""
 
 
@@ -79,6 +91,31 @@ def at(time, wave, moment):
 def peak(time, wave, start, stop):
     inside = (time >= start) & (time <= stop)
     return max(float(numpy.max(wave[inside], initial=-math.inf)), at(time, wave, start), at(time, wave, stop))
+
+
+def slope_ratio(time, upper, lower, moment):
+    """dUPPER/dLOWER at a moment, from central differences over SLOPE_WINDOW_S."""
+    before, after = moment - SLOPE_WINDOW_S, moment + SLOPE_WINDOW_S
+    rise = at(time, lower, after) - at(time, lower, before)
+    if rise <= 0:
+        return math.nan
+    return (at(time, upper, after) - at(time, upper, before)) / rise
+
+
+def margins(case, table, rise, fall, decided):
+    """The sense-path margins of one case, filled into it."""
+    time = table["time"]
+    vmiss = at(time, table["vmiss"], rise)
+    if RIGHT_RAIL[case.name] == "matchb":
+        case.sml_margin_v = case.sml_peak_v - vmiss
+        if case.right:
+            case.race_margin_v = at(time, table["vhit"], decided) - at(time, table["ml"], decided)
+        cross = [moment for moment in crossings(time, table["sml"] - table["vmiss"], 0, True) if rise <= moment <= fall]
+        if cross:
+            case.race_slope = slope_ratio(time, table["ml"], table["sml"], cross[0])
+    elif case.right:
+        case.match_sml_rise_v = peak(time, table["sml"], rise, decided) - at(time, table["sml"], rise)
+        case.match_sml_margin_v = vmiss - case.match_sml_rise_v
 
 
 def pulses(table, half):
@@ -130,9 +167,11 @@ def judge(table, cases, deadline_s, compare_nodes=False):
             case.charge_current_a = abs(at(time, table["isa"], sample))
         if compare_nodes:
             case.compare_node_v = max(at(time, table[node], rise) for node in COMPARE_NODE[name])
+            case.replica_v = at(time, table["g_replica"], rise)
             case.sml_peak_v = peak(time, table["sml"], rise, fall)
             if not math.isnan(decided):
                 case.ml_minus_sml_v = at(time, table["ml"], decided) - at(time, table["sml"], decided)
+            margins(case, table, rise, fall, decided)
         results.append(case)
     return results
 
@@ -146,9 +185,14 @@ def report(results, compare_nodes=False):
             lines += [f"delay_ns = {1e9 * case.delay_s:.6g}", f"delay_{case.name}_ns = {1e9 * case.delay_s:.6g}",
                       f"charge_current_ua = {1e6 * case.charge_current_a:.6g}"]
         if compare_nodes:
-            lines += [f"g_v = {case.compare_node_v:.6g}", f"sml_peak_v = {case.sml_peak_v:.6g}"]
-            if not math.isnan(case.ml_minus_sml_v):
-                lines.append(f"ml_minus_sml_v = {case.ml_minus_sml_v:.6g}")
+            lines += [f"g_v = {case.compare_node_v:.6g}", f"sml_peak_v = {case.sml_peak_v:.6g}",
+                      f"g_replica_v = {case.replica_v:.6g}"]
+            if RIGHT_RAIL[case.name] == "matchb":
+                lines.append(f"replica_minus_g_v = {case.replica_v - case.compare_node_v:.6g}")
+            optional = (("ml_minus_sml_v", case.ml_minus_sml_v), ("race_margin_v", case.race_margin_v),
+                        ("race_slope", case.race_slope), ("sml_margin_v", case.sml_margin_v),
+                        ("match_sml_rise_v", case.match_sml_rise_v), ("match_sml_margin_v", case.match_sml_margin_v))
+            lines += [f"{name} = {value:.6g}" for name, value in optional if not math.isnan(value)]
     lines.append(f"wrong_decisions = {sum(not case.right for case in results)}")
     return lines
 
@@ -157,7 +201,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m keamatch.decision", description=__doc__.split("\n")[0])
     parser.add_argument("--cases", required=True, help="comma-separated case names, in the order of the last SEARCH pulses")
     parser.add_argument("--deadline-ns", type=float, required=True, help="latest decision after SEARCH that counts as right")
-    parser.add_argument("--compare-nodes", action="store_true", help="also print g_v, sml_peak_v and ml_minus_sml_v")
+    parser.add_argument("--compare-nodes", action="store_true", help="also print the compare nodes and the margins of the sense path")
     parser.add_argument("--table", help="the wrdata table (default: search.txt in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     if args.table is None and "SIGNOFF_DIR" not in os.environ:

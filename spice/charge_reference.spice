@@ -1,20 +1,39 @@
-.subckt charge_reference SEARCH BIAS VDD VSS
+.subckt charge_reference BIAS VHIT VMISS VDD VSS
 
-* replica of a conducting compare path at the cell's sizes, four match devices in series to cut the current
-Xpass VDD VDD g VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=0.55 ad=0.174 as=0.174 pd=1.78 ps=1.78
-Xms1 mirror g s1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.9 l=0.55 ad=0.261 as=0.261 pd=2.38 ps=2.38
-Xms2 s1 g s2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.9 l=0.55 ad=0.261 as=0.261 pd=2.38 ps=2.38
-Xms3 s2 g s3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.9 l=0.55 ad=0.261 as=0.261 pd=2.38 ps=2.38
-Xms4 s3 g s4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.9 l=0.55 ad=0.261 as=0.261 pd=2.38 ps=2.38
-Xon s4 SEARCH VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* replica compare node
+* fifty cell pass devices in parallel, pulled down by the threshold divider's current
+* 1.2 uA over 21 um puts grep where a cell's g sits one reset phase after a key change
+Xpass VDD VDD grep VSS sky130_fd_pr__nfet_01v8_lvt w=21 l=0.55 ad=6.09 as=6.09 pd=42.58 ps=42.58
 
-* diode of the row chargers' mirror
-Xdio mirror mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* replica match devices, eight in series to keep the static current near 5 uA
+Xms0 BIAS grep s1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xms1 s1 grep s2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xms2 s2 grep s3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xms3 s3 grep s4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xms4 s4 grep s5 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xms5 s5 grep s6 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xms6 s6 grep s7 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xms7 s7 grep VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* BIAS holds its level on the rows' gates through the reset phase, so it needs no time to settle
-Xsbp sb SEARCH VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xsbn sb SEARCH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xhn BIAS SEARCH mirror VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xhp BIAS sb mirror VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* diode of the rows' chargers and comparator tails
+Xdio BIAS BIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* threshold divider hung from the replica node, so both thresholds follow g
+Xra0 grep ra1 VSS sky130_fd_pr__res_high_po w=0.35 l=83.2
+Xra1 ra1 ra2 VSS sky130_fd_pr__res_high_po w=0.35 l=83.2
+Xra2 ra2 ra3 VSS sky130_fd_pr__res_high_po w=0.35 l=83.2
+Xra3 ra3 ra4 VSS sky130_fd_pr__res_high_po w=0.35 l=83.2
+Xra4 ra4 VHIT VSS sky130_fd_pr__res_high_po w=0.35 l=83.2
+Xrb0 VHIT rb1 VSS sky130_fd_pr__res_high_po w=0.35 l=127.4
+Xrb1 rb1 rb2 VSS sky130_fd_pr__res_high_po w=0.35 l=127.4
+Xrb2 rb2 rb3 VSS sky130_fd_pr__res_high_po w=0.35 l=127.4
+Xrb3 rb3 VMISS VSS sky130_fd_pr__res_high_po w=0.35 l=127.4
+Xrc0 VMISS rc1 VSS sky130_fd_pr__res_high_po w=0.35 l=57.2
+Xrc1 rc1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=57.2
+
+* decoupling against the kick of sixteen rows
+Xcbias VDD BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xchit VHIT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xcmiss VMISS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .ends charge_reference

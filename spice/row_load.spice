@@ -70,3 +70,16 @@ Cslb14 SLB14 VSS 13.8f
 Cslb15 SLB15 VSS 13.8f
 
 .ends row_load
+
+.subckt sense_load SEARCH BIAS VHIT VMISS MATCH MATCHB K VDD VSS
+
+* match lines of another row, about its wire and cells
+Xcml ml VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+Xcsml sml VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* K high stands for a many-bit mismatch, K low for a match row
+Xms ml K sml VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.55 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+Xsense ml sml SEARCH BIAS VHIT VMISS MATCH MATCHB VDD VSS ml_sense
+
+.ends sense_load

@@ -1,3 +1,5 @@
+import math
+
 import numpy
 import pytest
 
@@ -19,6 +21,8 @@ def waveforms(*cases, vdd=VDD):
     time = numpy.arange(0, period * (len(cases) + 1) + RESET, STEP)
     table = {name: numpy.zeros_like(time) for name in ("search", "match", "matchb", "isa", "ml", "sml", "g_first", "g_last")}
     table["time"], table["vdd"] = time, numpy.full_like(time, vdd)
+    table["vhit"], table["vmiss"] = numpy.full_like(time, 1.0), numpy.full_like(time, 0.25)
+    table["g_replica"] = numpy.full_like(time, 0.95)
     for index, case in enumerate(((None, None, 5e-6),) + cases):
         match_at, matchb_at, current = case[:3]
         rise = index * period + RESET
@@ -64,6 +68,58 @@ def test_right_decisions_give_delays_and_current():
     assert found["wrong_decisions"] == [0]
     assert found["sml_peak_v"] == pytest.approx([0.4] * 3, abs=0.001)
     assert found["g_v"][1] == pytest.approx(0.92) and found["g_v"][2] == pytest.approx(0.83)
+
+
+def test_sense_margins_have_known_answers():
+    # ml rises 0.6 V/ns and sml 0.2 V/ns, vhit 1.0 V, vmiss 0.25 V, replica 0.95 V
+    table = waveforms((1.0e-9, None, 0), (None, 1.5e-9, 0), (None, 0.5e-9, 0))
+    results = decision.judge(table, CASES, 3.6e-9, compare_nodes=True)
+    match, first, last = results
+    assert match.match_sml_rise_v == pytest.approx(0.2, abs=0.005)
+    assert match.match_sml_margin_v == pytest.approx(0.05, abs=0.005)
+    assert math.isnan(match.race_margin_v) and math.isnan(first.match_sml_rise_v)
+    assert first.race_margin_v == pytest.approx(0.1, abs=0.01)
+    assert last.race_margin_v == pytest.approx(0.7, abs=0.01)
+    assert first.race_slope == pytest.approx(3.0, rel=0.01) and last.race_slope == pytest.approx(3.0, rel=0.01)
+    assert first.sml_margin_v == pytest.approx(0.15, abs=0.001)
+    found = figures(decision.report(results, compare_nodes=True))
+    assert found["g_replica_v"] == pytest.approx([0.95] * 3)
+    assert found["replica_minus_g_v"] == pytest.approx([0.95 - 0.92, 0.95 - 0.83])
+    assert found["race_margin_v"] == pytest.approx([0.1, 0.7], abs=0.01)
+    assert found["match_sml_margin_v"] == pytest.approx([0.05], abs=0.005)
+
+
+def test_race_slope_is_ml_over_sml_not_the_inverse():
+    table = waveforms((1.0e-9, None, 0), (None, 1.5e-9, 0), (None, 1.5e-9, 0))
+    table["ml"], table["sml"] = table["sml"] * 1.0, table["ml"] / 3
+    results = decision.judge(table, CASES, 3.6e-9, compare_nodes=True)
+    assert results[1].race_slope == pytest.approx(1.0, rel=0.01)
+    table = waveforms((1.0e-9, None, 0), (None, 1.5e-9, 0), (None, 1.5e-9, 0))
+    table["sml"] = table["sml"] * 2
+    assert decision.judge(table, CASES, 3.6e-9, compare_nodes=True)[1].race_slope == pytest.approx(1.5, rel=0.01)
+
+
+def test_match_compare_node_is_the_higher_in_either_order():
+    table = waveforms((1.0e-9, None, 0), (None, 1.5e-9, 0), (None, 1.5e-9, 0))
+    assert decision.judge(table, CASES, 3.6e-9, compare_nodes=True)[0].compare_node_v == pytest.approx(0.91)
+    table["g_first"], table["g_last"] = table["g_last"], table["g_first"]
+    assert decision.judge(table, CASES, 3.6e-9, compare_nodes=True)[0].compare_node_v == pytest.approx(0.91)
+
+
+def test_first_search_is_judged_as_a_mismatch():
+    table = waveforms((None, 1.2e-9, 0), (1.0e-9, None, 0), (None, 1.5e-9, 0), (None, 1.5e-9, 0))
+    results = decision.judge(table, ["first_search"] + CASES, 3.6e-9, compare_nodes=True)
+    assert [case.right for case in results] == [True] * 4
+    assert results[0].delay_s == pytest.approx(1.2e-9, abs=5e-12)
+    assert not decision.judge(table, ["match"] + CASES, 3.6e-9)[0].right
+
+
+def test_missing_threshold_fails_only_with_compare_nodes():
+    table = waveforms((1e-9, None, 0), (None, 1e-9, 0), (None, 1e-9, 0))
+    del table["vmiss"]
+    assert len(decision.judge(table, CASES, 3.6e-9)) == 3
+    with pytest.raises(decision.BadInput, match="vmiss"):
+        decision.judge(table, CASES, 3.6e-9, compare_nodes=True)
 
 
 def test_current_flowing_back_counts_by_its_magnitude():
