@@ -19,15 +19,15 @@ Xms7 s7 grep VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.1218 as=0.12
 Xdio BIAS BIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * threshold divider hung from the replica node, so both thresholds follow g
-Xra0 grep ra1 VSS sky130_fd_pr__res_high_po w=0.35 l=83.2
-Xra1 ra1 ra2 VSS sky130_fd_pr__res_high_po w=0.35 l=83.2
-Xra2 ra2 ra3 VSS sky130_fd_pr__res_high_po w=0.35 l=83.2
-Xra3 ra3 ra4 VSS sky130_fd_pr__res_high_po w=0.35 l=83.2
-Xra4 ra4 VHIT VSS sky130_fd_pr__res_high_po w=0.35 l=83.2
-Xrb0 VHIT rb1 VSS sky130_fd_pr__res_high_po w=0.35 l=127.4
-Xrb1 rb1 rb2 VSS sky130_fd_pr__res_high_po w=0.35 l=127.4
-Xrb2 rb2 rb3 VSS sky130_fd_pr__res_high_po w=0.35 l=127.4
-Xrb3 rb3 VMISS VSS sky130_fd_pr__res_high_po w=0.35 l=127.4
+Xra0 grep ra1 VSS sky130_fd_pr__res_high_po w=0.35 l=93.6
+Xra1 ra1 ra2 VSS sky130_fd_pr__res_high_po w=0.35 l=93.6
+Xra2 ra2 ra3 VSS sky130_fd_pr__res_high_po w=0.35 l=93.6
+Xra3 ra3 ra4 VSS sky130_fd_pr__res_high_po w=0.35 l=93.6
+Xra4 ra4 VHIT VSS sky130_fd_pr__res_high_po w=0.35 l=93.6
+Xrb0 VHIT rb1 VSS sky130_fd_pr__res_high_po w=0.35 l=114.4
+Xrb1 rb1 rb2 VSS sky130_fd_pr__res_high_po w=0.35 l=114.4
+Xrb2 rb2 rb3 VSS sky130_fd_pr__res_high_po w=0.35 l=114.4
+Xrb3 rb3 VMISS VSS sky130_fd_pr__res_high_po w=0.35 l=114.4
 Xrc0 VMISS rc1 VSS sky130_fd_pr__res_high_po w=0.35 l=57.2
 Xrc1 rc1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=57.2
 
