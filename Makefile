@@ -8,9 +8,17 @@ BUILD := build
 JOBS ?= $(shell cores=$$(nproc); slots=$$(awk '/MemTotal/ {print int($$2 / 4500000)}' /proc/meminfo); \
 	[ $$slots -lt 1 ] && slots=1; [ $$slots -lt $$cores ] && echo $$slots || echo $$cores)
 
-.PHONY: all rtl core stimulus logic-test unit-test test macro-tt disturb clean
+.PHONY: all rtl core stimulus logic-test unit-test test macro-tt tolerance disturb clean
 
 all: rtl core stimulus
+
+# Python packages that the scripts and tests import, installed again whenever the list changes
+PACKAGES := $(BUILD)/python-packages.stamp
+
+$(PACKAGES): requirements.txt
+	mkdir -p $(dir $@)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	touch $@
 
 # d_cosim loads this file through ngspice's ivlng shim
 rtl: $(BUILD)/rtl/keamatch_bist.vvp
@@ -26,7 +34,7 @@ $(BUILD)/logic/keamatch_bist_tb.vvp: rtl/keamatch_bist.sv tests/logic/cam_model.
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -s keamatch_bist_tb -o $@ $^
 
-unit-test:
+unit-test: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
 # generated netlists, checked in CI against their generators
@@ -37,7 +45,7 @@ stimulus:
 	$(PYTHON) benches/make_energy_stimulus.py
 
 # the whole check: unit tests, logic test, then every signoff configuration
-test: rtl
+test: rtl $(PACKAGES)
 	$(PYTHON) spice/make_core.py --check
 	$(PYTHON) benches/make_energy_stimulus.py --check
 	$(MAKE) --no-print-directory unit-test logic-test
@@ -47,8 +55,15 @@ test: rtl
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-macro-tt: rtl
+macro-tt: rtl $(PACKAGES)
 	signoff sim signoff/keamatch.toml macro_test --corner tt --at period_ns=5
+
+# a whole-core bench's figures with its own simulator settings against reltol 1e-4, on the
+# opening piece of the pattern (writes, reads and the first searches after idle)
+BENCH ?= macro_test
+CORNER ?= tt
+tolerance: rtl $(PACKAGES)
+	$(PYTHON) -m keamatch.tolerance $(BENCH) --corner $(CORNER)
 
 disturb:
 	signoff sim signoff/keamatch.toml disturb --corner tt

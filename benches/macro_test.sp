@@ -1,7 +1,7 @@
 keamatch macro test with the test sequencer in d_cosim
 
 .param period_ns=8
-.param cycles=175
+.param cycles=186
 .param period={period_ns*1e-9}
 
 .include ../spice/keamatch_core.spice
@@ -30,6 +30,73 @@ xcore clk we re se a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7
 + match8 match9 match10 match11 match12 match13 match14 match15 matchb0 matchb1 matchb2 matchb3
 + matchb4 matchb5 matchb6 matchb7 matchb8 matchb9 matchb10 matchb11 matchb12 matchb13 matchb14 matchb15
 + vdd 0 keamatch_core
+
+* power-up state: every cell holds 0. A cell that starts at its balance point settles
+* differently whenever the numerics change and costs Newton iterations on every step.
+.ic v(xcore.xrow0.xrow.xbit0.q)=0 v(xcore.xrow0.xrow.xbit0.qb)={vdd} v(xcore.xrow0.xrow.xbit1.q)=0 v(xcore.xrow0.xrow.xbit1.qb)={vdd} v(xcore.xrow0.xrow.xbit2.q)=0 v(xcore.xrow0.xrow.xbit2.qb)={vdd} v(xcore.xrow0.xrow.xbit3.q)=0 v(xcore.xrow0.xrow.xbit3.qb)={vdd}
++ v(xcore.xrow0.xrow.xbit4.q)=0 v(xcore.xrow0.xrow.xbit4.qb)={vdd} v(xcore.xrow0.xrow.xbit5.q)=0 v(xcore.xrow0.xrow.xbit5.qb)={vdd} v(xcore.xrow0.xrow.xbit6.q)=0 v(xcore.xrow0.xrow.xbit6.qb)={vdd} v(xcore.xrow0.xrow.xbit7.q)=0 v(xcore.xrow0.xrow.xbit7.qb)={vdd}
++ v(xcore.xrow0.xrow.xbit8.q)=0 v(xcore.xrow0.xrow.xbit8.qb)={vdd} v(xcore.xrow0.xrow.xbit9.q)=0 v(xcore.xrow0.xrow.xbit9.qb)={vdd} v(xcore.xrow0.xrow.xbit10.q)=0 v(xcore.xrow0.xrow.xbit10.qb)={vdd} v(xcore.xrow0.xrow.xbit11.q)=0 v(xcore.xrow0.xrow.xbit11.qb)={vdd}
++ v(xcore.xrow0.xrow.xbit12.q)=0 v(xcore.xrow0.xrow.xbit12.qb)={vdd} v(xcore.xrow0.xrow.xbit13.q)=0 v(xcore.xrow0.xrow.xbit13.qb)={vdd} v(xcore.xrow0.xrow.xbit14.q)=0 v(xcore.xrow0.xrow.xbit14.qb)={vdd} v(xcore.xrow0.xrow.xbit15.q)=0 v(xcore.xrow0.xrow.xbit15.qb)={vdd}
+.ic v(xcore.xrow1.xrow.xbit0.q)=0 v(xcore.xrow1.xrow.xbit0.qb)={vdd} v(xcore.xrow1.xrow.xbit1.q)=0 v(xcore.xrow1.xrow.xbit1.qb)={vdd} v(xcore.xrow1.xrow.xbit2.q)=0 v(xcore.xrow1.xrow.xbit2.qb)={vdd} v(xcore.xrow1.xrow.xbit3.q)=0 v(xcore.xrow1.xrow.xbit3.qb)={vdd}
++ v(xcore.xrow1.xrow.xbit4.q)=0 v(xcore.xrow1.xrow.xbit4.qb)={vdd} v(xcore.xrow1.xrow.xbit5.q)=0 v(xcore.xrow1.xrow.xbit5.qb)={vdd} v(xcore.xrow1.xrow.xbit6.q)=0 v(xcore.xrow1.xrow.xbit6.qb)={vdd} v(xcore.xrow1.xrow.xbit7.q)=0 v(xcore.xrow1.xrow.xbit7.qb)={vdd}
++ v(xcore.xrow1.xrow.xbit8.q)=0 v(xcore.xrow1.xrow.xbit8.qb)={vdd} v(xcore.xrow1.xrow.xbit9.q)=0 v(xcore.xrow1.xrow.xbit9.qb)={vdd} v(xcore.xrow1.xrow.xbit10.q)=0 v(xcore.xrow1.xrow.xbit10.qb)={vdd} v(xcore.xrow1.xrow.xbit11.q)=0 v(xcore.xrow1.xrow.xbit11.qb)={vdd}
++ v(xcore.xrow1.xrow.xbit12.q)=0 v(xcore.xrow1.xrow.xbit12.qb)={vdd} v(xcore.xrow1.xrow.xbit13.q)=0 v(xcore.xrow1.xrow.xbit13.qb)={vdd} v(xcore.xrow1.xrow.xbit14.q)=0 v(xcore.xrow1.xrow.xbit14.qb)={vdd} v(xcore.xrow1.xrow.xbit15.q)=0 v(xcore.xrow1.xrow.xbit15.qb)={vdd}
+.ic v(xcore.xrow2.xrow.xbit0.q)=0 v(xcore.xrow2.xrow.xbit0.qb)={vdd} v(xcore.xrow2.xrow.xbit1.q)=0 v(xcore.xrow2.xrow.xbit1.qb)={vdd} v(xcore.xrow2.xrow.xbit2.q)=0 v(xcore.xrow2.xrow.xbit2.qb)={vdd} v(xcore.xrow2.xrow.xbit3.q)=0 v(xcore.xrow2.xrow.xbit3.qb)={vdd}
++ v(xcore.xrow2.xrow.xbit4.q)=0 v(xcore.xrow2.xrow.xbit4.qb)={vdd} v(xcore.xrow2.xrow.xbit5.q)=0 v(xcore.xrow2.xrow.xbit5.qb)={vdd} v(xcore.xrow2.xrow.xbit6.q)=0 v(xcore.xrow2.xrow.xbit6.qb)={vdd} v(xcore.xrow2.xrow.xbit7.q)=0 v(xcore.xrow2.xrow.xbit7.qb)={vdd}
++ v(xcore.xrow2.xrow.xbit8.q)=0 v(xcore.xrow2.xrow.xbit8.qb)={vdd} v(xcore.xrow2.xrow.xbit9.q)=0 v(xcore.xrow2.xrow.xbit9.qb)={vdd} v(xcore.xrow2.xrow.xbit10.q)=0 v(xcore.xrow2.xrow.xbit10.qb)={vdd} v(xcore.xrow2.xrow.xbit11.q)=0 v(xcore.xrow2.xrow.xbit11.qb)={vdd}
++ v(xcore.xrow2.xrow.xbit12.q)=0 v(xcore.xrow2.xrow.xbit12.qb)={vdd} v(xcore.xrow2.xrow.xbit13.q)=0 v(xcore.xrow2.xrow.xbit13.qb)={vdd} v(xcore.xrow2.xrow.xbit14.q)=0 v(xcore.xrow2.xrow.xbit14.qb)={vdd} v(xcore.xrow2.xrow.xbit15.q)=0 v(xcore.xrow2.xrow.xbit15.qb)={vdd}
+.ic v(xcore.xrow3.xrow.xbit0.q)=0 v(xcore.xrow3.xrow.xbit0.qb)={vdd} v(xcore.xrow3.xrow.xbit1.q)=0 v(xcore.xrow3.xrow.xbit1.qb)={vdd} v(xcore.xrow3.xrow.xbit2.q)=0 v(xcore.xrow3.xrow.xbit2.qb)={vdd} v(xcore.xrow3.xrow.xbit3.q)=0 v(xcore.xrow3.xrow.xbit3.qb)={vdd}
++ v(xcore.xrow3.xrow.xbit4.q)=0 v(xcore.xrow3.xrow.xbit4.qb)={vdd} v(xcore.xrow3.xrow.xbit5.q)=0 v(xcore.xrow3.xrow.xbit5.qb)={vdd} v(xcore.xrow3.xrow.xbit6.q)=0 v(xcore.xrow3.xrow.xbit6.qb)={vdd} v(xcore.xrow3.xrow.xbit7.q)=0 v(xcore.xrow3.xrow.xbit7.qb)={vdd}
++ v(xcore.xrow3.xrow.xbit8.q)=0 v(xcore.xrow3.xrow.xbit8.qb)={vdd} v(xcore.xrow3.xrow.xbit9.q)=0 v(xcore.xrow3.xrow.xbit9.qb)={vdd} v(xcore.xrow3.xrow.xbit10.q)=0 v(xcore.xrow3.xrow.xbit10.qb)={vdd} v(xcore.xrow3.xrow.xbit11.q)=0 v(xcore.xrow3.xrow.xbit11.qb)={vdd}
++ v(xcore.xrow3.xrow.xbit12.q)=0 v(xcore.xrow3.xrow.xbit12.qb)={vdd} v(xcore.xrow3.xrow.xbit13.q)=0 v(xcore.xrow3.xrow.xbit13.qb)={vdd} v(xcore.xrow3.xrow.xbit14.q)=0 v(xcore.xrow3.xrow.xbit14.qb)={vdd} v(xcore.xrow3.xrow.xbit15.q)=0 v(xcore.xrow3.xrow.xbit15.qb)={vdd}
+.ic v(xcore.xrow4.xrow.xbit0.q)=0 v(xcore.xrow4.xrow.xbit0.qb)={vdd} v(xcore.xrow4.xrow.xbit1.q)=0 v(xcore.xrow4.xrow.xbit1.qb)={vdd} v(xcore.xrow4.xrow.xbit2.q)=0 v(xcore.xrow4.xrow.xbit2.qb)={vdd} v(xcore.xrow4.xrow.xbit3.q)=0 v(xcore.xrow4.xrow.xbit3.qb)={vdd}
++ v(xcore.xrow4.xrow.xbit4.q)=0 v(xcore.xrow4.xrow.xbit4.qb)={vdd} v(xcore.xrow4.xrow.xbit5.q)=0 v(xcore.xrow4.xrow.xbit5.qb)={vdd} v(xcore.xrow4.xrow.xbit6.q)=0 v(xcore.xrow4.xrow.xbit6.qb)={vdd} v(xcore.xrow4.xrow.xbit7.q)=0 v(xcore.xrow4.xrow.xbit7.qb)={vdd}
++ v(xcore.xrow4.xrow.xbit8.q)=0 v(xcore.xrow4.xrow.xbit8.qb)={vdd} v(xcore.xrow4.xrow.xbit9.q)=0 v(xcore.xrow4.xrow.xbit9.qb)={vdd} v(xcore.xrow4.xrow.xbit10.q)=0 v(xcore.xrow4.xrow.xbit10.qb)={vdd} v(xcore.xrow4.xrow.xbit11.q)=0 v(xcore.xrow4.xrow.xbit11.qb)={vdd}
++ v(xcore.xrow4.xrow.xbit12.q)=0 v(xcore.xrow4.xrow.xbit12.qb)={vdd} v(xcore.xrow4.xrow.xbit13.q)=0 v(xcore.xrow4.xrow.xbit13.qb)={vdd} v(xcore.xrow4.xrow.xbit14.q)=0 v(xcore.xrow4.xrow.xbit14.qb)={vdd} v(xcore.xrow4.xrow.xbit15.q)=0 v(xcore.xrow4.xrow.xbit15.qb)={vdd}
+.ic v(xcore.xrow5.xrow.xbit0.q)=0 v(xcore.xrow5.xrow.xbit0.qb)={vdd} v(xcore.xrow5.xrow.xbit1.q)=0 v(xcore.xrow5.xrow.xbit1.qb)={vdd} v(xcore.xrow5.xrow.xbit2.q)=0 v(xcore.xrow5.xrow.xbit2.qb)={vdd} v(xcore.xrow5.xrow.xbit3.q)=0 v(xcore.xrow5.xrow.xbit3.qb)={vdd}
++ v(xcore.xrow5.xrow.xbit4.q)=0 v(xcore.xrow5.xrow.xbit4.qb)={vdd} v(xcore.xrow5.xrow.xbit5.q)=0 v(xcore.xrow5.xrow.xbit5.qb)={vdd} v(xcore.xrow5.xrow.xbit6.q)=0 v(xcore.xrow5.xrow.xbit6.qb)={vdd} v(xcore.xrow5.xrow.xbit7.q)=0 v(xcore.xrow5.xrow.xbit7.qb)={vdd}
++ v(xcore.xrow5.xrow.xbit8.q)=0 v(xcore.xrow5.xrow.xbit8.qb)={vdd} v(xcore.xrow5.xrow.xbit9.q)=0 v(xcore.xrow5.xrow.xbit9.qb)={vdd} v(xcore.xrow5.xrow.xbit10.q)=0 v(xcore.xrow5.xrow.xbit10.qb)={vdd} v(xcore.xrow5.xrow.xbit11.q)=0 v(xcore.xrow5.xrow.xbit11.qb)={vdd}
++ v(xcore.xrow5.xrow.xbit12.q)=0 v(xcore.xrow5.xrow.xbit12.qb)={vdd} v(xcore.xrow5.xrow.xbit13.q)=0 v(xcore.xrow5.xrow.xbit13.qb)={vdd} v(xcore.xrow5.xrow.xbit14.q)=0 v(xcore.xrow5.xrow.xbit14.qb)={vdd} v(xcore.xrow5.xrow.xbit15.q)=0 v(xcore.xrow5.xrow.xbit15.qb)={vdd}
+.ic v(xcore.xrow6.xrow.xbit0.q)=0 v(xcore.xrow6.xrow.xbit0.qb)={vdd} v(xcore.xrow6.xrow.xbit1.q)=0 v(xcore.xrow6.xrow.xbit1.qb)={vdd} v(xcore.xrow6.xrow.xbit2.q)=0 v(xcore.xrow6.xrow.xbit2.qb)={vdd} v(xcore.xrow6.xrow.xbit3.q)=0 v(xcore.xrow6.xrow.xbit3.qb)={vdd}
++ v(xcore.xrow6.xrow.xbit4.q)=0 v(xcore.xrow6.xrow.xbit4.qb)={vdd} v(xcore.xrow6.xrow.xbit5.q)=0 v(xcore.xrow6.xrow.xbit5.qb)={vdd} v(xcore.xrow6.xrow.xbit6.q)=0 v(xcore.xrow6.xrow.xbit6.qb)={vdd} v(xcore.xrow6.xrow.xbit7.q)=0 v(xcore.xrow6.xrow.xbit7.qb)={vdd}
++ v(xcore.xrow6.xrow.xbit8.q)=0 v(xcore.xrow6.xrow.xbit8.qb)={vdd} v(xcore.xrow6.xrow.xbit9.q)=0 v(xcore.xrow6.xrow.xbit9.qb)={vdd} v(xcore.xrow6.xrow.xbit10.q)=0 v(xcore.xrow6.xrow.xbit10.qb)={vdd} v(xcore.xrow6.xrow.xbit11.q)=0 v(xcore.xrow6.xrow.xbit11.qb)={vdd}
++ v(xcore.xrow6.xrow.xbit12.q)=0 v(xcore.xrow6.xrow.xbit12.qb)={vdd} v(xcore.xrow6.xrow.xbit13.q)=0 v(xcore.xrow6.xrow.xbit13.qb)={vdd} v(xcore.xrow6.xrow.xbit14.q)=0 v(xcore.xrow6.xrow.xbit14.qb)={vdd} v(xcore.xrow6.xrow.xbit15.q)=0 v(xcore.xrow6.xrow.xbit15.qb)={vdd}
+.ic v(xcore.xrow7.xrow.xbit0.q)=0 v(xcore.xrow7.xrow.xbit0.qb)={vdd} v(xcore.xrow7.xrow.xbit1.q)=0 v(xcore.xrow7.xrow.xbit1.qb)={vdd} v(xcore.xrow7.xrow.xbit2.q)=0 v(xcore.xrow7.xrow.xbit2.qb)={vdd} v(xcore.xrow7.xrow.xbit3.q)=0 v(xcore.xrow7.xrow.xbit3.qb)={vdd}
++ v(xcore.xrow7.xrow.xbit4.q)=0 v(xcore.xrow7.xrow.xbit4.qb)={vdd} v(xcore.xrow7.xrow.xbit5.q)=0 v(xcore.xrow7.xrow.xbit5.qb)={vdd} v(xcore.xrow7.xrow.xbit6.q)=0 v(xcore.xrow7.xrow.xbit6.qb)={vdd} v(xcore.xrow7.xrow.xbit7.q)=0 v(xcore.xrow7.xrow.xbit7.qb)={vdd}
++ v(xcore.xrow7.xrow.xbit8.q)=0 v(xcore.xrow7.xrow.xbit8.qb)={vdd} v(xcore.xrow7.xrow.xbit9.q)=0 v(xcore.xrow7.xrow.xbit9.qb)={vdd} v(xcore.xrow7.xrow.xbit10.q)=0 v(xcore.xrow7.xrow.xbit10.qb)={vdd} v(xcore.xrow7.xrow.xbit11.q)=0 v(xcore.xrow7.xrow.xbit11.qb)={vdd}
++ v(xcore.xrow7.xrow.xbit12.q)=0 v(xcore.xrow7.xrow.xbit12.qb)={vdd} v(xcore.xrow7.xrow.xbit13.q)=0 v(xcore.xrow7.xrow.xbit13.qb)={vdd} v(xcore.xrow7.xrow.xbit14.q)=0 v(xcore.xrow7.xrow.xbit14.qb)={vdd} v(xcore.xrow7.xrow.xbit15.q)=0 v(xcore.xrow7.xrow.xbit15.qb)={vdd}
+.ic v(xcore.xrow8.xrow.xbit0.q)=0 v(xcore.xrow8.xrow.xbit0.qb)={vdd} v(xcore.xrow8.xrow.xbit1.q)=0 v(xcore.xrow8.xrow.xbit1.qb)={vdd} v(xcore.xrow8.xrow.xbit2.q)=0 v(xcore.xrow8.xrow.xbit2.qb)={vdd} v(xcore.xrow8.xrow.xbit3.q)=0 v(xcore.xrow8.xrow.xbit3.qb)={vdd}
++ v(xcore.xrow8.xrow.xbit4.q)=0 v(xcore.xrow8.xrow.xbit4.qb)={vdd} v(xcore.xrow8.xrow.xbit5.q)=0 v(xcore.xrow8.xrow.xbit5.qb)={vdd} v(xcore.xrow8.xrow.xbit6.q)=0 v(xcore.xrow8.xrow.xbit6.qb)={vdd} v(xcore.xrow8.xrow.xbit7.q)=0 v(xcore.xrow8.xrow.xbit7.qb)={vdd}
++ v(xcore.xrow8.xrow.xbit8.q)=0 v(xcore.xrow8.xrow.xbit8.qb)={vdd} v(xcore.xrow8.xrow.xbit9.q)=0 v(xcore.xrow8.xrow.xbit9.qb)={vdd} v(xcore.xrow8.xrow.xbit10.q)=0 v(xcore.xrow8.xrow.xbit10.qb)={vdd} v(xcore.xrow8.xrow.xbit11.q)=0 v(xcore.xrow8.xrow.xbit11.qb)={vdd}
++ v(xcore.xrow8.xrow.xbit12.q)=0 v(xcore.xrow8.xrow.xbit12.qb)={vdd} v(xcore.xrow8.xrow.xbit13.q)=0 v(xcore.xrow8.xrow.xbit13.qb)={vdd} v(xcore.xrow8.xrow.xbit14.q)=0 v(xcore.xrow8.xrow.xbit14.qb)={vdd} v(xcore.xrow8.xrow.xbit15.q)=0 v(xcore.xrow8.xrow.xbit15.qb)={vdd}
+.ic v(xcore.xrow9.xrow.xbit0.q)=0 v(xcore.xrow9.xrow.xbit0.qb)={vdd} v(xcore.xrow9.xrow.xbit1.q)=0 v(xcore.xrow9.xrow.xbit1.qb)={vdd} v(xcore.xrow9.xrow.xbit2.q)=0 v(xcore.xrow9.xrow.xbit2.qb)={vdd} v(xcore.xrow9.xrow.xbit3.q)=0 v(xcore.xrow9.xrow.xbit3.qb)={vdd}
++ v(xcore.xrow9.xrow.xbit4.q)=0 v(xcore.xrow9.xrow.xbit4.qb)={vdd} v(xcore.xrow9.xrow.xbit5.q)=0 v(xcore.xrow9.xrow.xbit5.qb)={vdd} v(xcore.xrow9.xrow.xbit6.q)=0 v(xcore.xrow9.xrow.xbit6.qb)={vdd} v(xcore.xrow9.xrow.xbit7.q)=0 v(xcore.xrow9.xrow.xbit7.qb)={vdd}
++ v(xcore.xrow9.xrow.xbit8.q)=0 v(xcore.xrow9.xrow.xbit8.qb)={vdd} v(xcore.xrow9.xrow.xbit9.q)=0 v(xcore.xrow9.xrow.xbit9.qb)={vdd} v(xcore.xrow9.xrow.xbit10.q)=0 v(xcore.xrow9.xrow.xbit10.qb)={vdd} v(xcore.xrow9.xrow.xbit11.q)=0 v(xcore.xrow9.xrow.xbit11.qb)={vdd}
++ v(xcore.xrow9.xrow.xbit12.q)=0 v(xcore.xrow9.xrow.xbit12.qb)={vdd} v(xcore.xrow9.xrow.xbit13.q)=0 v(xcore.xrow9.xrow.xbit13.qb)={vdd} v(xcore.xrow9.xrow.xbit14.q)=0 v(xcore.xrow9.xrow.xbit14.qb)={vdd} v(xcore.xrow9.xrow.xbit15.q)=0 v(xcore.xrow9.xrow.xbit15.qb)={vdd}
+.ic v(xcore.xrow10.xrow.xbit0.q)=0 v(xcore.xrow10.xrow.xbit0.qb)={vdd} v(xcore.xrow10.xrow.xbit1.q)=0 v(xcore.xrow10.xrow.xbit1.qb)={vdd} v(xcore.xrow10.xrow.xbit2.q)=0 v(xcore.xrow10.xrow.xbit2.qb)={vdd} v(xcore.xrow10.xrow.xbit3.q)=0 v(xcore.xrow10.xrow.xbit3.qb)={vdd}
++ v(xcore.xrow10.xrow.xbit4.q)=0 v(xcore.xrow10.xrow.xbit4.qb)={vdd} v(xcore.xrow10.xrow.xbit5.q)=0 v(xcore.xrow10.xrow.xbit5.qb)={vdd} v(xcore.xrow10.xrow.xbit6.q)=0 v(xcore.xrow10.xrow.xbit6.qb)={vdd} v(xcore.xrow10.xrow.xbit7.q)=0 v(xcore.xrow10.xrow.xbit7.qb)={vdd}
++ v(xcore.xrow10.xrow.xbit8.q)=0 v(xcore.xrow10.xrow.xbit8.qb)={vdd} v(xcore.xrow10.xrow.xbit9.q)=0 v(xcore.xrow10.xrow.xbit9.qb)={vdd} v(xcore.xrow10.xrow.xbit10.q)=0 v(xcore.xrow10.xrow.xbit10.qb)={vdd} v(xcore.xrow10.xrow.xbit11.q)=0 v(xcore.xrow10.xrow.xbit11.qb)={vdd}
++ v(xcore.xrow10.xrow.xbit12.q)=0 v(xcore.xrow10.xrow.xbit12.qb)={vdd} v(xcore.xrow10.xrow.xbit13.q)=0 v(xcore.xrow10.xrow.xbit13.qb)={vdd} v(xcore.xrow10.xrow.xbit14.q)=0 v(xcore.xrow10.xrow.xbit14.qb)={vdd} v(xcore.xrow10.xrow.xbit15.q)=0 v(xcore.xrow10.xrow.xbit15.qb)={vdd}
+.ic v(xcore.xrow11.xrow.xbit0.q)=0 v(xcore.xrow11.xrow.xbit0.qb)={vdd} v(xcore.xrow11.xrow.xbit1.q)=0 v(xcore.xrow11.xrow.xbit1.qb)={vdd} v(xcore.xrow11.xrow.xbit2.q)=0 v(xcore.xrow11.xrow.xbit2.qb)={vdd} v(xcore.xrow11.xrow.xbit3.q)=0 v(xcore.xrow11.xrow.xbit3.qb)={vdd}
++ v(xcore.xrow11.xrow.xbit4.q)=0 v(xcore.xrow11.xrow.xbit4.qb)={vdd} v(xcore.xrow11.xrow.xbit5.q)=0 v(xcore.xrow11.xrow.xbit5.qb)={vdd} v(xcore.xrow11.xrow.xbit6.q)=0 v(xcore.xrow11.xrow.xbit6.qb)={vdd} v(xcore.xrow11.xrow.xbit7.q)=0 v(xcore.xrow11.xrow.xbit7.qb)={vdd}
++ v(xcore.xrow11.xrow.xbit8.q)=0 v(xcore.xrow11.xrow.xbit8.qb)={vdd} v(xcore.xrow11.xrow.xbit9.q)=0 v(xcore.xrow11.xrow.xbit9.qb)={vdd} v(xcore.xrow11.xrow.xbit10.q)=0 v(xcore.xrow11.xrow.xbit10.qb)={vdd} v(xcore.xrow11.xrow.xbit11.q)=0 v(xcore.xrow11.xrow.xbit11.qb)={vdd}
++ v(xcore.xrow11.xrow.xbit12.q)=0 v(xcore.xrow11.xrow.xbit12.qb)={vdd} v(xcore.xrow11.xrow.xbit13.q)=0 v(xcore.xrow11.xrow.xbit13.qb)={vdd} v(xcore.xrow11.xrow.xbit14.q)=0 v(xcore.xrow11.xrow.xbit14.qb)={vdd} v(xcore.xrow11.xrow.xbit15.q)=0 v(xcore.xrow11.xrow.xbit15.qb)={vdd}
+.ic v(xcore.xrow12.xrow.xbit0.q)=0 v(xcore.xrow12.xrow.xbit0.qb)={vdd} v(xcore.xrow12.xrow.xbit1.q)=0 v(xcore.xrow12.xrow.xbit1.qb)={vdd} v(xcore.xrow12.xrow.xbit2.q)=0 v(xcore.xrow12.xrow.xbit2.qb)={vdd} v(xcore.xrow12.xrow.xbit3.q)=0 v(xcore.xrow12.xrow.xbit3.qb)={vdd}
++ v(xcore.xrow12.xrow.xbit4.q)=0 v(xcore.xrow12.xrow.xbit4.qb)={vdd} v(xcore.xrow12.xrow.xbit5.q)=0 v(xcore.xrow12.xrow.xbit5.qb)={vdd} v(xcore.xrow12.xrow.xbit6.q)=0 v(xcore.xrow12.xrow.xbit6.qb)={vdd} v(xcore.xrow12.xrow.xbit7.q)=0 v(xcore.xrow12.xrow.xbit7.qb)={vdd}
++ v(xcore.xrow12.xrow.xbit8.q)=0 v(xcore.xrow12.xrow.xbit8.qb)={vdd} v(xcore.xrow12.xrow.xbit9.q)=0 v(xcore.xrow12.xrow.xbit9.qb)={vdd} v(xcore.xrow12.xrow.xbit10.q)=0 v(xcore.xrow12.xrow.xbit10.qb)={vdd} v(xcore.xrow12.xrow.xbit11.q)=0 v(xcore.xrow12.xrow.xbit11.qb)={vdd}
++ v(xcore.xrow12.xrow.xbit12.q)=0 v(xcore.xrow12.xrow.xbit12.qb)={vdd} v(xcore.xrow12.xrow.xbit13.q)=0 v(xcore.xrow12.xrow.xbit13.qb)={vdd} v(xcore.xrow12.xrow.xbit14.q)=0 v(xcore.xrow12.xrow.xbit14.qb)={vdd} v(xcore.xrow12.xrow.xbit15.q)=0 v(xcore.xrow12.xrow.xbit15.qb)={vdd}
+.ic v(xcore.xrow13.xrow.xbit0.q)=0 v(xcore.xrow13.xrow.xbit0.qb)={vdd} v(xcore.xrow13.xrow.xbit1.q)=0 v(xcore.xrow13.xrow.xbit1.qb)={vdd} v(xcore.xrow13.xrow.xbit2.q)=0 v(xcore.xrow13.xrow.xbit2.qb)={vdd} v(xcore.xrow13.xrow.xbit3.q)=0 v(xcore.xrow13.xrow.xbit3.qb)={vdd}
++ v(xcore.xrow13.xrow.xbit4.q)=0 v(xcore.xrow13.xrow.xbit4.qb)={vdd} v(xcore.xrow13.xrow.xbit5.q)=0 v(xcore.xrow13.xrow.xbit5.qb)={vdd} v(xcore.xrow13.xrow.xbit6.q)=0 v(xcore.xrow13.xrow.xbit6.qb)={vdd} v(xcore.xrow13.xrow.xbit7.q)=0 v(xcore.xrow13.xrow.xbit7.qb)={vdd}
++ v(xcore.xrow13.xrow.xbit8.q)=0 v(xcore.xrow13.xrow.xbit8.qb)={vdd} v(xcore.xrow13.xrow.xbit9.q)=0 v(xcore.xrow13.xrow.xbit9.qb)={vdd} v(xcore.xrow13.xrow.xbit10.q)=0 v(xcore.xrow13.xrow.xbit10.qb)={vdd} v(xcore.xrow13.xrow.xbit11.q)=0 v(xcore.xrow13.xrow.xbit11.qb)={vdd}
++ v(xcore.xrow13.xrow.xbit12.q)=0 v(xcore.xrow13.xrow.xbit12.qb)={vdd} v(xcore.xrow13.xrow.xbit13.q)=0 v(xcore.xrow13.xrow.xbit13.qb)={vdd} v(xcore.xrow13.xrow.xbit14.q)=0 v(xcore.xrow13.xrow.xbit14.qb)={vdd} v(xcore.xrow13.xrow.xbit15.q)=0 v(xcore.xrow13.xrow.xbit15.qb)={vdd}
+.ic v(xcore.xrow14.xrow.xbit0.q)=0 v(xcore.xrow14.xrow.xbit0.qb)={vdd} v(xcore.xrow14.xrow.xbit1.q)=0 v(xcore.xrow14.xrow.xbit1.qb)={vdd} v(xcore.xrow14.xrow.xbit2.q)=0 v(xcore.xrow14.xrow.xbit2.qb)={vdd} v(xcore.xrow14.xrow.xbit3.q)=0 v(xcore.xrow14.xrow.xbit3.qb)={vdd}
++ v(xcore.xrow14.xrow.xbit4.q)=0 v(xcore.xrow14.xrow.xbit4.qb)={vdd} v(xcore.xrow14.xrow.xbit5.q)=0 v(xcore.xrow14.xrow.xbit5.qb)={vdd} v(xcore.xrow14.xrow.xbit6.q)=0 v(xcore.xrow14.xrow.xbit6.qb)={vdd} v(xcore.xrow14.xrow.xbit7.q)=0 v(xcore.xrow14.xrow.xbit7.qb)={vdd}
++ v(xcore.xrow14.xrow.xbit8.q)=0 v(xcore.xrow14.xrow.xbit8.qb)={vdd} v(xcore.xrow14.xrow.xbit9.q)=0 v(xcore.xrow14.xrow.xbit9.qb)={vdd} v(xcore.xrow14.xrow.xbit10.q)=0 v(xcore.xrow14.xrow.xbit10.qb)={vdd} v(xcore.xrow14.xrow.xbit11.q)=0 v(xcore.xrow14.xrow.xbit11.qb)={vdd}
++ v(xcore.xrow14.xrow.xbit12.q)=0 v(xcore.xrow14.xrow.xbit12.qb)={vdd} v(xcore.xrow14.xrow.xbit13.q)=0 v(xcore.xrow14.xrow.xbit13.qb)={vdd} v(xcore.xrow14.xrow.xbit14.q)=0 v(xcore.xrow14.xrow.xbit14.qb)={vdd} v(xcore.xrow14.xrow.xbit15.q)=0 v(xcore.xrow14.xrow.xbit15.qb)={vdd}
+.ic v(xcore.xrow15.xrow.xbit0.q)=0 v(xcore.xrow15.xrow.xbit0.qb)={vdd} v(xcore.xrow15.xrow.xbit1.q)=0 v(xcore.xrow15.xrow.xbit1.qb)={vdd} v(xcore.xrow15.xrow.xbit2.q)=0 v(xcore.xrow15.xrow.xbit2.qb)={vdd} v(xcore.xrow15.xrow.xbit3.q)=0 v(xcore.xrow15.xrow.xbit3.qb)={vdd}
++ v(xcore.xrow15.xrow.xbit4.q)=0 v(xcore.xrow15.xrow.xbit4.qb)={vdd} v(xcore.xrow15.xrow.xbit5.q)=0 v(xcore.xrow15.xrow.xbit5.qb)={vdd} v(xcore.xrow15.xrow.xbit6.q)=0 v(xcore.xrow15.xrow.xbit6.qb)={vdd} v(xcore.xrow15.xrow.xbit7.q)=0 v(xcore.xrow15.xrow.xbit7.qb)={vdd}
++ v(xcore.xrow15.xrow.xbit8.q)=0 v(xcore.xrow15.xrow.xbit8.qb)={vdd} v(xcore.xrow15.xrow.xbit9.q)=0 v(xcore.xrow15.xrow.xbit9.qb)={vdd} v(xcore.xrow15.xrow.xbit10.q)=0 v(xcore.xrow15.xrow.xbit10.qb)={vdd} v(xcore.xrow15.xrow.xbit11.q)=0 v(xcore.xrow15.xrow.xbit11.qb)={vdd}
++ v(xcore.xrow15.xrow.xbit12.q)=0 v(xcore.xrow15.xrow.xbit12.qb)={vdd} v(xcore.xrow15.xrow.xbit13.q)=0 v(xcore.xrow15.xrow.xbit13.qb)={vdd} v(xcore.xrow15.xrow.xbit14.q)=0 v(xcore.xrow15.xrow.xbit14.qb)={vdd} v(xcore.xrow15.xrow.xbit15.q)=0 v(xcore.xrow15.xrow.xbit15.qb)={vdd}
 
 * route and flip-flop pin on every core output
 cq0 q0 0 5f
@@ -177,15 +244,16 @@ xbpass pass_dac 0 0 vdd vdd pass sky130_fd_sc_hd__buf_2
 + v(match11) v(match12) v(match13) v(match14) v(match15) v(matchb0) v(matchb1) v(matchb2) v(matchb3) v(matchb4)
 + v(matchb5) v(matchb6) v(matchb7) v(matchb8) v(matchb9) v(matchb10) v(matchb11) v(matchb12) v(matchb13) v(matchb14)
 + v(matchb15)
-* the whole core is about 5,300 devices. klu, gear at reltol 5e-3, a 400 ps largest step and the
-* usual trtol of 7 (ngspice drops it to 1 when bridges are present) took 199 CPU-s for 12 cycles
-* at tt, against 314 with trapezoidal integration at reltol 1e-3 and trtol 2.
-.option klu method=gear reltol=5e-3
+* simulator settings, checked against a reltol 1e-4 run by make tolerance BENCH=macro_test
+.param relative_tolerance=5e-3 device_bypass=1
+.option klu method=gear reltol={relative_tolerance} bypass={device_bypass}
 .tran 40p {cycles*period} 0 400p
 
+* ngspice drops trtol to 1 when bridges are present, so xtrtol restores the usual 7
 .control
 set xtrtol=7
 run
+rusage trantime traniter tranpoints
 linearize
 set filetype=binary
 write macro_test.raw

@@ -42,15 +42,15 @@ def address_word(row):
 
 
 def expected_pattern():
-    """Two checkerboard backgrounds and an address pass, 168 operations."""
+    """Two checkerboard backgrounds and an address pass, 180 operations."""
     pattern = []
     for inverse in (False, True):
         pattern += [Operation("write", row, checkerboard(inverse, row)) for row in range(WORDS)]
         pattern += [Operation("read", row) for row in range(WORDS)]
-        pattern += [Operation("search", 0, checkerboard(inverse, row)) for row in range(WORDS)]
-        pattern += [Operation("search", 0, word ^ flip) for flip in (0x0001, 0x8000) for word in (0x5555, 0xAAAA)]
-        pattern += [Operation("read", row) for row in range(WORDS)]
+        pattern += [Operation("search", 0, word) for word in (0x5555, 0xAAAA)]
+        pattern += [Operation("search", 0, word ^ 1 << bit) for word in (0x5555, 0xAAAA) for bit in range(BITS)]
     pattern += [Operation("write", row, address_word(row)) for row in range(WORDS)]
+    pattern += [Operation("search", 0, address_word(row)) for row in range(WORDS)]
     pattern += [Operation("read", row) for row in range(WORDS)]
     return pattern
 
@@ -109,15 +109,25 @@ def word_at(time, signals, names, when, threshold):
     return sum(level_at(time, signals[name], when, threshold) << bit for bit, name in enumerate(names))
 
 
+@dataclass(frozen=True)
+class Record:
+    operation: Operation
+    outputs: tuple
+    settle_ns: float
+
+
 @dataclass
 class Result:
     errors: int
     operations: int
     margin_ns: float
     notes: list
+    records: list
 
 
-def check(signals, vdd):
+def check(signals, vdd, whole=True):
+    """Every operation of the run against the pattern. A piece of the run (whole=False) is
+    checked as far as it goes, without the PASS strobes and the count of operations never run."""
     missing = [name for name in ["time", *SIGNALS] if name not in signals]
     if missing:
         raise CheckError(f"the run saved no {', '.join(missing[:5])}" + (" ..." if len(missing) > 5 else ""))
@@ -137,12 +147,12 @@ def check(signals, vdd):
     falls = edges[(direction < 0) & (edges > release)]
     edges, direction = crossings(time, signals["clk_seq"], threshold)
     captures = edges[(direction > 0) & (edges > release)]
-    if len(captures) <= pass_cycle or not numpy.any(falls > captures[pass_cycle - 1]):
+    if whole and (len(captures) <= pass_cycle or not numpy.any(falls > captures[pass_cycle - 1])):
         raise CheckError(f"the run ends before the PASS strobe at rise {pass_cycle} of the sequencer clock")
 
     moves = numpy.sort(numpy.concatenate([crossings(time, signals[name], threshold)[0] for name in OUTPUTS]))
 
-    notes, failed, issued, margins = [], 0, [], []
+    notes, failed, issued, margins, records = [], 0, [], [], []
     stored = {}
     for index, fall in enumerate(falls):
         later = captures[captures > fall]
@@ -179,7 +189,7 @@ def check(signals, vdd):
                      "search": Operation("search", 0, key)}[kind]
         issued.append(operation)
 
-        problems = []
+        problems, outputs = [], ()
         if number >= len(pattern) or operation != pattern[number]:
             problems.append(f"issued {operation}, expected {pattern[number] if number < len(pattern) else 'nothing'}")
         if late:
@@ -188,6 +198,7 @@ def check(signals, vdd):
             stored[address] = data
         elif kind == "read":
             word = word_at(time, signals, [f"q{bit}" for bit in range(BITS)], capture, threshold)
+            outputs = (word,)
             if address not in stored:
                 problems.append(f"read {address} of a word that was never written")
             elif word != stored[address]:
@@ -195,22 +206,25 @@ def check(signals, vdd):
         else:
             match = word_at(time, signals, [f"match{row}" for row in range(WORDS)], capture, threshold)
             matchb = word_at(time, signals, [f"matchb{row}" for row in range(WORDS)], capture, threshold)
+            outputs = (matchb, match)
             miss = sum((stored.get(row) != key) << row for row in range(WORDS))
             if matchb != miss:
                 problems.append(f"search {key:04x} gave MATCHB {matchb:04x}, expected {miss:04x}")
             if match != matchb ^ 0xFFFF:
                 problems.append(f"search {key:04x} gave MATCH {match:04x} with MATCHB {matchb:04x}")
+        settle = (window[-1] - fall) * 1e9 if len(window) else float("nan")
+        records.append(Record(operation, outputs, settle))
         if problems:
             failed += 1
             notes.append(f"{at}: " + "; ".join(problems))
 
-    never = max(0, len(pattern) - len(issued))
+    never = max(0, len(pattern) - len(issued)) if whole else 0
     if never:
         notes.append(f"{never} operations of the pattern never ran")
 
     # tester strobes, mid-cycle before and after the PASS rise
     wrong_pass = 0
-    for cycle, wanted in ((pass_cycle - 1, False), (pass_cycle, True)):
+    for cycle, wanted in ((pass_cycle - 1, False), (pass_cycle, True)) if whole else ():
         strobe = falls[falls > captures[cycle - 1]][0]
         if level_at(time, signals["pass"], strobe, threshold) != wanted:
             wrong_pass += 1
@@ -218,7 +232,7 @@ def check(signals, vdd):
 
     if not margins:
         raise CheckError("no core output moved during the run")
-    return Result(failed + never + wrong_pass, len(issued), min(margins) * 1e9, notes)
+    return Result(failed + never + wrong_pass, len(issued), min(margins) * 1e9, notes, records)
 
 
 def main(argv=None):

@@ -24,9 +24,10 @@ module keamatch_bist (
 
   // PASS is set at the PASS_CYCLE-th CLK rise after reset release, the same
   // rise that captures the result of the last operation.
-  localparam int OPERATIONS = 168;
+  localparam int OPERATIONS = 180;
   localparam int PASS_CYCLE = OPERATIONS + 1;
-  localparam int BACKGROUND = 68;
+  localparam int BACKGROUND = 66;
+  localparam int ADDRESS_PASS = 2 * BACKGROUND;
 
   localparam logic [1:0] WRITE  = 2'd1;
   localparam logic [1:0] READ   = 2'd2;
@@ -41,10 +42,17 @@ module keamatch_bist (
     return {row, ~row, row, ~row};
   endfunction
 
-  function automatic logic [15:0] miss_vector(input logic inverse, input logic [15:0] key);
+  function automatic logic [15:0] board_misses(input logic inverse, input logic [15:0] key);
     logic [15:0] vector;
     for (int row = 0; row < 16; row++)
       vector[row] = board_word(inverse, row[3:0]) != key;
+    return vector;
+  endfunction
+
+  function automatic logic [15:0] address_misses(input logic [15:0] key);
+    logic [15:0] vector;
+    for (int row = 0; row < 16; row++)
+      vector[row] = address_word(row[3:0]) != key;
     return vector;
   endfunction
 
@@ -60,14 +68,16 @@ module keamatch_bist (
     operation_t operation;
     logic       inverse;
     logic [6:0] step;
-    logic [1:0] flip;
+    logic [3:0] flip;
+    logic [3:0] row;
 
     operation = '0;
     inverse = index >= BACKGROUND;
     step = inverse ? 7'(index - BACKGROUND) : index[6:0];
-    flip = step[1:0];
+    flip = 4'(step - 7'd2);
+    row = index[3:0] - 4'(ADDRESS_PASS);
 
-    if (index < 2 * BACKGROUND) begin
+    if (index < ADDRESS_PASS) begin
       if (step < 16) begin
         operation.kind = WRITE;
         operation.address = step[3:0];
@@ -76,27 +86,27 @@ module keamatch_bist (
         operation.kind = READ;
         operation.address = step[3:0];
         operation.expect_word = board_word(inverse, step[3:0]);
-      end else if (step < 48) begin
-        operation.kind = SEARCH;
-        operation.value = board_word(inverse, step[3:0]);
-        operation.expect_word = miss_vector(inverse, operation.value);
-      end else if (step < 52) begin
-        operation.kind = SEARCH;
-        operation.value = (flip[0] ? 16'hAAAA : 16'h5555) ^ (flip[1] ? 16'h8000 : 16'h0001);
-        operation.expect_word = miss_vector(inverse, operation.value);
       end else begin
-        operation.kind = READ;
-        operation.address = 4'(step - 52);
-        operation.expect_word = board_word(inverse, operation.address);
+        // both words, then every single-bit neighbour of 0x5555 and of 0xAAAA
+        operation.kind = SEARCH;
+        if (step < 34)
+          operation.value = step[0] ? 16'hAAAA : 16'h5555;
+        else
+          operation.value = (step < 50 ? 16'h5555 : 16'hAAAA) ^ (16'd1 << flip);
+        operation.expect_word = board_misses(inverse, operation.value);
       end
-    end else if (index < OPERATIONS - 16) begin
+    end else if (index < ADDRESS_PASS + 16) begin
       operation.kind = WRITE;
-      operation.address = index[3:0] - 4'd8;
-      operation.value = address_word(operation.address);
+      operation.address = row;
+      operation.value = address_word(row);
+    end else if (index < ADDRESS_PASS + 32) begin
+      operation.kind = SEARCH;
+      operation.value = address_word(row);
+      operation.expect_word = address_misses(operation.value);
     end else if (index < OPERATIONS) begin
       operation.kind = READ;
-      operation.address = index[3:0] - 4'd8;
-      operation.expect_word = address_word(operation.address);
+      operation.address = row;
+      operation.expect_word = address_word(row);
     end
     return operation;
   endfunction

@@ -13,7 +13,7 @@ OPEN = 0.2
 RESULT = 1.5
 RAMP = 0.1
 RELEASE = 2.75 * PERIOD
-CYCLES = 175
+CYCLES = 186
 GOOD_MARGIN = PERIOD / 2 + TREE - RESULT
 
 
@@ -49,7 +49,7 @@ class Waves:
         return {"time": self.time * 1e-9} | signals
 
 
-def run(read_flip=None, double_rail=None, slow=None, pass_rise=169, cycles=CYCLES, skip=None):
+def run(read_flip=None, double_rail=None, slow=None, pass_rise=181, cycles=CYCLES, skip=None):
     """A good macro running the pattern, with optional faults keyed by operation number."""
     pattern = expected_pattern()
     slow = slow or {}
@@ -110,11 +110,39 @@ def good():
 
 def test_pattern_counts():
     pattern = expected_pattern()
-    assert len(pattern) == 168
-    assert [sum(operation.kind == kind for operation in pattern) for kind in ("write", "read", "search")] == [48, 80, 40]
-    assert pattern[0] == Operation("write", 0, 0x5555) and pattern[69] == Operation("write", 1, 0x5555)
-    assert [operation.value for operation in pattern[48:52]] == [0x5554, 0xAAAB, 0xD555, 0x2AAA]
-    assert len({operation.value for operation in pattern[136:152]}) == 16
+    assert len(pattern) == 180
+    assert [sum(operation.kind == kind for operation in pattern) for kind in ("write", "read", "search")] == [48, 48, 84]
+    assert pattern[0] == Operation("write", 0, 0x5555) and pattern[67] == Operation("write", 1, 0x5555)
+    assert [operation.value for operation in pattern[32:36]] == [0x5555, 0xAAAA, 0x5554, 0x5557]
+    assert [operation.value for operation in pattern[49:52]] == [0xD555, 0xAAAB, 0xAAA8]
+    assert pattern[65] == Operation("search", 0, 0x2AAA) and pattern[131] == Operation("search", 0, 0x2AAA)
+    assert pattern[132] == Operation("write", 0, 0x0F0F) and pattern[149] == Operation("search", 0, 0x1E1E)
+    assert pattern[179] == Operation("read", 15)
+    assert len({operation.value for operation in pattern[148:164]}) == 16
+
+
+def test_first_searches_follow_idle():
+    pattern = expected_pattern()
+    firsts = [number for number in range(len(pattern)) if pattern[number].kind == "search"
+              and (number == 0 or pattern[number - 1].kind != "search")]
+    assert firsts == [32, 98, 148]
+    for number in firsts:
+        assert all(operation.kind != "search" for operation in pattern[number - 16:number])
+
+
+def test_one_bit_neighbours_reach_every_pass_device():
+    """Over both backgrounds every row meets a one-bit mismatch in every bit with the stored bit 0 and 1."""
+    pattern = expected_pattern()
+    seen = set()
+    for background in (0, 1):
+        stored = {operation.address: operation.value for operation in pattern[66 * background:66 * background + 16]}
+        for operation in pattern[66 * background + 32:66 * background + 66]:
+            for row, word in stored.items():
+                difference = word ^ operation.value
+                if difference and difference & (difference - 1) == 0:
+                    bit = difference.bit_length() - 1
+                    seen.add((row, bit, word >> bit & 1))
+    assert len(seen) == 16 * 16 * 2
 
 
 def test_crossings_known_ramp():
@@ -127,7 +155,9 @@ def test_crossings_known_ramp():
 def test_good_run(good):
     result = check(good, VDD)
     assert result.errors == 0, result.notes
-    assert result.operations == 168
+    assert result.operations == 180
+    assert len(result.records) == 180
+    assert all(record.settle_ns == pytest.approx(RESULT, abs=STEP) for record in result.records if record.operation.kind != "write")
     assert result.margin_ns == pytest.approx(GOOD_MARGIN, abs=STEP)
 
 
@@ -145,12 +175,12 @@ def test_double_rail():
 
 def test_missing_operation():
     result = check(run(skip=100), VDD)
-    assert result.operations == 167
+    assert result.operations == 179
     assert result.errors >= 1
 
 
-@pytest.mark.parametrize("pass_rise", [168, None])
-def test_pass_early_or_never(pass_rise):
+@pytest.mark.parametrize("pass_rise", [180, 182, None])
+def test_pass_early_late_or_never(pass_rise):
     result = check(run(pass_rise=pass_rise), VDD)
     assert result.errors == 1
     assert "PASS" in result.notes[0]
@@ -177,7 +207,7 @@ def test_main_prints_figures(tmp_path, good, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     assert main([]) == 0
     printed = capsys.readouterr().out
-    assert "errors = 0" in printed and "operations = 168" in printed and "capture_margin_ns = 1.3" in printed
+    assert "errors = 0" in printed and "operations = 180" in printed and "capture_margin_ns = 1.3" in printed
 
 
 def test_raw_round_trip(tmp_path, good):
@@ -207,3 +237,11 @@ def test_garbled_file(tmp_path, good, damage):
 def test_run_too_short():
     with pytest.raises(CheckError, match="ends before"):
         check(run(cycles=150), VDD)
+
+
+def test_piece_of_run():
+    result = check(run(cycles=40), VDD, whole=False)
+    assert result.errors == 0, result.notes
+    assert result.operations == 36
+    assert [record.outputs for record in result.records[32:34]] == [(0xAAAA, 0x5555), (0x5555, 0xAAAA)]
+    assert result.records[16].outputs == (0x5555,)

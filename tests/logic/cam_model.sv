@@ -15,16 +15,19 @@ module cam_model (
 
   localparam int NONE = 0;
   localparam int STUCK_BIT = 1;
-  localparam int OPEN_MS_FIRST = 2;
-  localparam int OPEN_MS_LAST = 3;
-  localparam int DECODER_A1 = 4;
-  localparam int DOUBLE_RAIL = 5;
+  localparam int OPEN_MS = 2;
+  localparam int OPEN_PASS_SLB = 3;
+  localparam int OPEN_PASS_SL = 4;
+  localparam int DECODER_A1 = 5;
+  localparam int DOUBLE_RAIL = 6;
 
   // latch opening and result delays after CLK fall
   localparam real OPEN_NS = 0.2;
   localparam real RESULT_NS = 1.3;
 
   int fault = NONE;
+  int fault_row = 0;
+  int fault_bit = 0;
   logic [15:0] memory [16];
 
   initial begin
@@ -39,13 +42,19 @@ module cam_model (
     return fault == DECODER_A1 ? {address[3:2], 1'b0, address[0]} : address;
   endfunction
 
+  // A mismatching bit conducts from ML to SML only through its match device and the pass
+  // device that the key selects: SLB passes Q to G when the key bit is 0, SL passes QB when it is 1.
   function automatic logic [15:0] differs(input int row, input logic [15:0] key);
     logic [15:0] bits;
     bits = memory[row] ^ key;
-    if (fault == OPEN_MS_FIRST && row == 2)
-      bits[0] = 1'b0;
-    if (fault == OPEN_MS_LAST && row == 11)
-      bits[15] = 1'b0;
+    if (row == fault_row) begin
+      if (fault == OPEN_MS)
+        bits[fault_bit] = 1'b0;
+      if (fault == OPEN_PASS_SLB && !key[fault_bit])
+        bits[fault_bit] = 1'b0;
+      if (fault == OPEN_PASS_SL && key[fault_bit])
+        bits[fault_bit] = 1'b0;
+    end
     return bits;
   endfunction
 

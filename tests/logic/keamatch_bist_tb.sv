@@ -4,10 +4,11 @@ module keamatch_bist_tb;
 
   localparam real PERIOD_NS = 5.0;
   localparam real TREE_NS = 0.3;
-  localparam int PASS_CYCLE = 169;
+  localparam int PASS_CYCLE = 181;
   localparam int WRITES = 48;
-  localparam int READS = 80;
-  localparam int SEARCHES = 40;
+  localparam int READS = 48;
+  localparam int SEARCHES = 84;
+  localparam int FAULT_ROW = 9;
 
   logic        clk = 1'b1;
   logic        sequencer_clk;
@@ -32,6 +33,7 @@ module keamatch_bist_tb;
 
   int passed = 0;
   int failed = 0;
+  int misses = 0;
 
   always #(PERIOD_NS / 2) clk = ~clk;
   assign #(TREE_NS) sequencer_clk = clk;
@@ -80,13 +82,15 @@ module keamatch_bist_tb;
   endtask
 
   // the tester strobes PASS during the cycles before and after rise PASS_CYCLE
-  task automatic run_pattern(input string name, input int fault);
+  task automatic run_pattern(input string name, input int fault, input int row = 0, input int bit_index = 0);
     logic early;
     logic late;
     logic early_rise;
     logic stays;
 
     core.fault = fault;
+    core.fault_row = row;
+    core.fault_bit = bit_index;
     reset_sequencer();
 
     early_rise = 1'b0;
@@ -108,6 +112,10 @@ module keamatch_bist_tb;
                    && writes == WRITES && reads == READS && searches == SEARCHES,
              $sformatf("PASS before %b at %b, stays %b, early %b, %0d writes %0d reads %0d searches",
                        early, late, stays, early_rise, writes, reads, searches));
+    end else if (!early_rise && early === 1'b0 && late === 1'b1) begin
+      // an injection that the pattern lets through stays in the list and fails the run
+      misses++;
+      report(name, 1'b0, "MISS, the pattern passes with this fault");
     end else begin
       report(name, !early_rise && early === 1'b0 && late === 1'b0 && stays,
              $sformatf("PASS before %b at %b, stays %b", early, late, stays));
@@ -158,12 +166,23 @@ module keamatch_bist_tb;
     run_user("user mode");
     run_pattern("good core", core.NONE);
     run_pattern("stuck bit", core.STUCK_BIT);
-    run_pattern("open MS in bit 0", core.OPEN_MS_FIRST);
-    run_pattern("open MS in bit 15", core.OPEN_MS_LAST);
+    run_pattern("open MS in row 2 bit 0", core.OPEN_MS, 2, 0);
+    run_pattern("open MS in row 11 bit 15", core.OPEN_MS, 11, 15);
     run_pattern("decoder ignores A[1]", core.DECODER_A1);
     run_pattern("both rails raised", core.DOUBLE_RAIL);
+
+    // every compare device of one row, one open device at a time
+    for (int b = 0; b < 16; b++)
+      run_pattern($sformatf("open MS in row %0d bit %0d", FAULT_ROW, b), core.OPEN_MS, FAULT_ROW, b);
+    for (int b = 0; b < 16; b++)
+      run_pattern($sformatf("open SLB pass device in row %0d bit %0d", FAULT_ROW, b), core.OPEN_PASS_SLB, FAULT_ROW, b);
+    for (int b = 0; b < 16; b++)
+      run_pattern($sformatf("open SL pass device in row %0d bit %0d", FAULT_ROW, b), core.OPEN_PASS_SL, FAULT_ROW, b);
+
     run_pattern("good core again", core.NONE);
 
+    if (misses != 0)
+      $display("%0d injected faults missed by the pattern", misses);
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0)
       $fatal(1);
