@@ -5,7 +5,7 @@
 * 1.2 uA over 21 um puts grep where a cell's g sits one reset phase after a key change
 Xpass VDD VDD grep VSS sky130_fd_pr__nfet_01v8_lvt w=21 l=0.55 ad=6.09 as=6.09 pd=42.58 ps=42.58
 
-* replica match devices, eight in series to keep the static current near 5 uA
+* replica match devices, eight in series to keep the static current near 5 uA at tt
 Xms0 BIAS grep s1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xms1 s1 grep s2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xms2 s2 grep s3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -18,7 +18,7 @@ Xms7 s7 grep VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.55 ad=0.1218 as=0.12
 * diode of the rows' chargers and comparator tails
 Xdio BIAS BIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* threshold divider hung from the replica node, so both thresholds follow g
+* threshold divider hung from the replica node, taps at 0.55 and 0.11 of it, so both thresholds follow g
 Xra0 grep ra1 VSS sky130_fd_pr__res_high_po w=0.35 l=93.6
 Xra1 ra1 ra2 VSS sky130_fd_pr__res_high_po w=0.35 l=93.6
 Xra2 ra2 ra3 VSS sky130_fd_pr__res_high_po w=0.35 l=93.6
