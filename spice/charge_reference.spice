@@ -32,8 +32,11 @@ Xrc0 VMISS rc1 VSS sky130_fd_pr__res_high_po w=0.35 l=57.2
 Xrc1 rc1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=57.2
 
 * decoupling against the kick of sixteen rows
-Xcbias VDD BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* the chargers' drains swing rail to rail at SEARCH rise and pull BIAS through their gate overlap
+Xcbias VDD BIAS VDD VDD sky130_fd_pr__pfet_01v8 w=70 l=10 ad=20.3 as=20.3 pd=140.58 ps=140.58
 Xchit VHIT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 Xcmiss VMISS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* vmiss is too low to invert an n-channel gate, so its MOS share sits on a p-channel gate to VDD
+Xcmissp VDD VMISS VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 .ends charge_reference
