@@ -30,7 +30,7 @@ Xmclr miss enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 
 * hit comparator, ML against VHIT
 * wide tail and wide lvt inputs because the pair sits near VDD at ss_cold
-Xht ht1 BIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xht ht1 BIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xhts ht enb ht1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * offset 10.7 mV one sigma: 30 instances with the kit's mismatch at tt, ML ramped at 100 mV/ns
 Xhip ha ML ht VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
