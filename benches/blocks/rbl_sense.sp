@@ -11,8 +11,8 @@ Cwire RBL VSS 1.6f
 
 * next stage: an output latch input and its wire
 .subckt latch_input D VDD VSS
-Xinp dn D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xinn dn D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xset x D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xclear x D VDD VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.0945 as=0.0945 pd=0.93 ps=0.93
 Cwire D VSS 5f
 .ends latch_input
 
