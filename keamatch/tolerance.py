@@ -134,8 +134,9 @@ def start(bench, corner, label, parameters, out):
 
 def finish(label, process, out, bench):
     # the bench's own post script may refuse a piece of a run, so the exit status alone decides nothing
-    output, _ = process.communicate()
-    (out / "signoff.log").write_text(output)
+    if process is not None:
+        output, _ = process.communicate()
+        (out / "signoff.log").write_text(output)
     folder = run_folder(out, bench)
     log_path = folder / "run.log"
     if not log_path.exists():
@@ -151,6 +152,10 @@ def main(argv=None):
     parser.add_argument("--out", default="build/tolerance")
     parser.add_argument("--time-ps", type=float, default=20.0, help="largest accepted change of a settling time")
     parser.add_argument("--relative", type=float, default=0.01, help="largest accepted relative change of a figure")
+    parser.add_argument("--try", dest="trial", action="append", default=[], metavar="NAME=VALUE",
+                        help="run the chosen side with this setting in place of the deck's")
+    parser.add_argument("--keep-reference", action="store_true",
+                        help="reuse a finished reference run of the same bench and corner")
     arguments = parser.parse_args(argv)
     bench = arguments.bench
 
@@ -165,11 +170,17 @@ def main(argv=None):
         if "rusage" not in text:
             raise ToleranceError(f"{deck} prints no rusage lines")
 
+        trial = dict(setting.split("=", 1) for setting in arguments.trial)
+        if any(name not in REFERENCE for name in trial):
+            raise ToleranceError(f"--try takes only {', '.join(REFERENCE)}")
         piece = PIECES.get(bench, {})
         processes = {}
         for label in SETTINGS:
             out = Path(arguments.out) / bench / arguments.corner / label
-            parameters = piece | (REFERENCE if label == "reference" else {})
+            if label == "reference" and arguments.keep_reference:
+                processes[label] = (None, out)
+                continue
+            parameters = piece | (REFERENCE if label == "reference" else trial)
             processes[label] = (start(bench, arguments.corner, label, parameters, out), out)
         runs = [finish(label, process, out, bench) for label, (process, out) in processes.items()]
 
@@ -185,7 +196,8 @@ def main(argv=None):
         return 1
 
     piece_text = ", ".join(f"{name} {value}" for name, value in piece.items()) or "whole run"
-    print(f"\n{bench} at {arguments.corner} ({piece_text}): chosen settings against reltol 1e-4 without bypass\n")
+    chosen_text = ", ".join(f"{name} {value}" for name, value in trial.items()) or "the deck's settings"
+    print(f"\n{bench} at {arguments.corner} ({piece_text}): {chosen_text} against reltol 1e-4 without bypass\n")
     print(f"{'':<48} {'chosen':>24} {'reference':>24}")
     for run_name, key, form in (("transient CPU-s", "cpu_s", "{:.1f}"), ("Newton iterations", "iterations", "{:.0f}"),
                                 ("time points", "points", "{:.0f}")):
