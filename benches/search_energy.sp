@@ -97,7 +97,8 @@ Xlb14 matchb14 0 0 vbench vbench nb14 sky130_fd_sc_hd__buf_1
 Xlb15 matchb15 0 0 vbench vbench nb15 sky130_fd_sc_hd__buf_1
 
 .save i(vsl) i(vcell) i(vsense) i(vreference) i(vclock) i(vlatch) v(clk) v(se) v(xcore.search0) v(xcore.search15) v(match0) v(matchb0)
-.option klu method=gear
+* bypass moves no figure by more than 0.6% against the same run without it; against reltol 1e-4 the groups differ by at most 1.4%
+.option klu method=gear bypass=1
 .tran 20p {last_search} 0 100p
 
 * charge of each group over the searches, in fJ per bit per search
