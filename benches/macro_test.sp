@@ -244,7 +244,7 @@ xbpass pass_dac 0 0 vdd vdd pass sky130_fd_sc_hd__buf_2
 + v(match11) v(match12) v(match13) v(match14) v(match15) v(matchb0) v(matchb1) v(matchb2) v(matchb3) v(matchb4)
 + v(matchb5) v(matchb6) v(matchb7) v(matchb8) v(matchb9) v(matchb10) v(matchb11) v(matchb12) v(matchb13) v(matchb14)
 + v(matchb15)
-* simulator settings, checked against a reltol 1e-4 run by make tolerance BENCH=macro_test
+* simulator settings, compared with a reltol 1e-4 run without bypass by make tolerance BENCH=macro_test
 .param relative_tolerance=5e-3 device_bypass=1
 .option klu method=gear reltol={relative_tolerance} bypass={device_bypass}
 .tran 40p {cycles*period} 0 400p
