@@ -8,7 +8,7 @@ BUILD := build
 JOBS ?= $(shell cores=$$(nproc); slots=$$(awk '/MemTotal/ {print int($$2 / 4500000)}' /proc/meminfo); \
 	[ $$slots -lt 1 ] && slots=1; [ $$slots -lt $$cores ] && echo $$slots || echo $$cores)
 
-.PHONY: all rtl core stimulus logic-test unit-test test macro-tt tolerance disturb clean
+.PHONY: all rtl core stimulus logic-test unit-test test macro-tt tolerance disturb crossings key-lead clean
 
 all: rtl core stimulus
 
@@ -65,8 +65,17 @@ CORNER ?= tt
 tolerance: rtl $(PACKAGES)
 	$(PYTHON) -m keamatch.tolerance $(BENCH) --corner $(CORNER)
 
+# outside CI: the key-change disturb bench at tt and the three corners that stress it
 disturb:
-	signoff sim signoff/keamatch.toml disturb --corner tt
+	for corner in tt fs_cold sf_hot ff_hot; do signoff sim signoff/keamatch.toml disturb --corner $$corner || exit 1; done
+
+# outside CI: G of the first search at ss_cold with the key led by one reset phase and by 30 ns
+key-lead: rtl $(PACKAGES)
+	signoff sim signoff/keamatch.toml search_row --corner ss_cold --at idle_ns=0,26
+
+# outside CI: each block's shortest bench at the crossings of the supply and temperature ranges
+crossings: rtl $(PACKAGES)
+	benches/crossings/run.sh
 
 clean:
 	rm -rf $(BUILD)/rtl $(BUILD)/logic

@@ -7,7 +7,7 @@ Search decisions of one word row under mismatch, a one-bit mismatch after idle, 
 .save v(search) v(match) v(matchb) v(vrow) i(vsa)
 
 .control
-tran 10p 36.5n 0 40p
+tran 10p $&stop_time 0 40p
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

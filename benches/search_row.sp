@@ -5,7 +5,7 @@ Search path of one word row, a one-bit mismatch after idle, all-match, and one-b
 .save v(vhit) v(vmiss) v(xreference.grep)
 
 .control
-tran 10p 36.5n 0 10p
+tran 10p $&stop_time 0 10p
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

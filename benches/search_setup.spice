@@ -7,6 +7,11 @@
 .param vdd=1.8
 .param reset=4n evaluate=5n cycle={reset+evaluate} edge=100p
 
+* idle_ns delays every search after the first key change, so the first search's key leads it by reset + idle
+.param idle_ns=0
+.param idle={idle_ns*1e-9}
+.csparam stop_time={4*cycle+idle+0.5n}
+
 * gear integration keeps the supply currents free of trapezoidal ringing
 .option method=gear klu
 
@@ -16,13 +21,13 @@ Vsa vsa 0 {vdd}
 Vbuf vbuf 0 {vdd}
 
 * search rises at the end of each reset phase
-Vsearch search_in 0 PULSE(0 {vdd} {reset} {edge} {edge} {evaluate-edge} {cycle})
+Vsearch search_in 0 PULSE(0 {vdd} {reset+idle} {edge} {edge} {evaluate-edge} {cycle})
 Xsearch search_in 0 0 vbuf vbuf search sky130_fd_sc_hd__buf_4
 Xsearchload search_in 0 0 vbuf vbuf search_load sky130_fd_sc_hd__buf_4
 
 * stored word b4d2, keys 34d2 b4d2 b4d3 34d2 from the start of each reset phase
 * the key before the first search is the stored word, so the first search is a one-bit mismatch after the longest idle
-Vk0 k0_in 0 PWL(0 0 {2*cycle} 0 {2*cycle+edge} {vdd} {3*cycle} {vdd} {3*cycle+edge} 0)
+Vk0 k0_in 0 PWL(0 0 {2*cycle+idle} 0 {2*cycle+idle+edge} {vdd} {3*cycle+idle} {vdd} {3*cycle+idle+edge} 0)
 Vk1 k1_in 0 {vdd}
 Vk2 k2_in 0 0
 Vk3 k3_in 0 0
@@ -37,7 +42,7 @@ Vk11 k11_in 0 0
 Vk12 k12_in 0 {vdd}
 Vk13 k13_in 0 {vdd}
 Vk14 k14_in 0 0
-Vk15 k15_in 0 PWL(0 {vdd} {edge} 0 {cycle} 0 {cycle+edge} {vdd} {3*cycle} {vdd} {3*cycle+edge} 0)
+Vk15 k15_in 0 PWL(0 {vdd} {edge} 0 {cycle+idle} 0 {cycle+idle+edge} {vdd} {3*cycle+idle} {vdd} {3*cycle+idle+edge} 0)
 Xkey0 k0_in 0 0 vbuf vbuf k0 sky130_fd_sc_hd__buf_2
 Xkey1 k1_in 0 0 vbuf vbuf k1 sky130_fd_sc_hd__buf_2
 Xkey2 k2_in 0 0 vbuf vbuf k2 sky130_fd_sc_hd__buf_2

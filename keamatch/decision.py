@@ -185,8 +185,8 @@ def report(results, compare_nodes=False):
             lines += [f"delay_ns = {1e9 * case.delay_s:.6g}", f"delay_{case.name}_ns = {1e9 * case.delay_s:.6g}",
                       f"charge_current_ua = {1e6 * case.charge_current_a:.6g}"]
         if compare_nodes:
-            lines += [f"g_v = {case.compare_node_v:.6g}", f"sml_peak_v = {case.sml_peak_v:.6g}",
-                      f"g_replica_v = {case.replica_v:.6g}"]
+            lines += [f"g_v = {case.compare_node_v:.6g}", f"g_{case.name}_v = {case.compare_node_v:.6g}",
+                      f"sml_peak_v = {case.sml_peak_v:.6g}", f"g_replica_v = {case.replica_v:.6g}"]
             if RIGHT_RAIL[case.name] == "matchb":
                 lines.append(f"replica_minus_g_v = {case.replica_v - case.compare_node_v:.6g}")
             optional = (("ml_minus_sml_v", case.ml_minus_sml_v), ("race_margin_v", case.race_margin_v),

@@ -114,6 +114,15 @@ def test_first_search_is_judged_as_a_mismatch():
     assert not decision.judge(table, ["match"] + CASES, 3.6e-9)[0].right
 
 
+def test_each_case_prints_its_own_compare_node():
+    table = waveforms((None, 1.2e-9, 0), (1.0e-9, None, 0), (None, 1.5e-9, 0), (None, 1.5e-9, 0))
+    found = figures(decision.report(decision.judge(table, ["first_search"] + CASES, 3.6e-9, compare_nodes=True), compare_nodes=True))
+    assert found["g_first_search_v"] == [pytest.approx(0.81)]
+    assert found["g_match_v"] == [pytest.approx(0.92)]
+    assert found["g_miss_first_v"] == [pytest.approx(0.93)]
+    assert found["g_miss_last_v"] == [pytest.approx(0.84)]
+
+
 def test_missing_threshold_fails_only_with_compare_nodes():
     table = waveforms((1e-9, None, 0), (None, 1e-9, 0), (None, 1e-9, 0))
     del table["vmiss"]
