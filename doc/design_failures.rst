@@ -72,3 +72,53 @@ Wrong decisions under mismatch
 ------------------------------
 
 The first 30-sample mismatch runs gave 17 wrong decisions at sf_hot, 6 at ss_cold and 3 at fs_cold. At sf_hot the all-match decision is slow (2.15 ns without mismatch), and mismatch pushes it past the 3.6 ns deadline. At the cold corners a one-bit mismatch sometimes raises no rail, most likely because the offset of the miss comparator or of the threshold stack exceeds the margin of SML over the lower threshold (not measured yet). The row stays open (doc/open_rows.rst).
+
+Divider resistors read as plain resistors
+-----------------------------------------
+
+The first threshold divider of the always-on charge_reference was written with an R prefix, and ngspice read each kit resistor as a plain resistor with a model named VSS. The resistors are now X instances of sky130_fd_pr__res_high_po.
+
+Comparators slow out of their off state
+---------------------------------------
+
+The first switched comparators, with 1 x 1 um lvt mirror loads at about 1 uA, took more than 1 ns to leave their off state once SEARCH rose, so ML ran past VHIT before MATCHB rose in a one-bit mismatch. Smaller mirror loads and larger tails fixed it.
+
+Keeper fight at the decision
+----------------------------
+
+A 0.42/0.5 um keeper on a decision node fought the set device and drew a 90 uA spike at every decision. The keepers are now 4 um long.
+
+Hit comparator starved at ss_cold
+---------------------------------
+
+At 1.62 V and -40 C the hit comparator's tail node sat within 0.2 to 0.3 V of VDD, so all-match decisions came after the 3.6 ns deadline. The hit comparator's inputs were widened to 4/0.5 um and its tail to 16 um, which brought the all-match decision at ss_cold to 2.69 ns.
+
+BIAS kicked by the chargers
+---------------------------
+
+The sixteen chargers' drains swing rail to rail at SEARCH rise and couple into BIAS through their gate overlap, which kicked BIAS by 36 mV at ff_hot. A larger MOS decoupling capacitor on BIAS brought it to 23 mV, still above the 20 mV budget (doc/open_rows.rst).
+
+Supply current decays slowly after the decision
+-----------------------------------------------
+
+The sense amplifier's supply current 1 ns after the decision is 0.3 to 1.65 uA in search_row, above the 0.5 uA target, and up to 2.7 uA in one search_mc sample at ff_hot. The switch nodes behind the charger and the comparator tails recharge to VDD through the BIAS-gated devices after the choke. Moving the switches to the VDD side would stop it, at the cost of a larger BIAS kick. It is not fixed (doc/open_rows.rst).
+
+Pass-gate output latch stuck at mid-rail
+----------------------------------------
+
+The first output latch with one clocked pass device and a plain keeper could not overpower its keeper, so its node stuck at 0.42 V and Q never fell. A DC check at fs_cold showed that a keeper long enough to lose would need L = 2 um. The latch now sets directly from its return-to-zero input and clears through one clocked p-channel device in series with a data-gated one, against a keeper whose n-channel side is starved by a long device, and it reaches at least 0.84 VDD at every corner.
+
+Stored words lost with node sets
+--------------------------------
+
+Starting search_energy from ``.nodeset`` values on the storage nodes instead of ``.ic`` cut its operating point from about 14 to 7 minutes, but 128 of the 256 cells settled in the wrong state during gmin stepping. The bench keeps ``.ic``.
+
+Whole-core runs killed for memory
+---------------------------------
+
+Whole-core runs hold about 3.7 to 4 GB each. Several runs at once, and once a mismatch run that started one ngspice process per core beside them, exhausted the 23 GB and the kernel killed the newest whole-core runs. Runs on this machine keep to five whole-core processes at a time, which ``make test`` already does through its job count.
+
+Output latch stuck high at sf and -40 C
+---------------------------------------
+
+The crossing run (``make crossings``) found that at sf, 1.62 V and -40 C the output latch never cleared: its two p-channel devices in series could not overcome the keeper's n-channel side, which the fast n-channel devices of that corner made strong, so an output once high stayed high. The starving device of the keeper was lengthened from 3 to 8 um. The latch then clears 1.13 ns after CLK falls at that crossing and 1.05 ns at ss_cold, and holds at every corner. The case stays as a row of the crossing configuration.

@@ -11,9 +11,9 @@ Xmoutp Q x VDD VDD sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=
 Xmoutn Q x VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * keeper with minimum gates on q; the long n-channel device, gate on vdd, starves the side
-* that the clocked pull-up must overcome (x at 0.84 vdd or more against it at fs_cold)
+* that the clocked pull-up must overcome. At L = 3 um the clear lost to it at sf, 1.62 V and -40 C
 Xmkeepp x Q VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmkeepn x Q starve VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.063 pd=1.42 ps=0.72
-Xmstarve starve VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.063 as=0.1218 pd=0.72 ps=1.42
+Xmstarve starve VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.063 as=0.1218 pd=0.72 ps=1.42
 
 .ends out_latch
