@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any circuit was designed, and again later by reading the plan and the specification. Every finding below changed the plan or the benches. No limit of the specification was eased for any of them. The last column names the run that shows each finding closed, or the step that will bring that run.
+The plan was reviewed before any circuit was designed (R1 to R10) and again after the first cut had run at every corner (R11 to R23). The benches and the user port were also reviewed against the plan (S1 and S2). Every finding changed the plan, a circuit or a bench, and no limit of the specification was eased for any of them. The last column names the run that shows each finding closed, or the step that will bring that run.
 
 Findings of the first review
 ----------------------------
@@ -19,12 +19,12 @@ Findings of the first review
      - At ss_cold and fs_cold with a one-bit mismatch in bit 15, minimum lvt pass devices leave the compare node G near 0.8 V, so MS has almost no overdrive, SML stays near ground and the row decides match.
      - fatal
      - Pass devices and MS are nfet_01v8_lvt with a long channel, where the reverse short-channel effect lowers the threshold. The ML charge current comes from charge_reference, a replica of one conducting compare path, so I_chg x R_MS tracks over corners.
-     - search_row at every corner prints G, the SML peak and ML minus SML at the decision (``signoff run``). search_mc runs 30 samples at fs_cold and ss_cold. The 300-sample margin run over all 16 bits comes with the second step.
+     - search_row at every corner prints G, the SML peak and ML minus SML at the decision (``signoff run``). search_mc runs 30 samples at every corner. The 300-sample margin run over all 16 bits is not built yet and is listed in signoff/pending.
    * - R2
      - The kit's sf section is fast n-channel and slow p-channel. The first plan's sf_cold write corner was the easiest write, and slow n-channel at -40 C was in no corner.
      - serious
      - The skew corners are fs_cold (1.62 V, -40 C) and sf_hot (1.62 V, 85 C).
-     - Every search and macro row runs at fs_cold and sf_hot. The datasheet table of compare-device thresholds per corner comes with the third step.
+     - Every search and macro row runs at fs_cold and sf_hot. The datasheet table of compare-device thresholds per corner comes with the model and the datasheet.
    * - R3
      - The falling clock edge that captured results also reset them. With 0.15 to 0.3 ns of routed clock latency at the sequencer, a good die captured both rails low.
      - serious
@@ -33,13 +33,13 @@ Findings of the first review
    * - R4
      - Stored words differing from every key by 0 or 16 bits hide an open MS, a sense amplifier blind to one conducting MS, and a decoder that ignores an address bit. No read followed the searches.
      - serious
-     - Each background is written, read, searched with every word, searched with bit 0 and bit 15 flipped, and read again. An address pass writes sixteen different words and reads them back (168 operations).
-     - macro_test runs the whole pattern at every corner. The fault-injection run in logic_bench comes with the model.
+     - Each background is written, read, and searched with both of its words and with keys one bit away from them in every bit. An address pass writes sixteen different words, searches with each and reads them back (180 operations since R17 and R21).
+     - macro_test runs the whole pattern at every corner. ``make logic-test`` injects an open match device and open pass devices into its behavioural model. The injections into the real-number model in logic_bench come with the model.
    * - R5
      - SL and SLB both high during a key change join Q to QB through G and can disturb the stored bit.
      - serious
      - sl_driver is break-before-make. The storage-node bump on a key change is budgeted at 0.3 V.
-     - ``make disturb`` toggles the key 100 times through the real driver and prints the smallest storage-node margin. macro_test reads back after every search pass.
+     - ``make disturb`` toggles the key 100 times through the real driver at tt, fs_cold, sf_hot and ff_hot and prints the smallest storage-node margin, recorded in doc/outside_ci.rst. macro_test reads every address word back after the address pass has searched with each.
    * - R6
      - After MATCHB rose, ML ran on until MATCH also rose, and benches judged only the first rail.
      - serious
@@ -49,7 +49,7 @@ Findings of the first review
      - G charges through a source follower and creeps by about 65 mV a decade. A bench with a 30 ns key lead or an operating point reads G far too high.
      - serious
      - Budgets are taken at SEARCH rise with the key changed at the start of the preceding reset phase through the real sl_driver.
-     - search_row and search_mc change the key at the start of each reset phase. The 30 ns lead comparison run comes with the second step.
+     - search_row and search_mc change the key at the start of each reset phase. ``make key-lead`` repeats search_row at ss_cold with the first search's key led by 30 ns instead of one reset phase: G rises from 0.980 to 1.054 V (doc/outside_ci.rst).
    * - R8
      - At 125 MHz and ss_cold the 4 ns evaluate phase had to hold the clock-to-SEARCH delay, the search and the capture.
      - serious
@@ -66,8 +66,86 @@ Findings of the first review
      - The test lasts a fixed number of cycles from reset release. PASS is low until then and rises only with no error.
      - macro_test counts a wrong PASS at either strobe as an error. The PASS timing check against the model in logic_bench comes with the model.
 
-Findings of the second review
------------------------------
+Findings after the first cut ran
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R11
+     - The first searches after a long run of writes and reads raised no rail (macro_test at 200 MHz and tt, 4 errors), because charge_reference ran only while SEARCH was high and held BIAS on a floating node between searches.
+     - fatal
+     - charge_reference is on whenever VDD is up. BIAS, VHIT and VMISS are driven static nodes with kit decoupling capacitors, and no node of the sense path is sampled or held.
+     - The first search of search_row, a one-bit mismatch from the operating point with SEARCH low, is judged at every corner (``signoff run``). macro_test runs at 125 MHz at every corner and at 200 MHz at tt.
+   * - R12
+     - Each first-cut sense amplifier spent about 340 fJ a search in static comparator tails, a per-row threshold stack, the charger and crowbar current in its decision logic.
+     - serious
+     - Shared static thresholds replace the per-row stack. The comparators and the charger conduct only from SEARCH rise to the decision, and the comparator outputs reach the decision logic through stages that switch cleanly.
+     - search_energy prints the sense amplifiers and the charger as groups of their own (``signoff run``, tt).
+   * - R13
+     - Energy outside the rows was not budgeted. The 48 output latches and their clocks took 5.4 fJ per bit per search, and the idle core 980 fJ a cycle.
+     - serious
+     - Every group has a budget. Each output latch puts one device on one shared clock driver.
+     - search_energy has one supply source per group, prints each group and the idle energy per cycle (``signoff run``, tt).
+   * - R14
+     - 30 mismatch samples gave 17, 6 and 3 wrong decisions at sf_hot, ss_cold and fs_cold, with each row's thresholds from its own stack of small devices.
+     - serious
+     - Thresholds are shared, so only the comparators' offsets vary from row to row, with margins of 6 sigma to the SML peak, to ML at the miss decision and to the all-match SML rise, and an offset of at most 12 mV.
+     - search_mc, 30 samples at every corner (``signoff run``). The 300-sample run over all 16 bits that prints each margin in sigma is not built yet and is listed in signoff/pending.
+   * - R15
+     - A whole CI run took about 350 CPU-minutes, which does not fit CI's 120 minutes on two cores.
+     - serious
+     - Each bench has a CPU budget. Simulator options that cut device evaluation are adopted only after the bench's figures match a reltol 1e-4 run.
+     - ``make tolerance BENCH=macro_test`` compares a whole-core bench with a reltol 1e-4 run over a piece of the pattern, recorded in doc/simulation.rst. README.md records each bench's CPU time from the CI run. The CPU budget is not met (doc/open_rows.rst).
+   * - R16
+     - search_mc repeated about a hundred lines of search_row, so a fix to one bench could miss the other.
+     - minor
+     - Both benches take the row, drivers, loads and stimulus from benches/search_setup.spice.
+     - The two decks include that file, and ``duplicates`` finds no repeated block between them.
+   * - R17
+     - The pattern made a one-bit mismatch only in bits 0 and 15, and never searched the address words.
+     - serious
+     - Each background is searched with both of its words and with keys one bit away from them in every bit, and the address pass searches with each of its words before its final read.
+     - ``make logic-test`` injects an open match device at each bit of one row into its behavioural model. macro_test runs the whole pattern at every corner.
+   * - R18
+     - ``make test`` stopped at once on a fresh machine because only .ci/run installed the Python packages.
+     - serious
+     - ``make test`` and ``make macro-tt`` install the Python packages they import, and .ci/run adds only system packages.
+     - .ci/run calls ``make test`` after installing only system packages (CI on a clean clone).
+   * - R19
+     - The miss and hit offsets act on one race, so a design meeting a per-comparator hit margin could tie at 2.7 sigma.
+     - serious
+     - One race-margin budget, VHIT minus ML when MATCHB rises, at least 6 x sqrt(sigma_hit^2 + a^2 sigma_miss^2 + sigma_cell^2) plus the kick.
+     - search_row prints the race margin and a for each mismatch case at every corner (doc/open_rows.rst gives them against the budget, which is not met at tt, ff_hot and sf_hot). The race margin in sigma from a joint 300-sample draw waits for the margin run listed in signoff/pending.
+   * - R20
+     - An always-on replica whose compare node nothing pulls down sits 0.15 to 0.4 V above a cell's G and overstates the charge current most at fs_cold.
+     - serious
+     - The replica's compare node carries a defined pull-down current that puts it within 50 mV of a cell's G at SEARCH rise.
+     - search_row prints the replica's compare node beside a cell's G at SEARCH rise at every corner.
+   * - R21
+     - Searching only with 0x5555 one bit away makes each pass device of only one polarity the single mismatch, so half of them were never tested.
+     - serious
+     - Each background also searches with 0xAAAA one bit away in every bit. The pattern has 180 operations and PASS is sampled at cycle 181.
+     - ``make logic-test`` injects an open pass device of each polarity at every bit of one row.
+   * - R22
+     - The revised energy budget cut groups that no change touched and put the latches below their floor, so the true total was 17.9 to 19.5 fJ.
+     - serious
+     - The budget names each change it counts on and carries the latch data at 1.4 fJ per bit, for 14.8 in all.
+     - search_energy prints each group beside its budget (``signoff run``, tt).
+   * - R23
+     - Seven macro runs at about 15 CPU-s per simulated cycle alone exceed the CPU budget of a whole CI run.
+     - serious
+     - macro_test is budgeted at 6 CPU-s per simulated cycle through bypass, defined starting states and fewer devices.
+     - README.md lists the CPU time of the seven macro runs, the faults and the whole CI run. The 6 CPU-s per cycle budget is not met (doc/open_rows.rst).
+
+Findings on the benches and the user port
+-----------------------------------------
 
 .. list-table::
    :header-rows: 1

@@ -1,79 +1,151 @@
-Rows not met
-============
+Rows and budgets not met
+========================
 
-The rows below are missed on the first cut. Each attempt is recorded with what was changed and what it gave. Every figure is from the schematic with estimated wire loads.
+Each entry gives the best figure, the run that made it and every attempt with what it gave. Every figure is from the schematic with estimated wire loads, and the word row is not drawn yet.
 
 Search energy
 -------------
 
-``signoff sim signoff/keamatch.toml search_energy --corner tt`` gives 40.5 fJ per bit per search against the limit of 16 fJ. A split-supply copy of the search_row deck at tt (one row, 8 ns evaluate phase) puts about 340 fJ per row and search into the sense amplifier: the two comparator tails 120 to 133 fJ, the ML charger 43 to 84 fJ, the threshold stack 31 to 58 fJ and the decision logic 90 to 100 fJ. The search-line drivers and charge_reference come to 1 to 2 fJ per bit. About 18 fJ per bit lies outside the row and has not been broken down yet (clock and SEARCH gating, 48 output latches, decoder clock load and leakage).
+``signoff sim signoff/keamatch.toml search_energy --corner tt`` gives 21.87 fJ per bit per search against the specification's 16 fJ. The bench has one supply source per group, and the ML charger is separated by integrating the drain current of each row's charger device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Budget, fJ per bit per search
+     - tt
+   * - Search-line drivers and lines
+     - 5.0
+     - 4.08
+   * - Cells and compare nodes
+     - 1.4
+     - 1.05
+   * - ML charger with ML and SML
+     - 2.0
+     - 2.89
+   * - Sense amplifiers without the charger
+     - 2.3
+     - 8.75
+   * - charge_reference
+     - 0.45
+     - 0.34
+   * - Clock, SEARCH gating, decoder and read precharge
+     - 1.6
+     - 1.73
+   * - Output latches and their clock
+     - 2.0
+     - 3.03
+   * - Total
+     - 14.8
+     - 21.87
+
+The key sequence of the bench changes 7.3 bits a search instead of 8 on average, so the search-line figure is about 9% below what random keys give. With CLK running and no search the core spends 337.5 fJ a cycle (980 fJ on the first cut).
+
+The sense amplifier spends about 140 to 165 fJ per row per search without its charger (budget 37) and 48 to 63 fJ in the charger (budget about 32). Its two comparators need tails of 8 and 16 um to decide at ss_cold within the deadline, and they conduct for the whole decision time.
 
 .. list-table::
    :header-rows: 1
 
    * - Attempt
      - Change
-     - Sense amplifier energy per search (match, miss bit 0, miss bit 15)
      - Result at tt
    * - 1
-     - Comparator tails fed from BIAS (lvt, W = 0.8 and 1.2 um, L = 0.4 um) behind enb switches
-     - 251, 333, 334 fJ
-     - Delays 3.17, 2.78, 2.41 ns. The slower decision let the charger and the stack spend what the tails saved.
+     - First cut: comparator tails fed from BIAS behind enable switches
+     - Sense amplifier 251 to 334 fJ a search, delays 2.4 to 3.2 ns. Not adopted.
    * - 2
-     - Tails fed from BIAS (W = 1.6 and 2.4 um), threshold copy halved with every stack length doubled so the thresholds stay
-     - 205, 258, 260 fJ
-     - Delays 2.35, 1.96, 1.69 ns, all decisions right at tt, ss_cold and fs_cold, but the charge current 1 ns after the decision rose to 1.7 to 3.2 uA at tt and 2.2 to 2.6 uA at ss_cold, over the 2 uA limit. About 34 fJ per bit for the macro.
+     - First cut: wider tails, threshold copy halved
+     - 205 to 260 fJ, charge current 1.7 to 3.2 uA over the 2 uA limit. Not adopted.
    * - 3
-     - As attempt 2 with tails of W = 1.2 and 1.8 um and the threshold copy at W = 1.3 um with stack lengths tripled
-     - 200, 254, 251 fJ
-     - Delays 2.44, 2.02, 1.73 ns, charge current 2.1 to 3.2 uA. Not adopted.
+     - First cut: tails 1.2 and 1.8 um, threshold copy at 1.3 um
+     - 200 to 254 fJ, charge current 2.1 to 3.2 uA. Not adopted.
+   * - 4
+     - Rebuilt sense path: shared static VHIT and VMISS, comparators and charger switched off by the decision, clean set stages, minimum-width compare devices, one clocked device a latch on one clock driver, read precharge idle during searches
+     - 40.5 to 21.56 fJ per bit (adopted)
+   * - 5
+     - Hit comparator tail widened to 16 um for the all-match delay at ss_cold
+     - 21.87 fJ per bit (adopted, needed for ss_cold)
+   * - 6
+     - Output latch: minimum output inverter; keeper p-channel side starved too; n-channel starve device twice as long (block bench at tt)
+     - 34.1, 32.5 and 34.4 fJ per output pulse against 34.4. Not adopted, because the floor is the 10 fF output wire and the next stage.
 
-The attempts ran on copies of the sense amplifier and none was adopted. The next steps are to hold the comparator tail nodes at VDD while the choke is on (the suspected cause of the charge current in attempt 2), to stop the ML charger at the comparator rather than at the latch, and to break down the energy outside the rows.
+The next step is a sense amplifier whose comparators draw a small current until the lines near their thresholds, for example tails that follow ML, and a charger whose switch sits on the VDD side.
 
-Macro test at 125 and 200 MHz
------------------------------
+Race margin
+-----------
 
-``make macro-tt`` (macro_test at tt, 5 ns period) gives 4 errors: operations 32 to 34, the first searches after 32 writes and reads, return no rail or only the match rails in time, and PASS stays low. Every later search and every read passes, and capture_margin_ns is 0.62. At 125 MHz (``signoff run``) the same first search fails at tt (operation 32) and at sf_hot (operation 33), with 2 errors each, while ss_cold, ff_hot and fs_cold pass the whole pattern.
-
-charge_reference conducts only while SEARCH is high and holds BIAS through a transmission gate between searches. Before the first search BIAS has never been driven, and it drifts while it floats, so the first search starts with the ML chargers far from their current. The decisions of the present sense amplifier were tuned with BIAS pulsed in this way, so its thresholds follow the level that BIAS reaches within one search.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Attempt
-     - Change, in a copy of the search_row deck at tt with 2.5 ns reset and evaluate phases
-     - Result
-   * - 1
-     - None, BIAS starting at VDD as after a long float
-     - No rail within the 2.5 ns evaluate phase
-   * - 2
-     - Reference switched on 1.7 ns before SEARCH, as it would be if enabled by SE
-     - No rail within the 2.5 ns evaluate phase with BIAS starting at VDD
-   * - 3
-     - Reference on all the time
-     - The first search decides in 1.19 ns, but the all-match search then takes 5.4 ns at the 8 ns evaluate phase, because the thresholds of the sense amplifier move with the settled BIAS
-
-The fix needs a sense amplifier whose thresholds do not depend on how far BIAS settles within a search, with a reference that runs whenever the macro may search. That redesign is the next step for this row.
-
-Decisions under mismatch
-------------------------
-
-``signoff run signoff/keamatch.toml`` draws 30 mismatch samples of search_mc at each corner. The row holds at tt and ff_hot (no wrong decision) and misses at the three slow corners.
+The plan requires VHIT minus ML when MATCHB rises in a one-bit mismatch to be at least 6 x sqrt(sigma_hit^2 + a^2 sigma_miss^2 + sigma_cell^2) plus the kick. With the comparator offsets measured at 10.7 mV (hit) and 10.0 mV (miss) one sigma and sigma_cell not yet measured (taken as 0, so the shortfall is a lower bound), ``signoff sim signoff/keamatch.toml search_row`` gives:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Wrong decisions
-     - Kind
-   * - sf_hot
-     - 17 of 30 samples
-     - 16 all-match decisions come 3.6 to 4.2 ns after SEARCH, past the 3.6 ns deadline, and one one-bit mismatch in bit 0 raises no rail
+     - Race margin, V
+     - a
+     - Budget with sigma_cell = 0, V
+   * - tt
+     - 0.091 to 0.113
+     - 1.16 to 1.18
+     - about 0.105
    * - ss_cold
-     - 6 of 30
-     - A one-bit mismatch raises no rail within the 5 ns evaluate phase (4 in bit 0, 2 in bit 15)
+     - 0.114 to 0.160
+     - 1.03 to 1.07
+     - about 0.095
+   * - ff_hot
+     - 0.069 to 0.082
+     - 1.39 to 1.40
+     - about 0.120
    * - fs_cold
-     - 3 of 30
-     - A one-bit mismatch raises no rail (2 in bit 0, 1 in bit 15)
+     - 0.098 to 0.140
+     - 0.98 to 1.07
+     - about 0.096
+   * - sf_hot
+     - 0.063 to 0.077
+     - 1.14 to 1.17
+     - about 0.102
 
-Without mismatch search_row decides right at every corner, with the all-match decision at 2.15 ns at sf_hot and an SML peak in a one-bit mismatch of 0.39 to 0.41 V at fs_cold and 0.69 to 0.73 V at ss_cold. The likely cause is the offset of the miss comparator and of the threshold stack, which has not been measured yet. No attempt has been made on this row yet. The work belongs with the sense amplifier redesign for the energy and 200 MHz rows above.
+search_mc makes no wrong decision in 30 samples at any corner. Attempts, each on search_row at every corner:
+
+1. Thresholds at 0.52 and 0.18 of the replica node, miss tail 5 um: race margin -0.03 to -0.12 V.
+2. Taps at 0.60 and 0.11, miss tail 8 um: race margin 0.08 to 0.18 V, but the all-match decision at ss_cold came at 3.96 ns, past the deadline.
+3. Tap at 0.55, hit tail 10 um and hit inputs 4/0.5 um: every corner right, race margin 0.04 to 0.15 V, all-match at ss_cold 2.95 ns, and 2 wrong decisions in 28 search_mc samples at ss_cold.
+4. Larger decoupling on BIAS and VMISS: race margin up by about 20 mV.
+5. Hit tail 16 um: all-match at ss_cold 2.69 ns and no wrong decision in 30 samples at ss_cold (adopted).
+6. Wider tail switches, a stronger set device and a larger mirror at ss_cold: no gain.
+
+Reference kick
+--------------
+
+block_charge_reference gives a BIAS kick of 23.1 mV at ff_hot when sixteen sense amplifiers switch, against the 20 mV budget (11.8 mV at tt). A MOS decoupling capacitor of 70 x 10 um brought it down from 36 mV. VHIT and VMISS kick by at most 11.3 and 14.6 mV.
+
+Charge current target
+---------------------
+
+search_row gives 0.30 to 1.65 uA 1 ns after the decision, within the specification's 2 uA at every corner but above the plan's 0.5 uA target at most corners. One search_mc sample at ff_hot reached 2.70 uA, which that bench does not judge. The cause is the slow recharge of the switch nodes behind the charger and the tails through the BIAS-gated devices (doc/design_failures.rst).
+
+Worst-corner search delay
+-------------------------
+
+The all-match decision at ss_cold takes 2.69 ns in search_row against the plan's 2.3 ns, and up to 3.42 ns under mismatch in search_mc, 0.18 ns inside the 3.6 ns deadline.
+
+CPU time
+--------
+
+The plan budgets a whole CI run at 200 CPU-minutes. The measured figures are well above the budgets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Budget
+     - Measured
+   * - macro_test
+     - 6 CPU-s per simulated cycle
+     - 12.2 on the first-cut core (186 cycles at tt, 125 MHz, reltol 5e-3 with bypass and defined storage states)
+   * - search_mc
+     - 10 s a sample
+     - 48 s at tt (one run, ``--samples 0``)
+   * - search_energy
+     - 5 minutes
+     - 1,027 to 1,193 s, of which about 14 minutes is the operating point through gmin stepping
+
+Attempts on macro_test at tt, 40 cycles on the first-cut core: bypass and ``.ic`` on every storage node cut 16.2 to 11.6 CPU-s per cycle; reltol 1e-3 with bypass gave 18.3. Attempts on search_energy: bypass cut 1,255 to 1,146 s; ``itl1=1000``, ``gminsteps=0`` and the Sparse solver did not shorten the operating point; ``.nodeset`` instead of ``.ic`` halved it but lost half the stored words. Attempts on search_mc at tt: without the 40 ps largest step a sample took 119 s against 48, and at reltol 1e-4 it took 72 s.

@@ -1,0 +1,56 @@
+Simulator settings
+==================
+
+Every bench runs ngspice 45 with KLU and Gear integration, one thread a run. A setting that saves time is kept only when the bench's figures agree with a run at reltol 1e-4. The comparisons below name the run that made them. All are schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Settings
+     - Comparison
+   * - search_row
+     - default reltol (1e-3), 10 ps largest step
+     - At tt the all-match delay is 1.11282 ns against 1.11281 ns at reltol 1e-4, and the race margin of the miss in bit 0 0.06589 V against 0.06608 V. Device bypass moved G by 7 mV and that race margin by 5 mV, so search_row runs without it.
+   * - search_mc
+     - default reltol, 40 ps largest step, device bypass
+     - ``signoff sim signoff/keamatch.toml search_mc --corner tt --samples 0`` gives the delays (first search, all-match, miss bit 0, miss bit 15) 0.8157, 1.1033, 0.8612 and 0.8608 ns with bypass in 35 CPU-s, 0.8160, 1.1039, 0.8601 and 0.8592 ns without it in 48 CPU-s, and 0.8100, 1.0976, 0.8544 and 0.8542 ns at reltol 1e-4 in 72 CPU-s. Without the 40 ps largest step a run took 119 CPU-s.
+   * - search_energy
+     - default reltol, 100 ps largest step, device bypass
+     - At tt every group agrees with the run without bypass within 0.6%, and with reltol 1e-4 within 1.4%, a difference already there at the default tolerance (total 21.56 with bypass, 21.56 without, 21.69 at reltol 1e-4 fJ per bit, idle energy 337.5 against 341.3 fJ a cycle, CLK to SEARCH 0.222 against 0.214 ns).
+   * - macro_test
+     - reltol 5e-3, device bypass, 400 ps largest step, every storage node starting at 0
+     - See below.
+
+macro_test tolerance
+--------------------
+
+``make tolerance BENCH=macro_test`` runs the bench's own settings and a reference at reltol 1e-4 without bypass over the first 40 cycles at 8 ns, which hold writes, reads and the first searches after idle, and compares every operation's outputs, the settling time of each operation kind and the printed figures (settling within 20 ps, other figures within 1%).
+
+On the first-cut core it did not agree: every operation gave the same outputs and the same errors, but the first search after idle (which failed on that core) settled at 1.445 ns against 2.648 ns, other searches moved by up to 0.4 ns, and the capture margin was 1.968 against 1.579 ns. Reltol 1e-3 with bypass came closer (1.987 ns and 1.624 ns) at 18.3 CPU-s a cycle.
+
+On the rebuilt core (``make tolerance BENCH=macro_test``, tt) the figures agree: no error in either run, 36 operations in both, and a capture margin of 2.8583 ns against 2.8564 ns. Every operation gave the same outputs. The settling times do not agree within 20 ps: the first search after idle settles at 1.3430 ns against 1.3955 ns, and the largest change in a read is 0.7121 ns against 0.6672 ns. The reference took 46.3 CPU-s a cycle against 10.0, so a whole run at reltol 1e-4 would not fit the bench's 60 minutes. The setting is kept, and the comparison is listed as unmet in signoff/pending.
+
+CPU per simulated cycle of macro_test at tt and 125 MHz, transient only:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core and settings
+     - CPU-s per cycle
+     - Newton iterations per time point
+   * - First cut, reltol 5e-3, no bypass, storage nodes unset (40 cycles)
+     - 16.2
+     - 5.33
+   * - First cut, reltol 5e-3, bypass, storage nodes at 0 (40 cycles)
+     - 11.6 to 12.0
+     - 5.29
+   * - First cut, reltol 1e-3, bypass (40 cycles)
+     - 18.3
+     - 4.84
+   * - First cut, reltol 1e-4, no bypass (40 cycles)
+     - 55.5
+     - 4.00
+   * - Rebuilt core, reltol 5e-3, bypass (40 cycles, ``make tolerance``)
+     - 10.0
+     - 5.47
