@@ -103,7 +103,7 @@ The plan requires VHIT minus ML when MATCHB rises in a one-bit mismatch to be at
      - 1.14 to 1.17
      - about 0.102
 
-search_mc makes no wrong decision in 30 samples at any corner. Attempts, each on search_row at every corner:
+The crossing run (doc/outside_ci.rst) gives 0.013 to 0.055 V at fs_hot (fs at 1.62 V and 85 C) and 0.048 to 0.099 V at ss_hot, below the budget there too. search_mc makes no wrong decision in 30 samples at any corner. Attempts, each on search_row at every corner:
 
 1. Thresholds at 0.52 and 0.18 of the replica node, miss tail 5 um: race margin -0.03 to -0.12 V.
 2. Taps at 0.60 and 0.11, miss tail 8 um: race margin 0.08 to 0.18 V, but the all-match decision at ss_cold came at 3.96 ns, past the deadline.
