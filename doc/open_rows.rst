@@ -6,7 +6,7 @@ Each entry gives the best figure, the run that made it and every attempt with wh
 Search energy
 -------------
 
-``signoff sim signoff/keamatch.toml search_energy --corner tt`` gives 21.87 fJ per bit per search against the specification's 16 fJ. The bench has one supply source per group, and the ML charger is separated by integrating the drain current of each row's charger device.
+search_energy at tt in the clean-clone ``make test`` run gives 22.18 fJ per bit per search against the specification's 16 fJ. The bench has one supply source per group, and the ML charger is separated by integrating the drain current of each row's charger device.
 
 .. list-table::
    :header-rows: 1
@@ -25,19 +25,19 @@ Search energy
      - 2.89
    * - Sense amplifiers without the charger
      - 2.3
-     - 8.75
+     - 8.73
    * - charge_reference
      - 0.45
      - 0.34
    * - Clock, SEARCH gating, decoder and read precharge
      - 1.6
-     - 1.73
+     - 1.72
    * - Output latches and their clock
      - 2.0
-     - 3.03
+     - 3.37
    * - Total
      - 14.8
-     - 21.87
+     - 22.18
 
 The key sequence of the bench changes 7.3 bits a search instead of 8 on average, so the search-line figure is about 9% below what random keys give. With CLK running and no search the core spends 337.5 fJ a cycle (980 fJ on the first cut).
 
@@ -67,13 +67,16 @@ The sense amplifier spends about 140 to 165 fJ per row per search without its ch
    * - 6
      - Output latch: minimum output inverter; keeper p-channel side starved too; n-channel starve device twice as long (block bench at tt)
      - 34.1, 32.5 and 34.4 fJ per output pulse against 34.4. Not adopted, because the floor is the 10 fF output wire and the next stage.
+   * - 7
+     - Output latch keeper starve device 3 to 8 um long, so the clear wins at sf and -40 C (a crossing fix, not an energy change)
+     - Latches and their clock 3.03 to 3.37, total 21.87 to 22.18 fJ per bit (adopted, needed at the crossing)
 
 The next step is a sense amplifier whose comparators draw a small current until the lines near their thresholds, for example tails that follow ML, and a charger whose switch sits on the VDD side.
 
 Race margin
 -----------
 
-The plan requires VHIT minus ML when MATCHB rises in a one-bit mismatch to be at least 6 x sqrt(sigma_hit^2 + a^2 sigma_miss^2 + sigma_cell^2) plus the kick. With the comparator offsets measured at 10.7 mV (hit) and 10.0 mV (miss) one sigma and sigma_cell not yet measured (taken as 0, so the shortfall is a lower bound), ``signoff sim signoff/keamatch.toml search_row`` gives:
+The plan requires VHIT minus ML when MATCHB rises in a one-bit mismatch to be at least 6 x sqrt(sigma_hit^2 + a^2 sigma_miss^2 + sigma_cell^2) plus the kick. With the comparator offsets measured at 10.7 mV (hit) and 10.0 mV (miss) one sigma and sigma_cell not yet measured (taken as 0, so the shortfall is a lower bound), search_row in the clean-clone ``make test`` run gives:
 
 .. list-table::
    :header-rows: 1
@@ -83,24 +86,24 @@ The plan requires VHIT minus ML when MATCHB rises in a one-bit mismatch to be at
      - a
      - Budget with sigma_cell = 0, V
    * - tt
-     - 0.091 to 0.113
+     - 0.089 to 0.110
      - 1.16 to 1.18
      - about 0.105
    * - ss_cold
-     - 0.114 to 0.160
-     - 1.03 to 1.07
+     - 0.112 to 0.159
+     - 1.04 to 1.07
      - about 0.095
    * - ff_hot
-     - 0.069 to 0.082
+     - 0.064 to 0.077
      - 1.39 to 1.40
      - about 0.120
    * - fs_cold
-     - 0.098 to 0.140
-     - 0.98 to 1.07
+     - 0.096 to 0.138
+     - 0.98 to 1.08
      - about 0.096
    * - sf_hot
-     - 0.063 to 0.077
-     - 1.14 to 1.17
+     - 0.061 to 0.075
+     - 1.15 to 1.17
      - about 0.102
 
 The crossing run (doc/outside_ci.rst) gives 0.013 to 0.055 V at fs_hot (fs at 1.62 V and 85 C) and 0.048 to 0.099 V at ss_hot, below the budget there too. search_mc makes no wrong decision in 30 samples at any corner. Attempts, each on search_row at every corner:

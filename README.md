@@ -37,36 +37,36 @@ The test pattern has 180 operations. Each of two checkerboard backgrounds is wri
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads (the word row is not drawn yet). Unless a row names another command, the figures come from `signoff sim signoff/keamatch.toml BENCH --corner CORNER` on this revision, and the macro rows from the clean-clone CI run named under Run times.
+Every figure is from the schematic with estimated wire loads (the word row is not drawn yet). The search_row, search_mc and macro_test figures come from the clean-clone `make test` run named under Run times, at the corner given. The block figures come from `signoff sim signoff/keamatch.toml BENCH --corner CORNER`.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_cold | sf_hot | Status |
 |---|---|---|---|---|---|---|---|
 | Search delay, first search after idle / all-match / miss bit 0 / miss bit 15 (search_row), ns | 4 (3 at tt) | 0.81 / 1.10 / 0.86 / 0.86 | 1.93 / 2.69 / 2.22 / 2.21 | 0.52 / 0.67 / 0.53 / 0.53 | 1.54 / 2.07 / 1.75 / 1.75 | 1.02 / 1.37 / 1.07 / 1.07 | met on the schematic |
-| Charge current 1 ns after the decision (search_row), uA | 2 | 0.49 to 0.74 | 0.33 to 0.63 | 0.70 to 1.65 | 0.30 to 0.40 | 0.53 to 0.94 | met on the schematic |
+| Charge current 1 ns after the decision (search_row), uA | 2 | 0.49 to 0.75 | 0.33 to 0.63 | 0.70 to 1.65 | 0.30 to 0.41 | 0.53 to 0.94 | met on the schematic |
 | Wrong decisions (search_row) | 0 | 0 | 0 | 0 | 0 | 0 | met on the schematic |
 | Wrong decisions in 30 mismatch samples (search_mc) | 0 | 0 | 0 | 0 | 0 | 0 | met on the schematic |
-| Slowest decision in 30 mismatch samples (search_mc), ns | none | 1.21 | 3.42 | 0.70 | 2.53 | 1.52 | measured |
-| Macro test errors at 125 MHz (macro_test) | 0 | MACRO125_TT | MACRO125_SS | MACRO125_FF | MACRO125_FS | MACRO125_SF | MACRO125_STATUS |
-| Macro test errors at 200 MHz and 250 MHz (macro_test, tt) | 0 | MACRO200 / MACRO250 | | | | | MACRO200_STATUS |
-| Smallest capture margin at 125 MHz (macro_test), ns | none | MARGIN_TT | MARGIN_SS | MARGIN_FF | MARGIN_FS | MARGIN_SF | measured |
-| Search energy (search_energy), fJ per bit per search | 16 | 21.87 | | | | | missed, listed in signoff/pending |
+| Slowest decision in 30 mismatch samples (search_mc), ns | none | 1.21 | 3.40 | 0.70 | 2.52 | 1.52 | measured |
+| Macro test errors at 125 MHz (macro_test) | 0 | 0 | 0 | 0 | 0 | 0 | met on the schematic |
+| Macro test errors at 200 MHz and 250 MHz (macro_test, tt) | 0 | 0 / 0 | | | | | 200 MHz met on the schematic; 250 MHz (stretch) printed |
+| Smallest capture margin at 125 MHz (macro_test), ns; 1.26 at 200 MHz and 0.83 at 250 MHz (tt) | none | 2.83 | 1.13 | 3.23 | 1.61 | 2.53 | measured |
+| Search energy (search_energy), fJ per bit per search | 16 | 22.18 | | | | | missed, listed in signoff/pending |
 
-The search_row figures are those of the sense path as committed (hit comparator tail 16 um). search_row also prints, for each case, G and the replica's compare node at SEARCH rise, the SML peak and its height above VMISS, ML minus SML at the decision, the race margin (VHIT minus ML when MATCHB rises) with a = dML/dSML at the miss crossing, and the all-match SML rise until MATCH rises.
+search_row also prints, for each case, G and the replica's compare node at SEARCH rise, the SML peak and its height above VMISS, ML minus SML at the decision, the race margin (VHIT minus ML when MATCHB rises) with a = dML/dSML at the miss crossing, and the all-match SML rise until MATCH rises.
 
 | Margin (search_row, V) | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|
-| G in a one-bit mismatch | 1.225 | 0.983 | 1.460 | 0.969 | 1.144 |
-| Replica compare node minus G (budget 50 mV) | -0.005 | 0.013 | -0.023 | 0.016 | -0.010 |
-| SML peak minus VMISS | 0.29 to 0.30 | 0.21 to 0.25 | 0.33 to 0.34 | 0.20 to 0.23 | 0.29 to 0.30 |
-| Race margin, VHIT minus ML when MATCHB rises | 0.091 to 0.113 | 0.114 to 0.160 | 0.069 to 0.082 | 0.098 to 0.140 | 0.063 to 0.077 |
-| a = dML/dSML at the miss crossing | 1.16 to 1.18 | 1.03 to 1.07 | 1.39 to 1.40 | 0.98 to 1.07 | 1.14 to 1.17 |
+| G in a one-bit mismatch | 1.223 | 0.980 | 1.458 | 0.967 | 1.141 |
+| Replica compare node minus G (budget 50 mV) | -0.004 to -0.003 | 0.015 to 0.016 | -0.022 to -0.021 | 0.017 to 0.018 | -0.008 to -0.006 |
+| SML peak minus VMISS | 0.286 to 0.303 | 0.209 to 0.248 | 0.333 to 0.343 | 0.199 to 0.231 | 0.288 to 0.300 |
+| Race margin, VHIT minus ML when MATCHB rises | 0.089 to 0.110 | 0.112 to 0.159 | 0.064 to 0.077 | 0.096 to 0.138 | 0.061 to 0.075 |
+| a = dML/dSML at the miss crossing | 1.16 to 1.18 | 1.04 to 1.07 | 1.39 to 1.40 | 0.98 to 1.08 | 1.15 to 1.17 |
 | VMISS minus the all-match SML rise | 0.091 | 0.089 | 0.094 | 0.084 | 0.089 |
 
 The comparator offsets are 10.0 mV (miss) and 10.7 mV (hit) one sigma, from 30 sense amplifiers with the kit's mismatch in one hand-run deck at tt. The race margin misses the plan's 6-sigma budget at tt, ff_hot and sf_hot (doc/open_rows.rst).
 
 charge_reference (block_charge_reference) draws 6.0 uA at tt, 9.6 uA at ff_hot, 2.9 uA at ss_cold and fs_cold and 4.9 uA at sf_hot, against the plan's 8 and 15 uA. When sixteen sense amplifiers switch, BIAS kicks by 11.8 mV at tt and 23.1 mV at ff_hot (budget 20 mV).
 
-Search energy at tt by group (search_energy, one supply source a group), in fJ per bit per search against the plan's budget: search-line drivers and lines 4.08 (5.0), cells and compare nodes 1.05 (1.4), ML charger with ML and SML 2.89 (2.0), sense amplifiers without the charger 8.75 (2.3), charge_reference 0.34 (0.45), clock, SEARCH gating, decoder and read precharge 1.73 (1.6), output latches and their clock 3.03 (2.0), total 21.87 (14.8, limit 16). With CLK running and no search the core spends 337.5 fJ a cycle. CLK fall to SEARCH is 0.22 ns at tt and 0.32 ns at ss_cold (budget 0.4 ns).
+Search energy at tt by group (search_energy in the clean-clone `make test` run, one supply source a group), in fJ per bit per search against the plan's budget: search-line drivers and lines 4.08 (5.0), cells and compare nodes 1.05 (1.4), ML charger with ML and SML 2.89 (2.0), sense amplifiers without the charger 8.73 (2.3), charge_reference 0.34 (0.45), clock, SEARCH gating, decoder and read precharge 1.72 (1.6), output latches and their clock 3.37 (2.0), total 22.18 (14.8, limit 16). With CLK running and no search the core spends 337.5 fJ a cycle. CLK fall to SEARCH is 0.22 ns at tt and 0.32 ns at ss_cold (budget 0.4 ns).
 
 The key-change disturb bench (`make disturb`) gives a largest storage-node bump of 0.061 V at tt, 0.048 V at fs_cold, 0.059 V at sf_hot and 0.071 V at ff_hot (budget 0.3 V). doc/outside_ci.rst records it with the crossing runs.
 
@@ -74,9 +74,19 @@ The planted fault tests/faults/no_self_disable.patch holds the ML charger on. se
 
 ### Run times
 
-Each bench run is one single-threaded ngspice process. The times below are the CPU seconds of each run in one `make test` on a clean clone (CPU_RUN), five runs at a time on eight cores.
+Each bench run is one single-threaded ngspice process. The times below are the CPU seconds of each run in one `make test` on a clean clone (commit 0805db6, `CI=true bash .ci/run` with an empty HOME, 5,743 s from start to end), five runs at a time on eight cores.
 
-CPU_TABLE
+| Bench | Runs | Seconds a run | Seconds in all |
+|---|---|---|---|
+| search_row | 5 corners | 93 to 106 | 488 |
+| search_mc | 150 samples | 25 to 44, median 36 | 5,337 |
+| macro_test at 125 MHz | 5 corners | 1,974 (ff_hot), 2,208 (sf_hot), 2,302 (tt), 2,372 (ss_cold), 2,793 (fs_cold) | 11,649 |
+| macro_test at 200 MHz | tt | 2,100 | 2,100 |
+| macro_test at 250 MHz (stretch) | tt | 2,097 | 2,097 |
+| search_energy | tt | 1,005 | 1,005 |
+| planted fault (search_row on a patched copy) | 5 corners | about 100 | 127 wall for the five |
+
+Together that is about 23,200 CPU-s, or 386 CPU-minutes, against the plan's budget of 200, so the CPU budget is not met (doc/open_rows.rst). The transient of macro_test takes 9.6 (ff_hot) to 11.5 (ss_cold, fs_cold) CPU-s per simulated cycle at 125 MHz and 10.4 at 200 and 250 MHz, against the budget of 6. On this eight-core machine the whole run took 96 minutes of CI's 120. The slowest macro run, fs_cold, took 47 of its 60 minutes.
 
 ## Set-up
 
