@@ -133,7 +133,7 @@ The all-match decision at ss_cold takes 2.69 ns in search_row against the plan's
 CPU time
 --------
 
-The plan budgets a whole CI run at 200 CPU-minutes. The measured figures are well above the budgets:
+The plan budgets a whole CI run at 200 CPU-minutes. The clean-clone ``make test`` run took about 386 CPU-minutes (96 minutes on eight cores), and each bench is over its share:
 
 .. list-table::
    :header-rows: 1
@@ -143,12 +143,12 @@ The plan budgets a whole CI run at 200 CPU-minutes. The measured figures are wel
      - Measured
    * - macro_test
      - 6 CPU-s per simulated cycle
-     - 12.2 on the first-cut core (186 cycles at tt, 125 MHz, reltol 5e-3 with bypass and defined storage states)
+     - 9.6 (ff_hot) to 11.5 (ss_cold, fs_cold) at 125 MHz and 10.4 at 200 and 250 MHz on the rebuilt core (clean-clone ``make test``, transient only); 12.2 on the first-cut core
    * - search_mc
      - 10 s a sample
-     - 48 s at tt (one run, ``--samples 0``)
+     - 25 to 44 s, median 36 (clean-clone ``make test``, with bypass); 48 s at tt without bypass
    * - search_energy
      - 5 minutes
-     - 1,027 to 1,193 s, of which about 14 minutes is the operating point through gmin stepping
+     - 1,005 s (clean-clone ``make test``); the operating point goes through gmin stepping and takes most of it
 
-Attempts on macro_test at tt, 40 cycles on the first-cut core: bypass and ``.ic`` on every storage node cut 16.2 to 11.6 CPU-s per cycle; reltol 1e-3 with bypass gave 18.3. Attempts on search_energy: bypass cut 1,255 to 1,146 s; ``itl1=1000``, ``gminsteps=0`` and the Sparse solver did not shorten the operating point; ``.nodeset`` instead of ``.ic`` halved it but lost half the stored words. Attempts on search_mc at tt: without the 40 ps largest step a sample took 119 s against 48, and at reltol 1e-4 it took 72 s.
+Attempts on macro_test at tt, 40 cycles on the first-cut core: bypass and ``.ic`` on every storage node cut 16.2 to 11.6 CPU-s per cycle; reltol 1e-3 with bypass gave 18.3. Attempts on search_energy: bypass cut 1,255 to 1,146 s; ``itl1=1000``, ``gminsteps=0`` and the Sparse solver did not shorten the operating point; ``.nodeset`` instead of ``.ic`` halved it but lost half the stored words. Attempts on search_mc at tt: device bypass cut a sample from 48 to 35 s with the delays within 2 ps (adopted); without the 40 ps largest step a sample took 119 s, and at reltol 1e-4 72 s.
