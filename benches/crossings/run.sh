@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # each block's shortest bench at every crossing corner, one run at a time
-set -u
+set -u -o pipefail
 cd "$(dirname "$0")/../.."
 config=benches/crossings/crossings.toml
 status=0
