@@ -8,7 +8,7 @@ BUILD := build
 JOBS ?= $(shell cores=$$(nproc); slots=$$(awk '/MemTotal/ {print int($$2 / 4500000)}' /proc/meminfo); \
 	[ $$slots -lt 1 ] && slots=1; [ $$slots -lt $$cores ] && echo $$slots || echo $$cores)
 
-.PHONY: all rtl core stimulus logic-test unit-test test macro-tt tolerance disturb crossings key-lead clean
+.PHONY: all rtl core stimulus logic-test unit-test test macro-tt tolerance disturb crossings key-lead margins clean
 
 all: rtl core stimulus
 
@@ -76,6 +76,18 @@ key-lead: rtl $(PACKAGES)
 # outside CI: each block's shortest bench at the crossings of the supply and temperature ranges
 crossings: rtl $(PACKAGES)
 	benches/crossings/run.sh
+
+# outside CI: 300 mismatch samples of search_margin and block_ml_sense at each corner, and the plan's margins in sigma
+# signoff's own verdict on these rows is not the result; keamatch.margins reads every sample and fails on a missing one
+MARGIN_CORNERS ?= tt ss_cold ff_hot fs_cold sf_hot fs_hot
+margins: rtl $(PACKAGES)
+	mkdir -p $(BUILD)/margins
+	for corner in $(MARGIN_CORNERS); do \
+	  signoff sim benches/margins/margins.toml block_ml_sense --corner $$corner --samples 300 --out $(BUILD)/margins/$$corner/offsets > $(BUILD)/margins/$$corner.offsets.log 2>&1; \
+	  signoff sim benches/margins/margins.toml search_margin --corner $$corner --samples 300 --out $(BUILD)/margins/$$corner/rows > $(BUILD)/margins/$$corner.rows.log 2>&1; \
+	  $(PYTHON) -m keamatch.margins $(BUILD)/margins/$$corner --corner $$corner > $(BUILD)/margins/$$corner.txt || exit 1; \
+	  cat $(BUILD)/margins/$$corner.txt; \
+	done
 
 clean:
 	rm -rf $(BUILD)/rtl $(BUILD)/logic

@@ -97,8 +97,11 @@ Xlb14 matchb14 0 0 vbench vbench nb14 sky130_fd_sc_hd__buf_1
 Xlb15 matchb15 0 0 vbench vbench nb15 sky130_fd_sc_hd__buf_1
 
 .save i(vsl) i(vcell) i(vsense) i(vreference) i(vclock) i(vlatch) v(clk) v(se) v(xcore.search0) v(xcore.search15) v(match0) v(matchb0)
-* bypass moves no figure by more than 0.6% against the same run without it; against reltol 1e-4 the groups differ by at most 1.4%
-.option klu method=gear bypass=1
+* make tolerance BENCH=search_energy at tt against reltol 1e-4 without bypass: reltol 1e-3 with bypass moved
+* CLK-to-SEARCH by 3.6% and the idle energy by 1.1%, 3e-4 with bypass CLK-to-SEARCH by 1.0% and the reference group
+* by 1.1%, and 1e-4 with bypass the reference group by 1.3% for 4% less CPU, so the bench runs at the reference
+.param relative_tolerance=1e-4 device_bypass=0
+.option klu method=gear reltol={relative_tolerance} bypass={device_bypass}
 .tran 20p {last_search} 0 100p
 
 * charge of each group over the searches, in fJ per bit per search
@@ -130,4 +133,12 @@ Xlb15 matchb15 0 0 vbench vbench nb15 sky130_fd_sc_hd__buf_1
 .meas tran t_search_first trig v(clk) val={vdd/2} fall=3 targ v(xcore.search0) val={vdd/2} rise=1
 .meas tran t_search_last trig v(clk) val={vdd/2} fall=3 targ v(xcore.search15) val={vdd/2} rise=1
 .meas tran clk_to_search_ns param='1e9*max(t_search_first,t_search_last)'
+
+* the transient's cost, for the tolerance comparison and the CPU table
+.control
+run
+rusage trantime traniter tranpoints
+* quit ends the run here; in batch mode ngspice would otherwise run the .tran line a second time for the .meas lines
+quit
+.endc
 .end

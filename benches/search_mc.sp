@@ -1,5 +1,6 @@
 Search decisions of one word row under mismatch, a one-bit mismatch after idle, all-match, and one-bit mismatch in the first and last bit
 .include search_setup.spice
+.include search_keys.spice
 
 * device bypass: delays within 2 ps of the run without it and 7 ps of reltol 1e-4 at tt, 27% less CPU
 .option bypass=1

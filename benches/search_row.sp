@@ -1,5 +1,6 @@
 Search path of one word row, a one-bit mismatch after idle, all-match, and one-bit mismatch in the first and last bit
 .include search_setup.spice
+.include search_keys.spice
 
 .save v(search) v(match) v(matchb) v(vrow) i(vsa) v(xword.ml) v(xword.sml) v(xword.xrow.xbit0.g) v(xword.xrow.xbit15.g)
 .save v(vhit) v(vmiss) v(xreference.grep)

@@ -10,7 +10,9 @@ Current flowing back into the supply counts as much as current drawn.
 With the compare nodes, each case also gets the margins of the sense path: for a mismatch, VHIT minus ML
 when MATCHB crosses VDD/2 (the race margin), dML/dSML where SML first crosses VMISS, and the SML peak
 minus VMISS; for an all-match row, the SML rise from SEARCH until MATCH crosses VDD/2 and VMISS minus
-that rise; for every case, the replica compare node and a cell's G at SEARCH rise.
+that rise; for every case, the replica compare node and a cell's G at SEARCH rise. Given a threshold
+column for a case, it also prints G minus that threshold (the match device's, with its body effect) at the
+decision, or at SEARCH fall when no rail rose.
 """
 
 import argparse
@@ -25,7 +27,7 @@ import numpy
 RIGHT_RAIL = {"first_search": "matchb", "match": "match", "miss_first": "matchb", "miss_last": "matchb"}
 COMPARE_NODE = {"first_search": ("g_last",), "miss_first": ("g_first",), "miss_last": ("g_last",), "match": ("g_first", "g_last")}
 NEEDED = ("search", "match", "matchb", "vdd", "isa")
-COMPARE_NEEDED = ("ml", "sml", "g_first", "g_last", "vhit", "vmiss", "g_replica")
+COMPARE_NEEDED = ("ml", "sml", "vhit", "vmiss", "g_replica")
 SLOPE_WINDOW_S = 20e-12
 CHARGE_SAMPLE_S = 1e-9
 OTHER_RAIL_SHARE = 0.3
@@ -50,6 +52,7 @@ class Case:
     sml_margin_v: float = math.nan
     match_sml_rise_v: float = math.nan
     match_sml_margin_v: float = math.nan
+    headroom_v: float = math.nan
     why: str = ""
 
 
@@ -129,13 +132,24 @@ def pulses(table, half):
     return found
 
 
-def judge(table, cases, deadline_s, compare_nodes=False):
-    """One Case for each name in cases, from the last len(cases) SEARCH pulses of the table."""
-    wanted = NEEDED + COMPARE_NEEDED * compare_nodes
-    if missing := [name for name in wanted if name not in table]:
-        raise BadInput(f"the table lacks {', '.join(missing)}")
-    if unknown := [name for name in cases if name not in RIGHT_RAIL]:
+def judge(table, cases, deadline_s, compare_nodes=False, nodes=None, thresholds=None):
+    """One Case for each name in cases, from the last len(cases) SEARCH pulses of the table.
+
+    nodes maps a case to the column of its compare node in place of COMPARE_NODE's, and thresholds
+    a case to the column of its match device's threshold; both need compare_nodes.
+    """
+    nodes, thresholds = nodes or {}, thresholds or {}
+    if unknown := [name for name in [*cases, *nodes, *thresholds] if name not in RIGHT_RAIL]:
         raise BadInput(f"unknown case {', '.join(unknown)}; the cases are {', '.join(RIGHT_RAIL)}")
+    if (nodes or thresholds) and not compare_nodes:
+        raise BadInput("compare-node and threshold columns need the compare nodes")
+    node_columns = {name: (nodes[name],) if name in nodes else COMPARE_NODE[name] for name in cases}
+    wanted = list(NEEDED)
+    if compare_nodes:
+        wanted += COMPARE_NEEDED + tuple(column for name in cases for column in node_columns[name])
+        wanted += tuple(thresholds[name] for name in cases if name in thresholds)
+    if missing := sorted({name for name in wanted if name not in table}):
+        raise BadInput(f"the table lacks {', '.join(missing)}")
     time = table["time"]
     vdd = float(numpy.median(table["vdd"]))
     if not 0.5 < vdd < 5:
@@ -166,7 +180,10 @@ def judge(table, cases, deadline_s, compare_nodes=False):
                 raise BadInput(f"SEARCH falls {1e9 * (fall - ups[0]):.3f} ns after the decision, before the charge-current sample")
             case.charge_current_a = abs(at(time, table["isa"], sample))
         if compare_nodes:
-            case.compare_node_v = max(at(time, table[node], rise) for node in COMPARE_NODE[name])
+            case.compare_node_v = max(at(time, table[node], rise) for node in node_columns[name])
+            if name in thresholds:
+                moment = fall if math.isnan(decided) else decided
+                case.headroom_v = case.compare_node_v - at(time, table[thresholds[name]], moment)
             case.replica_v = at(time, table["g_replica"], rise)
             case.sml_peak_v = peak(time, table["sml"], rise, fall)
             if not math.isnan(decided):
@@ -191,10 +208,24 @@ def report(results, compare_nodes=False):
                 lines.append(f"replica_minus_g_v = {case.replica_v - case.compare_node_v:.6g}")
             optional = (("ml_minus_sml_v", case.ml_minus_sml_v), ("race_margin_v", case.race_margin_v),
                         ("race_slope", case.race_slope), ("sml_margin_v", case.sml_margin_v),
-                        ("match_sml_rise_v", case.match_sml_rise_v), ("match_sml_margin_v", case.match_sml_margin_v))
+                        ("match_sml_rise_v", case.match_sml_rise_v), ("match_sml_margin_v", case.match_sml_margin_v),
+                        ("headroom_v", case.headroom_v))
             lines += [f"{name} = {value:.6g}" for name, value in optional if not math.isnan(value)]
     lines.append(f"wrong_decisions = {sum(not case.right for case in results)}")
     return lines
+
+
+def pairs(settings):
+    """CASE=COLUMN settings as a dict; a setting without '=' or given twice for a case is refused."""
+    found = {}
+    for setting in settings:
+        name, equals, column = setting.partition("=")
+        if not equals or not name or not column:
+            raise BadInput(f"'{setting}' is not CASE=COLUMN")
+        if name in found:
+            raise BadInput(f"case {name} is given twice")
+        found[name] = column.lower()
+    return found
 
 
 def main(argv=None):
@@ -202,14 +233,24 @@ def main(argv=None):
     parser.add_argument("--cases", required=True, help="comma-separated case names, in the order of the last SEARCH pulses")
     parser.add_argument("--deadline-ns", type=float, required=True, help="latest decision after SEARCH that counts as right")
     parser.add_argument("--compare-nodes", action="store_true", help="also print the compare nodes and the margins of the sense path")
+    parser.add_argument("--compare-node", action="append", default=[], metavar="CASE=COLUMN",
+                        help="the column of a case's compare node, in place of the first or last bit's G")
+    parser.add_argument("--threshold", action="append", default=[], metavar="CASE=COLUMN",
+                        help="the column of the threshold of a case's match device, for G minus it")
     parser.add_argument("--table", help="the wrdata table (default: search.txt in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
+    try:
+        nodes, thresholds = pairs(args.compare_node), pairs(args.threshold)
+    except BadInput as error:
+        print(f"decision: {error}", file=sys.stderr)
+        return 2
     if args.table is None and "SIGNOFF_DIR" not in os.environ:
         print("decision: give --table, or run under signoff (SIGNOFF_DIR)", file=sys.stderr)
         return 2
     path = args.table or Path(os.environ["SIGNOFF_DIR"], "search.txt")
     try:
-        results = judge(read_table(path), args.cases.split(","), args.deadline_ns * 1e-9, args.compare_nodes)
+        results = judge(read_table(path), args.cases.split(","), args.deadline_ns * 1e-9, args.compare_nodes,
+                        nodes, thresholds)
     except BadInput as error:
         print(f"decision: {error}", file=sys.stderr)
         return 2

@@ -233,3 +233,49 @@ def test_garbled_file_fails(tmp_path):
     (tmp_path / "back.txt").write_text("time search\n0 0\n2e-9 0\n1e-9 0\n")
     with pytest.raises(decision.BadInput):
         decision.read_table(tmp_path / "back.txt")
+
+
+def test_compare_node_and_threshold_columns_are_used():
+    # g_a holds 1.1 V at SEARCH rise; the threshold steps from 0.5 to 0.7 V at 3 ns into the search
+    table = waveforms((1.0e-9, None, 0), (None, 1.5e-9, 0), (None, 4.0e-9, 0))
+    time = table["time"]
+    table["g_a"] = numpy.full_like(time, 1.1)
+    period = RESET + EVALUATE
+    table["vth_a"] = numpy.full_like(time, 0.5)
+    for index in range(4):
+        table["vth_a"][(time >= index * period + RESET + 3e-9) & (time < (index + 1) * period)] = 0.7
+    results = decision.judge(table, CASES, 6e-9, compare_nodes=True, nodes={"miss_first": "g_a", "miss_last": "g_a"},
+                             thresholds={"miss_first": "vth_a", "miss_last": "vth_a"})
+    match, first, last = results
+    assert first.compare_node_v == pytest.approx(1.1) and last.compare_node_v == pytest.approx(1.1)
+    # decided 1.5 ns into its search (before the step) and 4.0 ns into it (after the step)
+    assert first.headroom_v == pytest.approx(0.6, abs=1e-6)
+    assert last.headroom_v == pytest.approx(0.4, abs=1e-6)
+    assert math.isnan(match.headroom_v)
+    assert figures(decision.report(results, compare_nodes=True))["headroom_v"] == pytest.approx([0.6, 0.4], abs=1e-6)
+
+
+def test_threshold_of_an_undecided_case_is_read_at_search_fall():
+    table = waveforms((1.0e-9, None, 0), (None, None, 0), (None, 2.0e-9, 0))
+    # the threshold rises 10 mV/ns, so the moment it is read shows; miss_first's search falls at 36 ns
+    table["vth_a"] = 0.1 + 1e7 * table["time"]
+    table["g_a"] = numpy.full_like(table["time"], 1.0)
+    results = decision.judge(table, CASES, 3.6e-9, compare_nodes=True, nodes={"miss_first": "g_a"},
+                             thresholds={"miss_first": "vth_a"})
+    assert not results[1].right and results[1].headroom_v == pytest.approx(1.0 - 0.46, abs=2e-3)
+
+
+def test_compare_node_settings_are_checked():
+    table = waveforms((1.0e-9, None, 0), (None, 1.5e-9, 0), (None, 2.0e-9, 0))
+    with pytest.raises(decision.BadInput, match="lacks g_a"):
+        decision.judge(table, CASES, 3.6e-9, compare_nodes=True, nodes={"miss_first": "g_a"})
+    with pytest.raises(decision.BadInput, match="unknown case"):
+        decision.judge(table, CASES, 3.6e-9, compare_nodes=True, nodes={"miss_middle": "g_first"})
+    with pytest.raises(decision.BadInput, match="need the compare nodes"):
+        decision.judge(table, CASES, 3.6e-9, thresholds={"miss_first": "g_first"})
+    with pytest.raises(decision.BadInput, match="not CASE=COLUMN"):
+        decision.pairs(["miss_first"])
+    with pytest.raises(decision.BadInput, match="given twice"):
+        decision.pairs(["miss_first=g_a", "miss_first=g_b"])
+    assert decision.main(["--cases", "match", "--deadline-ns", "3.6", "--compare-nodes", "--threshold", "match",
+                          "--table", "nowhere.txt"]) == 2
