@@ -25,8 +25,8 @@ Vk13 k13_in 0 PWL(0 {kb(1,13,-1)} {edge} {kb(1,13,bit_a)} {cycle+idle} {kb(1,13,
 Vk14 k14_in 0 PWL(0 {kb(0,14,-1)} {edge} {kb(0,14,bit_a)} {cycle+idle} {kb(0,14,bit_a)} {cycle+idle+edge} {kb(0,14,-1)} {2*cycle+idle} {kb(0,14,-1)} {2*cycle+idle+edge} {kb(0,14,bit_b)} {3*cycle+idle} {kb(0,14,bit_b)} {3*cycle+idle+edge} {kb(0,14,bit_c)})
 Vk15 k15_in 0 PWL(0 {kb(1,15,-1)} {edge} {kb(1,15,bit_a)} {cycle+idle} {kb(1,15,bit_a)} {cycle+idle+edge} {kb(1,15,-1)} {2*cycle+idle} {kb(1,15,-1)} {2*cycle+idle+edge} {kb(1,15,bit_b)} {3*cycle+idle} {kb(1,15,bit_b)} {3*cycle+idle+edge} {kb(1,15,bit_c)})
 
-* device bypass and the 40 ps largest step as in search_mc
-.option bypass=1
+* search_row's settings, 10 ps largest step and no device bypass: with search_mc's 40 ps step and bypass,
+* search_row at ff_hot read the race margin 33 to 35 mV high (0.097 to 0.112 V against 0.064 to 0.077 V)
 
 .save v(search) v(match) v(matchb) v(vrow) i(vsa) v(xword.ml) v(xword.sml) v(vhit) v(vmiss) v(xreference.grep)
 .save v(xword.xrow.xbit0.g) v(xword.xrow.xbit1.g) v(xword.xrow.xbit2.g) v(xword.xrow.xbit3.g) v(xword.xrow.xbit4.g) v(xword.xrow.xbit5.g) v(xword.xrow.xbit6.g) v(xword.xrow.xbit7.g) v(xword.xrow.xbit8.g) v(xword.xrow.xbit9.g) v(xword.xrow.xbit10.g) v(xword.xrow.xbit11.g) v(xword.xrow.xbit12.g) v(xword.xrow.xbit13.g) v(xword.xrow.xbit14.g) v(xword.xrow.xbit15.g)
@@ -57,7 +57,7 @@ alterparam bit_a = $&bit_a
 alterparam bit_b = $&bit_b
 alterparam bit_c = $&bit_c
 reset
-tran 10p $&stop_time 0 40p
+tran 10p $&stop_time 0 10p
 echo "mismatch_bit_a = $&bit_a"
 echo "mismatch_bit_b = $&bit_b"
 echo "mismatch_bit_c = $&bit_c"

@@ -122,3 +122,8 @@ Output latch stuck high at sf and -40 C
 ---------------------------------------
 
 The crossing run (``make crossings``) found that at sf, 1.62 V and -40 C the output latch never cleared: its two p-channel devices in series could not overcome the keeper's n-channel side, which the fast n-channel devices of that corner made strong, so an output once high stayed high. The starving device of the keeper was lengthened from 3 to 8 um. The latch then clears 1.13 ns after CLK falls at that crossing and 1.05 ns at ss_cold, and holds at every corner. The case stays as a row of the crossing configuration.
+
+Comparator offset bench tripped at switch-on
+--------------------------------------------
+
+The first 300-sample run of block_ml_sense at ff_hot gave a hit-comparator offset of 59 mV one sigma: in about a third of the samples MATCH rose as SEARCH rose, with ML still 115 mV below VHIT. The bench held ML 120 mV below VHIT before SEARCH rose, so the comparator was switched on with its inputs near balance, and at ff_hot its output rose before the mirror load settled. No search does that, because ML is held at ground until SEARCH rises. The bench now starts ML and SML at ground and brings them to 120 mV below their thresholds in the first 1.5 ns, and the hit offset at ff_hot is 10.2 mV one sigma in 16 samples. The runs of the other corners were repeated with the mended bench.

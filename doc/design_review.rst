@@ -97,7 +97,7 @@ Findings after the first cut ran
      - 30 mismatch samples gave 17, 6 and 3 wrong decisions at sf_hot, ss_cold and fs_cold, with each row's thresholds from its own stack of small devices.
      - serious
      - Thresholds are shared, so only the comparators' offsets vary from row to row, with margins of 6 sigma to the SML peak, to ML at the miss decision and to the all-match SML rise, and an offset of at most 12 mV.
-     - search_mc, 30 samples at every corner (``signoff run``). The 300-sample run over all 16 bits that prints each margin in sigma is not built yet and is listed in signoff/pending.
+     - search_mc, 30 samples at every corner (``signoff run``). ``make margins`` runs 300 samples of search_margin (one-bit mismatches spread over all 16 bits, and all-match) and of block_ml_sense at each corner and prints each margin in sigma; its result is in doc/outside_ci.rst, and the race margin misses its 6 sigma (doc/open_rows.rst).
    * - R15
      - A whole CI run took about 350 CPU-minutes, which does not fit CI's 120 minutes on two cores.
      - serious
@@ -122,7 +122,7 @@ Findings after the first cut ran
      - The miss and hit offsets act on one race, so a design meeting a per-comparator hit margin could tie at 2.7 sigma.
      - serious
      - One race-margin budget, VHIT minus ML when MATCHB rises, at least 6 x sqrt(sigma_hit^2 + a^2 sigma_miss^2 + sigma_cell^2) plus the kick.
-     - search_row prints the race margin and a for each mismatch case at every corner (doc/open_rows.rst gives them against the budget, which is not met at tt, ff_hot and sf_hot). The race margin in sigma from a joint 300-sample draw waits for the margin run listed in signoff/pending.
+     - search_row prints the race margin and a for each mismatch case at every corner. ``make margins`` gives the race margin in sigma from the joint draw of 300 samples at each corner (doc/outside_ci.rst); it is below 6 sigma at every corner run (doc/open_rows.rst).
    * - R20
      - An always-on replica whose compare node nothing pulls down sits 0.15 to 0.4 V above a cell's G and overstates the charge current most at fs_cold.
      - serious

@@ -149,3 +149,13 @@ The output latch failed at sf_cold: its clear could not overcome the keeper, so 
      - 0.061
 
 The race margin at fs_hot, 13 mV in one of its one-bit mismatches, is the smallest of any run, although the decision is right. It adds to the race-margin entry of doc/open_rows.rst.
+
+Margins from 300 mismatch samples
+---------------------------------
+
+``make margins`` runs two benches of benches/margins/margins.toml, which CI does not run, with 300 samples of the kit's mismatch (seeds 1 to 300) at each corner, and ``keamatch/margins.py`` reads every sample and prints the plan's margins in sigma. A missing or failed sample stops it.
+
+* search_margin is search_row's row, drivers, loads, reference and fifteen switching sense amplifiers (benches/search_setup.spice), all drawn with mismatch. Each sample searches with a one-bit mismatch after the longest idle, all-match, and two more one-bit mismatches, in bits seed mod 16, seed + 5 mod 16 and seed + 11 mod 16, so each of the 16 bits is the mismatched one 56 or 57 times of the 900 mismatches at a corner. Its race margin (VHIT minus ML when MATCHB rises) holds the joint draw of the cell, the charger, the miss comparator, the reference and the kick of the other rows; its SML margin (SML peak minus VMISS) holds the cell, the charger and the reference.
+* block_ml_sense gives each comparator's trip point against its threshold, with ML or SML ramped through it at 24 mV/ns from ground. Its spread holds the input offset and the spread of the comparator's delay times the ramp. Its mean, which holds the delay, is not used.
+
+The hit comparator's spread is added in quadrature to the race margin's, and the miss comparator's to the SML margin's and to the all-match margin's (VMISS minus the all-match SML rise), because those margins are read against VHIT and VMISS themselves. A margin in sigma is its mean over the joint sigma (bar 6). The headroom is G at SEARCH rise minus the match device's threshold at the decision, taken from the device's own threshold with its body effect; its figure is the mean less 0.25 V over its sigma (bar 3, the plan's "less 3 sigma of cell mismatch").

@@ -14,13 +14,59 @@ Every bench runs ngspice 45 with KLU and Gear integration, one thread a run. A s
      - At tt the all-match delay is 1.11282 ns against 1.11281 ns at reltol 1e-4, and the race margin of the miss in bit 0 0.06589 V against 0.06608 V. Device bypass moved G by 7 mV and that race margin by 5 mV, so search_row runs without it.
    * - search_mc
      - default reltol, 40 ps largest step, device bypass
-     - ``signoff sim signoff/keamatch.toml search_mc --corner tt --samples 0`` gives the delays (first search, all-match, miss bit 0, miss bit 15) 0.8157, 1.1033, 0.8612 and 0.8608 ns with bypass in 35 CPU-s, 0.8160, 1.1039, 0.8601 and 0.8592 ns without it in 48 CPU-s, and 0.8100, 1.0976, 0.8544 and 0.8542 ns at reltol 1e-4 in 72 CPU-s. Without the 40 ps largest step a run took 119 CPU-s.
+     - ``signoff sim signoff/keamatch.toml search_mc --corner tt --samples 0`` gives the delays (first search, all-match, miss bit 0, miss bit 15) 0.8157, 1.1033, 0.8612 and 0.8608 ns with bypass in 35 CPU-s, 0.8160, 1.1039, 0.8601 and 0.8592 ns without it in 48 CPU-s, and 0.8100, 1.0976, 0.8544 and 0.8542 ns at reltol 1e-4 in 72 CPU-s. Without the 40 ps largest step a run took 119 CPU-s. That comparison holds the delays at tt only. search_row run with search_mc's settings (``signoff sim signoff/keamatch.toml search_row`` on a copy of the deck with the 40 ps step and bypass) reads the race margins (first search, miss bit 0, miss bit 15) 0.122, 0.101 and 0.101 V at tt, 0.112, 0.097 and 0.098 V at ff_hot, 0.081, 0.066 and 0.067 V at sf_hot, 0.144, 0.097 and 0.099 V at fs_cold and 0.158, 0.111 and 0.113 V at ss_cold, against 0.110, 0.089 and 0.089 V at tt and 0.077, 0.064 and 0.064 V at ff_hot with search_row's own settings. At ff_hot a 20 ps step with bypass reads 0.085, 0.069 and 0.069 V in 67 s, and a 10 ps step with bypass 0.076, 0.061 and 0.061 V in 102 s, against 30 s with the 40 ps step (wall seconds on a loaded machine). The 40 ps step therefore widens the race by about 34 mV at ff_hot and 12 mV at tt, and search_mc judges its decisions on that widened race. It stays at 40 ps because 150 samples at 20 ps would add about 110 CPU-minutes to CI, and it is listed in signoff/pending (search_mc_time_step).
    * - search_energy
-     - default reltol, 100 ps largest step, device bypass
-     - At tt every group agrees with the run without bypass within 0.6%, and with reltol 1e-4 within 1.4%, a difference already there at the default tolerance (total 21.56 with bypass, 21.56 without, 21.69 at reltol 1e-4 fJ per bit, idle energy 337.5 against 341.3 fJ a cycle, CLK to SEARCH 0.222 against 0.214 ns).
+     - reltol 1e-4, no device bypass, 100 ps largest step
+     - See below.
    * - macro_test
      - reltol 5e-3, device bypass, 400 ps largest step, every storage node starting at 0
      - See below.
+
+search_energy tolerance
+-----------------------
+
+``make tolerance BENCH=search_energy`` runs the whole bench at tt with the deck's settings and at reltol 1e-4 without bypass, and compares every printed figure (within 1%). ``python3 -m keamatch.tolerance search_energy --try relative_tolerance=X --keep-reference`` ran the other two settings against the same reference. Figures in fJ per bit per search unless named; transient CPU seconds from ngspice's rusage lines.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - reltol 1e-3, bypass
+     - reltol 3e-4, bypass
+     - reltol 1e-4, bypass
+     - reltol 1e-4, no bypass (reference)
+   * - energy_fj_per_bit
+     - 22.183
+     - 22.260
+     - 22.328
+     - 22.305
+   * - sense amplifiers / charger / search lines
+     - 8.731 / 2.890 / 4.079
+     - 8.796 / 2.897 / 4.096
+     - 8.815 / 2.901 / 4.117
+     - 8.807 / 2.892 / 4.116
+   * - charge_reference
+     - 0.3384
+     - 0.3403 (differs 1.1%)
+     - 0.3407 (differs 1.3%)
+     - 0.3365
+   * - idle energy, fJ a cycle
+     - 337.5 (differs 1.1%)
+     - 339.5
+     - 341.3
+     - 341.3
+   * - CLK fall to SEARCH, ns
+     - 0.2218 (differs 3.6%)
+     - 0.2161 (differs 1.0%)
+     - 0.2139
+     - 0.2139
+   * - Transient CPU-s
+     - 400
+     - 621
+     - 953
+     - 989
+
+Only the reference setting leaves every figure unchanged, and bypass saves little at reltol 1e-4, so search_energy now runs at reltol 1e-4 without bypass. The energy limit's figure moved by 0.5% at most in any setting.
 
 macro_test tolerance
 --------------------

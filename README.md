@@ -99,7 +99,7 @@ make test
 
 Both install the Python packages they import (requirements.txt) on first use. `make test` checks that the generated netlists match their generators, runs the Python tests and the logic test, then `signoff run` on every configuration in signoff/, and prints signoff/pending. .ci/run installs only the system packages and calls `make test`. The project needs the `signoff` command (installed on the project's machines), ngspice 45 with KLU and d_cosim, Icarus Verilog and the SKY130 kit under PDK_ROOT. Only the last line SIGNOFF PASS of a `signoff run` means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row not yet met and every part of the specification not yet built.
 
-Other targets: `make rtl` builds the sequencer for d_cosim, `make logic-test` runs the sequencer's testbench with its injected faults, `make tolerance BENCH=macro_test` compares a whole-core bench with a reltol 1e-4 run over the opening piece of the pattern, `make disturb` runs the key-change disturb bench at tt, fs_cold, sf_hot and ff_hot, `make crossings` runs each block's shortest bench at the crossing corners, and `make core` and `make stimulus` rewrite the generated netlist and the search_energy stimulus.
+Other targets: `make rtl` builds the sequencer for d_cosim, `make logic-test` runs the sequencer's testbench with its injected faults, `make tolerance BENCH=macro_test` (or `BENCH=search_energy`) compares a whole-core bench with a reltol 1e-4 run over the opening piece of the pattern (search_energy whole), `make disturb` runs the key-change disturb bench at tt, fs_cold, sf_hot and ff_hot, `make crossings` runs each block's shortest bench at the crossing corners, `make margins` runs 300 mismatch samples of search_margin and block_ml_sense at each corner and prints the plan's margins in sigma (doc/outside_ci.rst), and `make core` and `make stimulus` rewrite the generated netlist and the search_energy stimulus.
 
 ## Benches
 
@@ -107,6 +107,8 @@ Other targets: `make rtl` builds the sequencer for d_cosim, `make logic-test` ru
 |---|---|---|
 | search_row | One word row, the other fifteen rows as search-line loads and as fifteen sense amplifiers on the shared references (row_load), sixteen sl_drivers, charge_reference, and a supply of its own for the sense amplifier. Reset phase 4 ns, evaluate phase 5 ns, key changed at the start of each reset phase. The first search, a one-bit mismatch in bit 15, starts from the operating point with SEARCH low | delay_ns, delay_first_search_ns, delay_match_ns, delay_miss_first_ns, delay_miss_last_ns, charge_current_ua, wrong_decisions, g_v, g_replica_v, replica_minus_g_v, sml_peak_v, ml_minus_sml_v, race_margin_v, and the other margins |
 | search_mc | The same row, drivers, loads and stimulus from benches/search_setup.spice, drawn with mismatch by signoff | wrong_decisions, delay_ns |
+| search_margin (outside CI) | The same row, drivers and loads from benches/search_setup.spice, searched with a one-bit mismatch after idle, all-match and two more one-bit mismatches, in bits set from the sample's seed (seed mod 16, seed + 5 and seed + 11 mod 16), drawn with mismatch by signoff | the search_row figures for each case, headroom_v (G minus the match device's threshold at the decision), mismatch_bit_a/b/c |
+| block_ml_sense (outside CI) | One ml_sense on charge_reference with ML ramped through VHIT in one search and SML through VMISS in the next, 22 mV/ns | offset_hit_mv, offset_miss_mv (trip point minus threshold), wrong_rails |
 | search_energy | keamatch_core_groups with 16 random stored words and 16 random keys (3 of them stored words) from seed 1, one supply source per energy group | energy_fj_per_bit, one figure per group, idle_fj_per_cycle, clk_to_search_ns |
 | macro_test | keamatch_core and keamatch_bist in d_cosim, the sequencer's clock through a 0.3 ns chain of kit clock buffers, every storage node starting at 0 | errors, operations, capture_margin_ns |
 | block_charge_reference | charge_reference with sixteen sense amplifiers switching on its outputs | levels, static_current_ua, kick of each node |
@@ -123,4 +125,4 @@ The whole core holds about 5,300 devices, and each whole-core run holds about 3.
 - doc/design_failures.rst: design failures met on the way, with cause and fix.
 - doc/open_rows.rst: rows and budgets not met, with every attempt.
 - doc/simulation.rst: simulator settings, tolerance comparisons and run times.
-- doc/outside_ci.rst: runs outside CI (disturb, crossings).
+- doc/outside_ci.rst: runs outside CI (disturb, key lead, crossings, the 300-sample margin run).
