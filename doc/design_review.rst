@@ -102,7 +102,7 @@ Findings after the first cut ran
      - A whole CI run took about 350 CPU-minutes, which does not fit CI's 120 minutes on two cores.
      - serious
      - Each bench has a CPU budget. Simulator options that cut device evaluation are adopted only after the bench's figures match a reltol 1e-4 run.
-     - ``make tolerance BENCH=macro_test`` compares a whole-core bench with a reltol 1e-4 run over a piece of the pattern, recorded in doc/simulation.rst. README.md records each bench's CPU time from the CI run. The CPU budget is not met (doc/open_rows.rst).
+     - ``make tolerance BENCH=macro_test`` and ``make tolerance BENCH=search_energy`` compare the whole-core benches with a reltol 1e-4 run (macro_test over a piece of the pattern, search_energy whole), recorded in doc/simulation.rst; search_energy now runs at reltol 1e-4. README.md records each bench's CPU time from the CI run. The CPU budget is not met (doc/open_rows.rst).
    * - R16
      - search_mc repeated about a hundred lines of search_row, so a fix to one bench could miss the other.
      - minor

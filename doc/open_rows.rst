@@ -6,7 +6,7 @@ Each entry gives the best figure, the run that made it and every attempt with wh
 Search energy
 -------------
 
-search_energy at tt in the clean-clone ``make test`` run gives 22.18 fJ per bit per search against the specification's 16 fJ. The bench has one supply source per group, and the ML charger is separated by integrating the drain current of each row's charger device.
+search_energy at tt in the clean-clone ``make test`` run (commit 0730fab, reltol 1e-4 without bypass) gives 22.30 fJ per bit per search against the specification's 16 fJ; the table below is from the run before, at reltol 1e-3 with bypass (doc/simulation.rst gives both). The bench has one supply source per group, and the ML charger is separated by integrating the drain current of each row's charger device.
 
 .. list-table::
    :header-rows: 1
@@ -115,6 +115,8 @@ The crossing run (doc/outside_ci.rst) gives 0.013 to 0.055 V at fs_hot (fs at 1.
 5. Hit tail 16 um: all-match at ss_cold 2.69 ns and no wrong decision in 30 samples at ss_cold (adopted).
 6. Wider tail switches, a stronger set device and a larger mirror at ss_cold: no gain.
 
+The 300-sample run (``make margins``, doc/outside_ci.rst) now measures the cell, charger and reference spread jointly. With the hit comparator's trip spread added, the race margin is 3.3, 3.0, 3.9, 2.8 and 2.1 sigma at tt, ss_cold, ff_hot, fs_cold and sf_hot, against 6. Those runs used a 40 ps largest step, which reads the race margin about 12 mV high at tt and 34 mV high at ff_hot; taking that off gives about 2.0 to 3.0 sigma (an estimate, not a run). The margin's spread, 24 to 40 mV one sigma, is two to four times a comparator's offset, and it moves together across the three mismatch cases of a sample, so it lies in what the row shares. The BIAS diode of charge_reference (1.5 x 0.35 um, 15 mV one sigma from the kit's mismatch model) alone accounts for about 31 mV of it at sf_hot (doc/outside_ci.rst). A 6-sigma race needs either a larger mean at the same speed (a higher VHIT already made the all-match decision at ss_cold late, attempt 2) or a smaller shared spread, for example a BIAS diode and chargers of matched larger unit devices (sixteen times the diode's area brings its part to about 8 mV), within the static-current and kick budgets, or a hit comparator that compares ML with SML plus an offset, as the plan allows, so that a common shift of the charge current moves both inputs. Neither was tried in this step.
+
 Reference kick
 --------------
 
@@ -133,7 +135,7 @@ The all-match decision at ss_cold takes 2.69 ns in search_row against the plan's
 CPU time
 --------
 
-The plan budgets a whole CI run at 200 CPU-minutes. The clean-clone ``make test`` run took about 386 CPU-minutes (96 minutes on eight cores), and each bench is over its share:
+The plan budgets a whole CI run at 200 CPU-minutes. The clean-clone ``make test`` run of commit 0730fab took about 375 CPU-minutes (93 minutes on eight cores), and each bench is over its share:
 
 .. list-table::
    :header-rows: 1
@@ -143,12 +145,12 @@ The plan budgets a whole CI run at 200 CPU-minutes. The clean-clone ``make test`
      - Measured
    * - macro_test
      - 6 CPU-s per simulated cycle
-     - 9.6 (ff_hot) to 11.5 (ss_cold, fs_cold) at 125 MHz and 10.4 at 200 and 250 MHz on the rebuilt core (clean-clone ``make test``, transient only); 12.2 on the first-cut core
+     - 9.2 (ff_hot) to 11.5 (tt) at 125 MHz, 10.2 at 200 MHz and 10.3 at 250 MHz on the rebuilt core (clean-clone ``make test``, transient only, 186 cycles); 12.2 on the first-cut core
    * - search_mc
      - 10 s a sample
-     - 25 to 44 s, median 36 (clean-clone ``make test``, with bypass); 48 s at tt without bypass
+     - 23 to 42 s, median 30 (clean-clone ``make test``, with bypass); 48 s at tt without bypass
    * - search_energy
      - 5 minutes
-     - 1,005 s (clean-clone ``make test``); the operating point goes through gmin stepping and takes most of it
+     - 1,522 s at reltol 1e-4 without bypass (clean-clone ``make test``, transient 793 CPU-s), 1,005 s at reltol 1e-3 with bypass in the run before; the operating point goes through gmin stepping and takes much of it
 
 Attempts on macro_test at tt, 40 cycles on the first-cut core: bypass and ``.ic`` on every storage node cut 16.2 to 11.6 CPU-s per cycle; reltol 1e-3 with bypass gave 18.3. Attempts on search_energy: bypass cut 1,255 to 1,146 s; ``itl1=1000``, ``gminsteps=0`` and the Sparse solver did not shorten the operating point; ``.nodeset`` instead of ``.ic`` halved it but lost half the stored words. Attempts on search_mc at tt: device bypass cut a sample from 48 to 35 s with the delays within 2 ps (adopted); without the 40 ps largest step a sample took 119 s, and at reltol 1e-4 72 s.

@@ -159,3 +159,73 @@ Margins from 300 mismatch samples
 * block_ml_sense gives each comparator's trip point against its threshold, with ML or SML ramped through it at 24 mV/ns from ground. Its spread holds the input offset and the spread of the comparator's delay times the ramp. Its mean, which holds the delay, is not used.
 
 The hit comparator's spread is added in quadrature to the race margin's, and the miss comparator's to the SML margin's and to the all-match margin's (VMISS minus the all-match SML rise), because those margins are read against VHIT and VMISS themselves. A margin in sigma is its mean over the joint sigma (bar 6). The headroom is G at SEARCH rise minus the match device's threshold at the decision, taken from the device's own threshold with its body effect; its figure is the mean less 0.25 V over its sigma (bar 3, the plan's "less 3 sigma of cell mismatch").
+
+The runs below used search_margin with search_mc's settings (40 ps largest step, device bypass), and block_ml_sense after the start-up fix of doc/design_failures.rst. Commands: ``make margins MARGIN_CORNERS="fs_cold sf_hot ff_hot ss_cold tt"``, whose block_ml_sense runs of fs_cold, sf_hot, ff_hot and ss_cold were then repeated with the mended bench by the same ``signoff sim benches/margins/margins.toml block_ml_sense --corner C --samples 300`` and ``python3 -m keamatch.margins build/margins/C --corner C`` lines. Margins in V, schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_cold
+     - sf_hot
+   * - Race margin: mean / sigma / joint sigma
+     - 0.107 / 0.031 / 0.032
+     - 0.125 / 0.040 / 0.042
+     - 0.104 / 0.024 / 0.026
+     - 0.112 / 0.038 / 0.040
+     - 0.071 / 0.032 / 0.034
+   * - Race margin in sigma (bar 6); smallest
+     - 3.29; -0.009
+     - 2.99; -0.015
+     - 3.94; 0.019
+     - 2.79; -0.029
+     - 2.11; -0.048
+   * - Race margin read high by the 40 ps step (nominal search_row, doc/simulation.rst)
+     - about 0.012
+     - about 0
+     - about 0.034
+     - 0.001 to 0.006
+     - about 0.005
+   * - SML peak minus VMISS in sigma (bar 6)
+     - 15.1
+     - 8.3
+     - 20.5
+     - 9.2
+     - 14.5
+   * - VMISS minus the all-match SML rise in sigma (bar 6)
+     - 8.4
+     - 7.3
+     - 8.8
+     - 7.2
+     - 8.1
+   * - Headroom, (G - Vth - 0.25 V) in sigma (bar 3)
+     - 25.3
+     - 5.1
+     - 45.5
+     - 3.1
+     - 26.5
+   * - Hit / miss comparator trip spread, mV one sigma (bar 12)
+     - 10.4 / 10.7
+     - 11.8 / 12.1
+     - 10.0 / 10.7
+     - 11.3 / 11.5
+     - 10.8 / 10.8
+   * - Wrong decisions of 1,200
+     - 0
+     - 6
+     - 0
+     - 0
+     - 0
+
+What the run shows:
+
+* The race margin is 2.1 to 3.9 sigma against the plan's 6. Taking off the amount the 40 ps step reads it high, it is about 2.0 (sf_hot) to 3.0 (ss_cold) sigma, 2.6 at ff_hot; that correction is an estimate from nominal runs, not a run at 10 ps. Some samples read a negative race margin yet decide right, because the hit comparator's own delay still lets MATCHB win; the margin as defined is the plan's, and it is not met.
+* The three mismatch cases of one sample move together (correlation 0.84 to 0.99 between their race margins, and the race margin falls as the SML margin rises, correlation -0.69 at fs_cold and -0.91 at sf_hot), so the race margin's spread of 24 to 40 mV comes from devices the row shares (charger, miss comparator, the reference's replica and divider), more than from the mismatched cell. The likeliest main part is the BIAS diode of charge_reference (pfet_01v8_lvt 1.5 x 0.35 um): the kit gives it a threshold sigma of 10.89 mV um / sqrt(0.525 um2) = 15 mV, and search_row at sf_hot on a copy of charge_reference with a 7 mV source in series with that diode's gate moved the race margins by +14.5 and -14.7 mV for the two signs (0.090, 0.076 and 0.077 V, and 0.061, 0.047 and 0.048 V, against 0.075, 0.061 and 0.063 V), about 2.1 mV a mV, so about 31 mV one sigma from the diode alone, against the 31.7 mV measured there. Every charger and comparator tail of the macro mirrors that one diode. The other shared devices were not studied.
+* At ss_cold 6 of the 300 all-match searches decide 3.62 to 4.10 ns after SEARCH, past the 3.6 ns deadline, so 2% of rows would miss 125 MHz at that corner. search_mc's 30 samples (seeds 1 to 30) hold none of those six seeds.
+* The miss comparator's trip spread at ss_cold is 12.1 mV against 12. That spread also holds the comparator's delay spread times the 24 mV/ns ramp, so its input offset alone is somewhat smaller; the figure is kept as measured.
+* The other margins meet their bars at every corner run; the headroom only just does at fs_cold (3.1 sigma).
+
+The crossing fs_hot was not run. search_margin now uses search_row's 10 ps step without bypass (about three times the CPU of a sample at 40 ps); the runs above were made before that change.

@@ -49,7 +49,7 @@ Every figure is from the schematic with estimated wire loads (the word row is no
 | Macro test errors at 125 MHz (macro_test) | 0 | 0 | 0 | 0 | 0 | 0 | met on the schematic |
 | Macro test errors at 200 MHz and 250 MHz (macro_test, tt) | 0 | 0 / 0 | | | | | 200 MHz met on the schematic; 250 MHz (stretch) printed |
 | Smallest capture margin at 125 MHz (macro_test), ns; 1.26 at 200 MHz and 0.83 at 250 MHz (tt) | none | 2.83 | 1.13 | 3.23 | 1.61 | 2.53 | measured |
-| Search energy (search_energy), fJ per bit per search | 16 | 22.18 | | | | | missed, listed in signoff/pending |
+| Search energy (search_energy), fJ per bit per search | 16 | 22.30 | | | | | missed, listed in signoff/pending |
 
 search_row also prints, for each case, G and the replica's compare node at SEARCH rise, the SML peak and its height above VMISS, ML minus SML at the decision, the race margin (VHIT minus ML when MATCHB rises) with a = dML/dSML at the miss crossing, and the all-match SML rise until MATCH rises.
 
@@ -62,11 +62,11 @@ search_row also prints, for each case, G and the replica's compare node at SEARC
 | a = dML/dSML at the miss crossing | 1.16 to 1.18 | 1.04 to 1.07 | 1.39 to 1.40 | 0.98 to 1.08 | 1.15 to 1.17 |
 | VMISS minus the all-match SML rise | 0.091 | 0.089 | 0.094 | 0.084 | 0.089 |
 
-The comparator offsets are 10.0 mV (miss) and 10.7 mV (hit) one sigma, from 30 sense amplifiers with the kit's mismatch in one hand-run deck at tt. The race margin misses the plan's 6-sigma budget at tt, ff_hot and sf_hot (doc/open_rows.rst).
+`make margins` (300 mismatch samples at each corner, search_margin and block_ml_sense, outside CI; doc/outside_ci.rst) gives, schematic, the race margin at 3.3 (tt), 3.0 (ss_cold), 3.9 (ff_hot), 2.8 (fs_cold) and 2.1 (sf_hot) sigma against the plan's 6, read with a 40 ps step that puts it about 12 mV (tt) to 34 mV (ff_hot) high; the SML margin at 8.3 to 20.5 sigma, the all-match SML margin at 7.2 to 8.8 sigma and the headroom at 3.1 (fs_cold) to 45.5 sigma against 3; the comparators' trip spread at 10.0 to 11.8 mV (hit) and 10.7 to 12.1 mV (miss, 12.1 at ss_cold against 12) one sigma. At ss_cold 6 of the 300 all-match searches decide after the 3.6 ns deadline. These are listed in signoff/pending and doc/open_rows.rst.
 
 charge_reference (block_charge_reference) draws 6.0 uA at tt, 9.6 uA at ff_hot, 2.9 uA at ss_cold and fs_cold and 4.9 uA at sf_hot, against the plan's 8 and 15 uA. When sixteen sense amplifiers switch, BIAS kicks by 11.8 mV at tt and 23.1 mV at ff_hot (budget 20 mV).
 
-Search energy at tt by group (search_energy in the clean-clone `make test` run, one supply source a group), in fJ per bit per search against the plan's budget: search-line drivers and lines 4.08 (5.0), cells and compare nodes 1.05 (1.4), ML charger with ML and SML 2.89 (2.0), sense amplifiers without the charger 8.73 (2.3), charge_reference 0.34 (0.45), clock, SEARCH gating, decoder and read precharge 1.72 (1.6), output latches and their clock 3.37 (2.0), total 22.18 (14.8, limit 16). With CLK running and no search the core spends 337.5 fJ a cycle. CLK fall to SEARCH is 0.22 ns at tt and 0.32 ns at ss_cold (budget 0.4 ns).
+Search energy at tt by group (search_energy in the clean-clone `make test` run, one supply source a group), in fJ per bit per search against the plan's budget: search-line drivers and lines 4.12 (5.0), cells and compare nodes 1.06 (1.4), ML charger with ML and SML 2.89 (2.0), sense amplifiers without the charger 8.81 (2.3), charge_reference 0.34 (0.45), clock, SEARCH gating, decoder and read precharge 1.71 (1.6), output latches and their clock 3.38 (2.0), total 22.30 (14.8, limit 16), at reltol 1e-4 without bypass since its tolerance comparison (doc/simulation.rst). With CLK running and no search the core spends 341.3 fJ a cycle. CLK fall to SEARCH is 0.21 ns at tt (0.32 ns at ss_cold in an earlier run; budget 0.4 ns).
 
 The key-change disturb bench (`make disturb`) gives a largest storage-node bump of 0.061 V at tt, 0.048 V at fs_cold, 0.059 V at sf_hot and 0.071 V at ff_hot (budget 0.3 V). doc/outside_ci.rst records it with the crossing runs.
 
@@ -74,19 +74,19 @@ The planted fault tests/faults/no_self_disable.patch holds the ML charger on. se
 
 ### Run times
 
-Each bench run is one single-threaded ngspice process. The times below are the CPU seconds of each run in one `make test` on a clean clone (commit 0805db6, `CI=true bash .ci/run` with an empty HOME, 5,743 s from start to end), five runs at a time on eight cores.
+Each bench run is one single-threaded ngspice process. The times below are the seconds from start to end of each run (one core each, so about its CPU time) in one `make test` on a clean clone (commit 0730fab, `CI=true bash .ci/run` with an empty HOME, 5,602 s from start to end), five runs at a time on eight cores.
 
 | Bench | Runs | Seconds a run | Seconds in all |
 |---|---|---|---|
-| search_row | 5 corners | 93 to 106 | 488 |
-| search_mc | 150 samples | 25 to 44, median 36 | 5,337 |
-| macro_test at 125 MHz | 5 corners | 1,974 (ff_hot), 2,208 (sf_hot), 2,302 (tt), 2,372 (ss_cold), 2,793 (fs_cold) | 11,649 |
-| macro_test at 200 MHz | tt | 2,100 | 2,100 |
-| macro_test at 250 MHz (stretch) | tt | 2,097 | 2,097 |
-| search_energy | tt | 1,005 | 1,005 |
-| planted fault (search_row on a patched copy) | 5 corners | about 100 | 127 wall for the five |
+| search_row | 5 corners | 79 to 93 | 431 |
+| search_mc | 150 samples | 23 to 42, median 30 | 4,620 |
+| macro_test at 125 MHz | 5 corners | 1,872 (ff_hot), 2,162 (sf_hot), 2,265 (tt), 2,299 (ss_cold), 2,636 (fs_cold) | 11,234 |
+| macro_test at 200 MHz | tt | 2,107 | 2,107 |
+| macro_test at 250 MHz (stretch) | tt | 2,120 | 2,120 |
+| search_energy (reltol 1e-4, no bypass; transient 793 CPU-s) | tt | 1,522 | 1,522 |
+| planted fault (search_row on a patched copy) | 5 corners | about 90 | 165 wall for the five |
 
-Together that is about 23,200 CPU-s, or 386 CPU-minutes, against the plan's budget of 200, so the CPU budget is not met (doc/open_rows.rst). The transient of macro_test takes 9.6 (ff_hot) to 11.5 (ss_cold, fs_cold) CPU-s per simulated cycle at 125 MHz and 10.4 at 200 and 250 MHz, against the budget of 6. On this eight-core machine the whole run took 96 minutes of CI's 120. The slowest macro run, fs_cold, took 47 of its 60 minutes.
+Together that is about 22,500 CPU-s, or 375 CPU-minutes, against the plan's budget of 200, so the CPU budget is not met (doc/open_rows.rst). The transient of macro_test takes 9.2 (ff_hot) to 11.5 (tt) CPU-s per simulated cycle (186 cycles) at 125 MHz, 10.2 at 200 MHz and 10.3 at 250 MHz, against the budget of 6. On this eight-core machine the whole run took 93 minutes of CI's 120. The slowest macro run, fs_cold, took 44 of its 60 minutes. `make margins` is outside CI and not counted.
 
 ## Set-up
 
