@@ -160,7 +160,7 @@ Margins from 300 mismatch samples
 
 The hit comparator's spread is added in quadrature to the race margin's, and the miss comparator's to the SML margin's and to the all-match margin's (VMISS minus the all-match SML rise), because those margins are read against VHIT and VMISS themselves. A margin in sigma is its mean over the joint sigma (bar 6). The headroom is G at SEARCH rise minus the match device's threshold at the decision, taken from the device's own threshold with its body effect; its figure is the mean less 0.25 V over its sigma (bar 3, the plan's "less 3 sigma of cell mismatch").
 
-The runs below used search_margin with search_mc's settings (40 ps largest step, device bypass), and block_ml_sense after the start-up fix of doc/design_failures.rst. Commands: ``make margins MARGIN_CORNERS="fs_cold sf_hot ff_hot ss_cold tt"``, whose block_ml_sense runs of fs_cold, sf_hot, ff_hot and ss_cold were then repeated with the mended bench by the same ``signoff sim benches/margins/margins.toml block_ml_sense --corner C --samples 300`` and ``python3 -m keamatch.margins build/margins/C --corner C`` lines. Margins in V, schematic.
+The runs below used search_margin with search_mc's settings (40 ps largest step, device bypass), and block_ml_sense after the start-up fix of doc/design_failures.rst. Commands: ``make margins MARGIN_CORNERS="fs_cold sf_hot ff_hot ss_cold tt"``, which stopped after ss_cold; its block_ml_sense runs of fs_cold, sf_hot, ff_hot and ss_cold were repeated with the mended bench by the make target's own ``signoff sim benches/margins/margins.toml block_ml_sense --corner C --samples 300`` and ``python3 -m keamatch.margins build/margins/C --corner C`` lines (with -j 2); tt ran whole in ``make margins MARGIN_CORNERS="tt fs_hot"``, stopped before fs_hot. Margins in V, schematic.
 
 .. list-table::
    :header-rows: 1
