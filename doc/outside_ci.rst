@@ -228,4 +228,4 @@ What the run shows:
 * The miss comparator's trip spread at ss_cold is 12.1 mV against 12. That spread also holds the comparator's delay spread times the 24 mV/ns ramp, so its input offset alone is somewhat smaller; the figure is kept as measured.
 * The other margins meet their bars at every corner run; the headroom only just does at fs_cold (3.1 sigma).
 
-The crossing fs_hot was not run. search_margin now uses search_row's 10 ps step without bypass (about three times the CPU of a sample at 40 ps); the runs above were made before that change.
+A run at ff_hot with the 10 ps deck was started after the CI run and had not finished when this record was written; no figure of it is used. The crossing fs_hot was not run. search_margin now uses search_row's 10 ps step without bypass (about three times the CPU of a sample at 40 ps); the runs above were made before that change.
