@@ -228,4 +228,6 @@ What the run shows:
 * The miss comparator's trip spread at ss_cold is 12.1 mV against 12. That spread also holds the comparator's delay spread times the 24 mV/ns ramp, so its input offset alone is somewhat smaller; the figure is kept as measured.
 * The other margins meet their bars at every corner run; the headroom only just does at fs_cold (3.1 sigma).
 
-A run at ff_hot with the 10 ps deck was started after the CI run and had not finished when this record was written; no figure of it is used. The crossing fs_hot was not run. search_margin now uses search_row's 10 ps step without bypass (about three times the CPU of a sample at 40 ps); the runs above were made before that change.
+``make margins MARGIN_CORNERS=ff_hot`` with the committed deck (10 ps, no bypass), run after the CI run by the make target's own two ``signoff sim`` lines with -j 5 and ``python3 -m keamatch.margins build/margins/ff_hot --corner ff_hot``, gives at ff_hot: race margin mean 0.070 V, sigma 0.025 V, joint sigma 0.026 V, 2.65 sigma (smallest -0.019 V); SML margin 21.3 sigma, all-match margin 8.7 sigma, headroom 45.6 sigma; trip spreads 9.99 (hit) and 10.73 (miss) mV; 0 wrong decisions of 1,200. It replaces the 40 ps figure of ff_hot above (3.94 sigma).
+
+The crossing fs_hot was not run. search_margin now uses search_row's 10 ps step without bypass (about three times the CPU of a sample at 40 ps); the runs above were made before that change.

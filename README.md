@@ -62,7 +62,7 @@ search_row also prints, for each case, G and the replica's compare node at SEARC
 | a = dML/dSML at the miss crossing | 1.16 to 1.18 | 1.04 to 1.07 | 1.39 to 1.40 | 0.98 to 1.08 | 1.15 to 1.17 |
 | VMISS minus the all-match SML rise | 0.091 | 0.089 | 0.094 | 0.084 | 0.089 |
 
-`make margins` (300 mismatch samples at each corner, search_margin and block_ml_sense, outside CI; doc/outside_ci.rst) gives, schematic, the race margin at 3.3 (tt), 3.0 (ss_cold), 3.9 (ff_hot), 2.8 (fs_cold) and 2.1 (sf_hot) sigma against the plan's 6, read with a 40 ps step that puts it about 12 mV (tt) to 34 mV (ff_hot) high; the SML margin at 8.3 to 20.5 sigma, the all-match SML margin at 7.2 to 8.8 sigma and the headroom at 3.1 (fs_cold) to 45.5 sigma against 3; the comparators' trip spread at 10.0 to 11.8 mV (hit) and 10.7 to 12.1 mV (miss, 12.1 at ss_cold against 12) one sigma. At ss_cold 6 of the 300 all-match searches decide after the 3.6 ns deadline. These are listed in signoff/pending and doc/open_rows.rst.
+`make margins` (300 mismatch samples at each corner, search_margin and block_ml_sense, outside CI; doc/outside_ci.rst) gives, schematic, the race margin at 3.3 (tt), 3.0 (ss_cold), 3.9 (ff_hot; 2.6 with the committed 10 ps deck), 2.8 (fs_cold) and 2.1 (sf_hot) sigma against the plan's 6, read with a 40 ps step that puts it about 12 mV (tt) to 34 mV (ff_hot) high; the SML margin at 8.3 to 20.5 sigma, the all-match SML margin at 7.2 to 8.8 sigma and the headroom at 3.1 (fs_cold) to 45.5 sigma against 3; the comparators' trip spread at 10.0 to 11.8 mV (hit) and 10.7 to 12.1 mV (miss, 12.1 at ss_cold against 12) one sigma. At ss_cold 6 of the 300 all-match searches decide after the 3.6 ns deadline. These are listed in signoff/pending and doc/open_rows.rst.
 
 charge_reference (block_charge_reference) draws 6.0 uA at tt, 9.6 uA at ff_hot, 2.9 uA at ss_cold and fs_cold and 4.9 uA at sf_hot, against the plan's 8 and 15 uA. When sixteen sense amplifiers switch, BIAS kicks by 11.8 mV at tt and 23.1 mV at ff_hot (budget 20 mV).
 
