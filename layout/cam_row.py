@@ -53,9 +53,529 @@ def draw_row(layout):
 
 # sense amplifier
 
+SENSE_GRID = 0.005
+SENSE_NDIFF = 0.66
+SENSE_PDIFF = 2.29
+SENSE_WELL = 1.95
+SENSE_PGATE = 1.97
+SENSE_NGATE = 1.395
+SENSE_TAIL_BUS = 2.54
+SENSE_ENB_VIA = 1.92
+SENSE_TRACKS = {"miss": (0.30, 0.60), "hit": (1.05, 1.35), "enb": (1.755, 2.085), "SML": SML_TRACK,
+                "ML": ML_TRACK, "cs": (3.915, 4.245)}
+
+
+def sense_snap(value):
+    return round(value / SENSE_GRID) * SENSE_GRID
+
+
+def sense_box(cell, name, x1, y1, x2, y2):
+    box(cell, name, sense_snap(min(x1, x2)), sense_snap(min(y1, y2)), sense_snap(max(x1, x2)), sense_snap(max(y1, y2)))
+
+
+def sense_square(cell, name, x, y, half_x, half_y=None):
+    half_y = half_x if half_y is None else half_y
+    sense_box(cell, name, x - half_x, y - half_y, x + half_x, y + half_y)
+
+
+def sense_strip(cell, x, y, width, length, gates, lvt=False, spacing=0.055):
+    columns, centres = [], []
+    column = x + 0.125
+    for index in range(gates):
+        columns.append(column)
+        centres.append(column + 0.085 + spacing + length / 2)
+        column += 0.17 + 2 * spacing + length
+    columns.append(column)
+    right = column + 0.125
+    sense_box(cell, "diff", x, y, right, y + width)
+    for centre in centres:
+        sense_box(cell, "poly", centre - length / 2, y - 0.13, centre + length / 2, y + width + 0.13)
+    count = max(1, int((width - 0.2 + 0.17 + 1e-6) / 0.34))
+    span = count * 0.34 - 0.17
+    first = sense_snap(y + (width - span) / 2)
+    for column in columns:
+        for index in range(count):
+            sense_square(cell, "licon", column, first + 0.085 + index * 0.34, 0.085)
+        sense_box(cell, "li", column - 0.085, first - 0.08, column + 0.085, first + span + 0.08)
+    if lvt:
+        sense_box(cell, "lvtn", x - 0.18, y - 0.18, right + 0.18, y + width + 0.18)
+    return {"columns": columns, "gates": centres, "right": right, "low": first - 0.08, "high": first + span + 0.08}
+
+
+def sense_contact(cell, x, y, pad_x=0.135, pad_y=0.135, li_x=0.085, li_y=0.165):
+    sense_square(cell, "licon", x, y, 0.085)
+    sense_square(cell, "poly", x, y, pad_x, pad_y)
+    sense_square(cell, "li", x, y, li_x, li_y)
+
+
+def sense_up(cell, x, y, level=1):
+    sense_square(cell, "mcon", x, y, 0.085)
+    sense_square(cell, "li", x, y, 0.085)
+    sense_square(cell, "met1", x, y, 0.13, 0.16)
+    if level >= 2:
+        sense_square(cell, "via", x, y, 0.075)
+        sense_square(cell, "met2", x, y, 0.13, 0.16)
+    if level >= 3:
+        sense_via2(cell, x, y)
+
+
+def sense_via(cell, x, y):
+    sense_square(cell, "via", x, y, 0.075)
+    sense_square(cell, "met1", x, y, 0.13, 0.16)
+    sense_square(cell, "met2", x, y, 0.13, 0.16)
+
+
+def sense_via2(cell, x, y):
+    sense_square(cell, "via2", x, y, 0.1)
+    sense_square(cell, "met2", x, y, 0.14, 0.185)
+    sense_square(cell, "met3", x, y, 0.165)
+
+
+def sense_column(cell, strip, index, y1, y2):
+    x = strip["columns"][index]
+    sense_box(cell, "li", x - 0.085, y1, x + 0.085, y2)
+
+
+def sense_track(cell, net, x1, x2):
+    low, high = SENSE_TRACKS[net]
+    sense_box(cell, "met3", x1, low, x2, high)
+
+
+def sense_reset(cell):
+    # ML and SML pull-downs under the ML charge switch, all three gated by enb
+    pull = sense_strip(cell, -1.56, SENSE_NDIFF, 0.42, 0.15, 2)
+    charge = sense_strip(cell, -1.56, SENSE_PDIFF, 0.84, 0.15, 1)
+    gate = pull["gates"][0]
+    sense_box(cell, "poly", gate - 0.075, SENSE_NDIFF + 0.42, gate + 0.075, SENSE_PDIFF)
+    sense_box(cell, "poly", pull["gates"][0] - 0.075, 1.155, pull["gates"][1] + 0.075, 1.56)
+    middle = pull["columns"][1]
+    sense_contact(cell, middle, SENSE_NGATE, pad_x=0.165, pad_y=0.135)
+    sense_up(cell, middle, SENSE_NGATE, 2)
+    sense_box(cell, "met2", middle - 0.13, SENSE_NGATE, middle + 0.13, SENSE_ENB_VIA)
+    sense_via2(cell, middle, SENSE_ENB_VIA)
+    sense_column(cell, pull, 1, 0.13, 1.0)
+
+    ml = pull["columns"][0]
+    sense_up(cell, ml, 0.87, 2)
+    sense_up(cell, ml, 2.71, 2)
+    sense_box(cell, "met2", ml - 0.13, 0.71, ml + 0.13, 3.45)
+    sense_via2(cell, ml, 3.45)
+    sml = pull["columns"][2]
+    sense_up(cell, sml, 0.87, 2)
+    sense_box(cell, "met2", sml - 0.13, 0.71, sml + 0.13, 2.55)
+    sense_via2(cell, sml, 2.55)
+
+    source = charge["columns"][1]
+    sense_column(cell, charge, 1, charge["high"] - 0.1, 4.135)
+    sense_box(cell, "li", source - 0.085, 4.0, source + 0.085, 4.165)
+    sense_up(cell, source, 4.08, 3)
+    return middle, source
+
+
+def sense_comparator(cell, centre, side, lvt, width, input_track, output_track):
+    # input pair A B B A, the inverting input B in the middle; the end drains are not on a rail,
+    # so the dummies sit on diffusion islands of their own
+    pair = sense_strip(cell, centre - 1.685, SENSE_PDIFF, width, 0.5, 4, lvt)
+    for x in (centre - 2.985, centre + 1.955):
+        dummy = sense_strip(cell, x, SENSE_PDIFF, width, 0.5, 1, lvt)
+        outer = dummy["columns"][0] if x < centre else dummy["columns"][1]
+        gate = dummy["gates"][0]
+        for column in dummy["columns"]:
+            sense_box(cell, "li", column - 0.085, dummy["high"] - 0.1, column + 0.085, 4.6)
+        sense_box(cell, "poly", gate - 0.25, 1.835, gate + 0.25, SENSE_PDIFF)
+        sense_contact(cell, gate, SENSE_PGATE, li_x=0.165, li_y=0.085)
+        sense_box(cell, "li", outer - 0.085, SENSE_PGATE - 0.085, gate, SENSE_PGATE + 0.085)
+        sense_box(cell, "li", outer - 0.085, SENSE_PGATE - 0.085, outer + 0.085, dummy["low"] + 0.1)
+
+    # A gates on met1, up to the input track
+    outer_gates = (pair["gates"][0], pair["gates"][3])
+    for gate in outer_gates:
+        sense_box(cell, "poly", gate - 0.25, 1.835, gate + 0.25, SENSE_PDIFF)
+        sense_contact(cell, gate, SENSE_PGATE)
+        sense_up(cell, gate, SENSE_PGATE)
+    sense_box(cell, "met1", outer_gates[0] - 0.13, SENSE_PGATE - 0.16, outer_gates[1] + 0.13, SENSE_PGATE + 0.16)
+    tap = outer_gates[1]
+    sense_via(cell, tap, SENSE_PGATE)
+    level = sum(input_track) / 2
+    sense_box(cell, "met2", tap - 0.13, SENSE_PGATE - 0.16, tap + 0.13, level)
+    sense_via2(cell, tap, level)
+
+    # B gates on a poly bar, met1 to the reference strap
+    sense_box(cell, "poly", centre - 0.64, 1.835, centre + 0.64, SENSE_PDIFF - 0.13)
+    reference = centre + side * 0.39
+    sense_contact(cell, reference, SENSE_PGATE)
+    sense_box(cell, "li", reference - 0.085, 1.415, reference + 0.085, SENSE_PGATE)
+    sense_up(cell, reference, 1.50)
+    strap = centre + side * 3.4
+    sense_box(cell, "met1", min(reference, strap) - 0.13, 1.34, max(reference, strap) + 0.13, 1.66)
+    sense_via(cell, strap, 1.50)
+
+    # loads A B B A under the pair, in 0.5 um fingers so they can be common-centroid as well
+    load = sense_strip(cell, centre - 2.685, SENSE_NDIFF, 0.5, 1.0, 4, True)
+    sense_box(cell, "poly", centre - 2.42, 1.28, centre + 2.42, 1.61)
+    for index in (1, 3):
+        sense_column(cell, load, index, 0.13, load["high"])
+    for index, sign in ((0, -1), (4, 1)):
+        sense_column(cell, load, index, load["high"] - 0.1, 1.64)
+        sense_contact(cell, centre + sign * 1.92, 1.475)
+        sense_box(cell, "li", centre + sign * 2.645, 1.31, centre + sign * 1.475, 1.64)
+        sense_box(cell, "li", centre + sign * 1.645, 1.31, centre + sign * 1.475, pair["low"] + 0.1)
+    sense_box(cell, "li", centre - 0.085, load["high"] - 0.1, centre + 0.085, pair["low"] + 0.1)
+    for x in (centre - 4.485, centre + 2.955):
+        dummy = sense_strip(cell, x, SENSE_NDIFF, 0.5, 1.0, 1, True)
+        outer = dummy["columns"][0] if x < centre else dummy["columns"][1]
+        gate = dummy["gates"][0]
+        for index in (0, 1):
+            sense_column(cell, dummy, index, 0.13, dummy["high"])
+        sense_box(cell, "poly", gate - 0.5, SENSE_NDIFF + 0.5, gate + 0.5, 1.61)
+        sense_contact(cell, gate, 1.475, pad_x=0.165, pad_y=0.135, li_x=0.165, li_y=0.085)
+        sense_box(cell, "li", min(outer, gate) - 0.085, 1.39, max(outer, gate) + 0.085, 1.56)
+        sense_column(cell, dummy, 0 if x < centre else 1, dummy["low"], 1.56)
+
+    # output to its track
+    sense_up(cell, centre, 0.91, 2)
+    level = sum(output_track) / 2
+    sense_box(cell, "met2", centre - 0.13, min(level, 0.91), centre + 0.13, max(level, 0.91))
+    sense_via2(cell, centre, level)
+
+    # tail switch
+    switch_x = centre - 4.3 if side > 0 else centre + 3.62
+    switch = sense_strip(cell, switch_x, SENSE_PDIFF, 0.42, 0.15, 1)
+    gate = switch["gates"][0]
+    sense_box(cell, "poly", gate - 0.075, 1.835, gate + 0.075, SENSE_PDIFF)
+    sense_contact(cell, gate, SENSE_PGATE, pad_x=0.165, pad_y=0.135)
+    sense_up(cell, gate, SENSE_PGATE, 2)
+    sense_via2(cell, gate, SENSE_ENB_VIA)
+    tail, feed = (switch["columns"][1], switch["columns"][0]) if side > 0 else (switch["columns"][0], switch["columns"][1])
+    for x in (tail, centre - 0.78, centre + 0.78):
+        sense_up(cell, x, SENSE_TAIL_BUS)
+    sense_box(cell, "met1", min(tail, centre - 0.78) - 0.13, SENSE_TAIL_BUS - 0.13,
+              max(tail, centre + 0.78) + 0.13, SENSE_TAIL_BUS + 0.13)
+    sense_up(cell, feed, SENSE_TAIL_BUS)
+    return {"strap": strap, "feed": feed, "input": tap}
+
+
+def sense_bias(cell, x):
+    # BIAS mirror strip: units of two fingers around a drain, charger C, hit tail H, miss tail M,
+    # placed H C M H C H M C H so that each device has its centroid in the middle, one dummy at each end
+    order = "HCMHCHMCH"
+    strip = sense_strip(cell, x, SENSE_PDIFF, 2.0, 0.35, 2 * len(order) + 2, True)
+    columns, gates = strip["columns"], strip["gates"]
+    levels = {"M": 2.54, "H": 3.2, "C": 3.9}
+    drains = {"M": [], "H": [], "C": []}
+    for index, unit in enumerate(order):
+        drains[unit].append(columns[2 + 2 * index])
+    for index, column in enumerate(columns):
+        if index in (0, 1, len(columns) - 2, len(columns) - 1) or index % 2 == 1:
+            sense_box(cell, "li", column - 0.085, strip["high"] - 0.1, column + 0.085, 4.6)
+    for unit, xs in drains.items():
+        for column in xs:
+            sense_up(cell, column, levels[unit])
+    for index, gate in enumerate(gates):
+        sense_box(cell, "poly", gate - 0.175, 1.835, gate + 0.175, SENSE_PDIFF)
+        if index in (0, len(gates) - 1):
+            sense_contact(cell, gate, SENSE_PGATE, li_x=0.165, li_y=0.085)
+        else:
+            sense_contact(cell, gate, SENSE_PGATE)
+    sense_box(cell, "li", gates[1] - 0.165, SENSE_PGATE - 0.085, gates[-2] + 0.165, SENSE_PGATE + 0.085)
+    for gate, column in ((gates[0], columns[0]), (gates[-1], columns[-1])):
+        sense_box(cell, "li", min(gate, column) - 0.085, SENSE_PGATE - 0.085, max(gate, column) + 0.085,
+                  SENSE_PGATE + 0.085)
+        sense_box(cell, "li", column - 0.085, SENSE_PGATE - 0.085, column + 0.085, strip["low"] + 0.1)
+    bias = gates[9]
+    sense_up(cell, bias, SENSE_PGATE, 2)
+    supply = gates[11]
+    return strip, drains, levels, bias, supply
+
+
+def sense_clear(cell, x, track):
+    clear = sense_strip(cell, x, SENSE_NDIFF, 0.42, 0.15, 1)
+    drain, source = clear["columns"]
+    gate = clear["gates"][0]
+    sense_column(cell, clear, 1, 0.13, clear["high"])
+    sense_box(cell, "poly", gate - 0.075, SENSE_NDIFF + 0.42, gate + 0.075, 1.56)
+    sense_contact(cell, gate, SENSE_NGATE, pad_x=0.165, pad_y=0.135)
+    sense_box(cell, "li", gate - 0.085, SENSE_NGATE - 0.085, gate + 0.6, SENSE_NGATE + 0.085)
+    sense_up(cell, gate + 0.5, SENSE_NGATE, 2)
+    sense_box(cell, "met2", gate + 0.37, SENSE_NGATE, gate + 0.63, SENSE_ENB_VIA)
+    sense_via2(cell, gate + 0.5, SENSE_ENB_VIA)
+    sense_up(cell, drain, 0.87, 2)
+    level = sum(SENSE_TRACKS[track]) / 2
+    sense_box(cell, "met2", drain - 0.13, min(level, 0.87), drain + 0.13, max(level, 0.87))
+    sense_via2(cell, drain, level)
+    return drain
+
+
+def sense_strap(cell, pins, name, x, half=0.15):
+    sense_box(cell, "met2", x - half, 0.0, x + half, ROW_HEIGHT)
+    pins[name] = ("met2", db.DBox(sense_snap(x - half), 0.0, sense_snap(x + half), ROW_HEIGHT))
+
+
+def sense_rails(cell, left):
+    sense_box(cell, "met1", left, VSS_RAIL[0], 0.0, VSS_RAIL[1])
+    sense_box(cell, "tap", left + 0.3, 0.135, -0.45, 0.39)
+    sense_box(cell, "li", left + 0.3, 0.13, -0.45, 0.39)
+    sense_box(cell, "met1", left, VDD_RAIL[0], -0.3, VDD_RAIL[1])
+    sense_box(cell, "tap", left + 0.3, 4.56, -0.5, 4.82)
+    sense_box(cell, "li", left + 0.3, 4.56, -0.5, 4.90)
+    x = left + 0.55
+    while x < -0.65:
+        sense_square(cell, "licon", x, 0.26, 0.085)
+        sense_square(cell, "licon", x, 4.69, 0.085)
+        sense_square(cell, "mcon", x + 0.25, 0.215, 0.085)
+        sense_square(cell, "mcon", x + 0.25, 4.785, 0.085)
+        x += 0.5
+    sense_box(cell, "nwell", left, SENSE_WELL, -0.3, ROW_HEIGHT)
+    sense_box(cell, "psdm", left, 0.0, 0.0, 0.525)
+    sense_box(cell, "nsdm", left, 0.525, 0.0, SENSE_WELL)
+    sense_box(cell, "psdm", left, SENSE_WELL, 0.0, 4.435)
+    sense_box(cell, "nsdm", left, 4.435, 0.0, ROW_HEIGHT)
+    sense_box(cell, "boundary", left, 0.0, 0.0, ROW_HEIGHT)
+
+
+def sense_merge(cell, name, gap):
+    # close the gaps between the per-contact shapes of one layer
+    index = layer(cell.layout(), name)
+    grow = int(round(gap / 2 / cell.layout().dbu))
+    region = db.Region(cell.shapes(index)).merged().sized(grow).sized(-grow)
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(region)
+
+
+def sense_line(cell, x, y1, y2, half=0.075):
+    sense_box(cell, "poly", x - half, y1, x + half, y2)
+
+
+def sense_stack(cell, x, y, level, contact=True):
+    if contact:
+        sense_up(cell, x, y)
+    sense_via(cell, x, y)
+    sense_box(cell, "met2", x - 0.13, min(y, level) - 0.16, x + 0.13, max(y, level) + 0.16)
+    sense_via2(cell, x, level)
+
+
+def sense_logic(cell, left, pins):
+    xm, xb, f = 3.45, 4.08, 2.55
+    nmos_top = SENSE_NDIFF + 0.42
+    x2 = left + 0.46
+    x5 = x2 + 1.3
+    x4 = x5 + 9.3
+    x3 = x4 + 1.5
+    x1 = x3 + 1.1
+
+    # MATCHB inverter, its input contact moved off the gate line so the output can pass on li
+    for y, width in ((SENSE_NDIFF, 0.42), (SENSE_PDIFF, 0.84)):
+        sense_strip(cell, x2, y, width, 0.15, 1)
+    sense_line(cell, x2 + 0.34, nmos_top, SENSE_PDIFF)
+    sense_box(cell, "poly", x2 + 0.265, 1.685, x2 + 0.6, 1.955)
+    sense_contact(cell, x2 + 0.6, 1.82, pad_x=0.165, pad_y=0.135)
+    sense_stack(cell, x2 + 0.6, 1.82, xb)
+    sense_box(cell, "li", x2 + 0.04, 0.705, x2 + 0.21, 3.085)
+    sense_box(cell, "li", x2 + 0.47, 0.13, x2 + 0.64, 1.0)
+    sense_box(cell, "li", x2 + 0.47, 2.8, x2 + 0.64, 4.6)
+    sense_up(cell, x2 + 0.125, 3.0)
+    sense_box(cell, "met1", x2 + 0.125 - 0.13, 2.87, x5 + 1.6 + 0.13, 3.13)
+    pins["MATCHB"] = ("met1", db.DBox(sense_snap(x2 - 0.005), 2.87, sense_snap(x2 + 0.255), 3.13))
+
+    # keepers, long so that the decision rail overpowers them
+    keep = sense_strip(cell, x5, SENSE_PDIFF, 0.42, 4.0, 2)
+    sense_column(cell, keep, 0, 2.6, 4.165)
+    sense_up(cell, x5 + 0.125, xb, 3)
+    sense_column(cell, keep, 1, 2.6, 4.6)
+    sense_column(cell, keep, 2, 2.6, 3.535)
+    sense_up(cell, x5 + 8.685, xm, 3)
+    for x in (x5 + 1.6, x5 + 7.1):
+        sense_box(cell, "poly", x - 0.165, 1.805, x + 0.165, SENSE_PDIFF)
+        sense_contact(cell, x, SENSE_PGATE, pad_x=0.165, pad_y=0.135)
+        sense_up(cell, x, SENSE_PGATE, 2)
+        sense_box(cell, "met2", x - 0.13, SENSE_PGATE, x + 0.13, 3.0)
+        sense_via(cell, x, 3.0)
+
+    # n-channel strips under the keepers; the 0.84 um devices are two 0.42 um fingers, so every
+    # n-channel gate contact fits below the p-channel row, and a li bridge joins the outer columns
+    def strip(x, lvt):
+        chain = sense_strip(cell, x, SENSE_NDIFF, 0.42, 0.15, 2, lvt)
+        first, middle, last = chain["columns"]
+        for gate in chain["gates"]:
+            sense_line(cell, gate, nmos_top, 1.6)
+        sense_box(cell, "poly", chain["gates"][0] - 0.075, 1.6, chain["gates"][1] + 0.075, 1.9)
+        return first, middle, last
+
+    def bridge(first, last):
+        sense_box(cell, "li", first - 0.085, 0.9, first + 0.085, 1.375)
+        sense_box(cell, "li", last - 0.085, 0.9, last + 0.085, 1.375)
+        sense_box(cell, "li", first - 0.085, 1.205, last + 0.085, 1.375)
+
+    # set device of the MATCHB rail, two fingers around bs
+    first, middle, last = strip(x5 + 0.2, True)
+    bridge(first, last)
+    sense_contact(cell, middle, 1.75)
+    sense_stack(cell, middle, 1.75, sum(SENSE_TRACKS["miss"]) / 2)
+    sense_up(cell, middle, 0.87)
+    sense_up(cell, first, 0.87, 2)
+    sense_box(cell, "met2", first - 0.13, 0.87, first + 0.13, xb)
+    sense_box(cell, "met1", middle - 0.13, 0.71, x5 + 2.505 + 0.13, 1.03)
+    miss_pin = middle
+
+    # lockout of the MATCHB rail, two fingers around bs, gate xm
+    first, middle, last = strip(x5 + 1.95, False)
+    bridge(first, last)
+    sense_contact(cell, middle, 1.75)
+    sense_stack(cell, middle, 1.75, xm)
+    sense_up(cell, middle, 0.87)
+    sense_up(cell, last, 0.87, 2)
+    sense_stack(cell, last, 0.87, f)
+    xm_left = middle
+
+    # holds, their gate lines run up into the keeper gates
+    hold = sense_strip(cell, x5 + 3.85, SENSE_NDIFF, 0.42, 0.15, 2)
+    for gate in hold["gates"]:
+        sense_line(cell, gate, nmos_top, SENSE_PDIFF)
+    held_b, shared, held_m = hold["columns"]
+    sense_up(cell, held_b, 0.87)
+    sense_box(cell, "met1", x5 + 3.5 - 0.13, 0.71, held_b + 0.13, 1.03)
+    sense_stack(cell, x5 + 3.5, 0.87, xb, False)
+    sense_up(cell, shared, 0.87, 2)
+    sense_stack(cell, shared, 0.87, f)
+    sense_up(cell, held_m, 0.87)
+    sense_box(cell, "met1", held_m - 0.13, 0.71, x5 + 5.15 + 0.13, 1.03)
+    sense_stack(cell, x5 + 5.15, 0.87, xm, False)
+
+    # lockout of the MATCH rail, two fingers around f, gate xb
+    first, middle, last = strip(x5 + 5.75, False)
+    bridge(first, last)
+    sense_box(cell, "poly", x5 + 5.485, 1.6, x5 + 6.1, 1.9)
+    sense_contact(cell, x5 + 5.65, 1.75)
+    sense_stack(cell, x5 + 5.65, 1.75, xb)
+    sense_up(cell, middle, 0.87, 2)
+    sense_stack(cell, middle, 0.87, f)
+    sense_up(cell, last, 0.87)
+    sense_box(cell, "met1", last - 0.13, 0.71, x5 + 8.055 + 0.13, 1.03)
+
+    # set device of the MATCH rail, two fingers around ms
+    first, middle, last = strip(x5 + 7.5, True)
+    bridge(first, last)
+    sense_contact(cell, middle, 1.75)
+    sense_up(cell, middle, 1.75, 2)
+    sense_box(cell, "met2", middle - 0.13, 1.2, middle + 0.13, 1.75)
+    sense_via2(cell, middle, 1.2)
+    sense_up(cell, middle, 0.87)
+    sense_up(cell, last, 0.87, 2)
+    sense_box(cell, "met2", last - 0.13, 0.87, last + 0.13, xm)
+    hit_pin = middle
+
+    # precharge devices over the two fingers of the f pull-down, all four on SEARCH
+    for y in (SENSE_NDIFF, SENSE_PDIFF):
+        sense_strip(cell, x4, y, 0.42, 0.15, 2)
+    for gate in (x4 + 0.34, x4 + 0.77):
+        sense_line(cell, gate, nmos_top, SENSE_PDIFF)
+    sense_box(cell, "poly", x4 + 0.265, 1.26, x4 + 0.845, 1.53)
+    search = x4 + 0.555
+    sense_contact(cell, search, SENSE_NGATE)
+    sense_up(cell, search, SENSE_NGATE, 2)
+    sense_box(cell, "li", x4 + 0.04, 2.6, x4 + 0.21, 4.165)
+    sense_up(cell, x4 + 0.125, xb, 3)
+    sense_box(cell, "li", x4 + 0.47, 2.6, x4 + 0.64, 4.6)
+    sense_box(cell, "li", x4 + 0.9, 2.6, x4 + 1.07, 3.535)
+    sense_up(cell, x4 + 0.985, xm, 3)
+    sense_box(cell, "li", x4 + 0.47, 0.13, x4 + 0.64, 1.0)
+    sense_up(cell, x4 + 0.125, 0.87)
+    sense_up(cell, x4 + 0.985, 0.87, 2)
+    sense_box(cell, "met1", x4 + 0.125, 0.71, x4 + 0.985, 1.03)
+    sense_stack(cell, x4 + 0.985, 0.87, f)
+
+    # MATCH inverter, mirror of the MATCHB one
+    for y, width in ((SENSE_NDIFF, 0.42), (SENSE_PDIFF, 0.84)):
+        sense_strip(cell, x3, y, width, 0.15, 1)
+    sense_line(cell, x3 + 0.34, nmos_top, SENSE_PDIFF)
+    sense_box(cell, "poly", x3 + 0.08, 1.685, x3 + 0.415, 1.955)
+    sense_contact(cell, x3 + 0.08, 1.82, pad_x=0.165, pad_y=0.135)
+    sense_stack(cell, x3 + 0.08, 1.82, xm)
+    sense_box(cell, "li", x3 + 0.47, 0.705, x3 + 0.64, 3.085)
+    sense_box(cell, "li", x3 + 0.04, 0.13, x3 + 0.21, 1.0)
+    sense_box(cell, "li", x3 + 0.04, 2.8, x3 + 0.21, 4.6)
+    sense_up(cell, x3 + 0.555, 3.0)
+    sense_box(cell, "met1", x5 + 7.1 - 0.13, 2.87, x3 + 0.555 + 0.13, 3.13)
+    pins["MATCH"] = ("met1", db.DBox(sense_snap(x3 + 0.425), 2.87, sense_snap(x3 + 0.685), 3.13))
+
+    # enable: p-channel devices in parallel, n-channel stack, on three shared gate lines
+    for y in (SENSE_NDIFF, SENSE_PDIFF):
+        sense_strip(cell, x1, y, 0.42, 0.15, 3)
+    for gate in (x1 + 0.34, x1 + 0.77, x1 + 1.2):
+        sense_line(cell, gate, nmos_top, SENSE_PDIFF)
+    sense_contact(cell, x1 + 0.34, SENSE_NGATE, pad_y=0.165)
+    sense_up(cell, x1 + 0.34, SENSE_NGATE)
+    sense_box(cell, "met1", search, SENSE_NGATE - 0.115, x1 + 0.34, SENSE_NGATE + 0.115)
+    sense_contact(cell, x1 + 0.77, SENSE_PGATE, pad_y=0.165)
+    sense_stack(cell, x1 + 0.77, SENSE_PGATE, xm)
+    sense_contact(cell, x1 + 1.2, SENSE_NGATE, pad_y=0.165)
+    sense_stack(cell, x1 + 1.2, SENSE_NGATE, xb)
+    sense_up(cell, x1 + 0.125, 0.87, 2)
+    sense_up(cell, x1 + 0.125, 2.5, 2)
+    sense_up(cell, x1 + 0.985, 2.5)
+    sense_box(cell, "met1", x1 + 0.125, 2.37, x1 + 0.985, 2.63)
+    sense_box(cell, "met2", x1 - 0.005, 0.87, x1 + 0.255, 2.5)
+    sense_via2(cell, x1 + 0.125, SENSE_ENB_VIA)
+    sense_box(cell, "li", x1 + 1.33, 0.13, x1 + 1.5, 1.0)
+    for x in (x1 + 0.555, x1 + 1.415):
+        sense_box(cell, "li", x - 0.085, 2.6, x + 0.085, 4.6)
+
+    sense_box(cell, "met3", x5 + 2.935 - 0.165, f - 0.165, x4 + 0.985 + 0.165, f + 0.165)
+    sense_box(cell, "met3", xm_left - 0.165, xm - 0.165, x1 + 0.77 + 0.165, xm + 0.165)
+    sense_box(cell, "met3", x2 + 0.6 - 0.165, xb - 0.165, x1 + 1.2 + 0.165, xb + 0.165)
+    sense_strap(cell, pins, "SEARCH", search, 0.13)
+    return {"enb": x1 + 0.125, "miss": miss_pin, "hit": hit_pin, "right": x1 + 1.54}
+
 
 def draw_sense(layout):
-    raise NotImplementedError
+    cell = layout.create_cell("ml_sense_layout")
+    pins = {}
+    left = -50.6
+    hit_centre, miss_centre, bias_x = -6.8, -30.2, -25.25
+
+    enb_gate, charge_source = sense_reset(cell)
+    hit = sense_comparator(cell, hit_centre, 1, True, 2.0, ML_TRACK, SENSE_TRACKS["hit"])
+    miss = sense_comparator(cell, miss_centre, -1, False, 1.0, SML_TRACK, SENSE_TRACKS["miss"])
+    strip, drains, levels, bias, supply = sense_bias(cell, bias_x)
+    sense_clear(cell, -13.5, "hit")
+    miss_clear = sense_clear(cell, -24.9, "miss")
+
+    # BIAS mirror drains
+    for unit, xs in drains.items():
+        sense_box(cell, "met1", min(xs) - 0.13, levels[unit] - 0.13, max(xs) + 0.13, levels[unit] + 0.13)
+    charge_x = strip["right"] + 0.35
+    sense_box(cell, "met1", max(drains["C"]), levels["C"] - 0.13, charge_x + 0.13, levels["C"] + 0.13)
+    sense_via(cell, charge_x, levels["C"])
+    sense_via2(cell, charge_x, 4.08)
+    sense_track(cell, "cs", charge_x - 0.165, charge_source + 0.165)
+    jog = strip["right"] + 0.8
+    sense_box(cell, "met1", max(drains["H"]), levels["H"] - 0.13, jog + 0.13, levels["H"] + 0.13)
+    sense_box(cell, "met1", jog - 0.13, SENSE_TAIL_BUS - 0.13, jog + 0.13, levels["H"] + 0.13)
+    sense_box(cell, "met1", jog - 0.13, SENSE_TAIL_BUS - 0.13, hit["feed"] + 0.13, SENSE_TAIL_BUS + 0.13)
+    sense_box(cell, "met1", miss["feed"] - 0.13, levels["M"] - 0.13, min(drains["M"]) + 0.13, levels["M"] + 0.13)
+
+    logic = sense_logic(cell, left, pins)
+
+    # tracks
+    sense_track(cell, "ML", hit["input"] - 0.165, 0.0)
+    sense_track(cell, "SML", miss["input"] - 0.165, 0.0)
+    sense_track(cell, "enb", logic["enb"] - 0.165, enb_gate + 0.165)
+    sense_track(cell, "hit", logic["hit"] - 0.165, hit_centre + 0.165)
+    sense_track(cell, "miss", logic["miss"] - 0.165, miss_clear + 0.165)
+
+    sense_rails(cell, left)
+    sense_strap(cell, pins, "VHIT", hit["strap"])
+    sense_strap(cell, pins, "VMISS", miss["strap"])
+    sense_strap(cell, pins, "BIAS", bias)
+    sense_strap(cell, pins, "VDD", supply)
+    sense_via(cell, supply, 4.83)
+    # one nitride cut over all gate contacts, which sit in the band between the two rows
+    sense_box(cell, "npc", left + 0.3, 1.21, -0.45, 2.155)
+    sense_merge(cell, "lvtn", 0.4)
+    pins["ML"] = ("met3", db.DBox(-0.4, ML_TRACK[0], 0.0, ML_TRACK[1]))
+    pins["SML"] = ("met3", db.DBox(-0.4, SML_TRACK[0], 0.0, SML_TRACK[1]))
+    pins["VSS"] = ("met1", db.DBox(-0.4, VSS_RAIL[0], 0.0, VSS_RAIL[1]))
+    return cell, pins
 
 
 def main():
