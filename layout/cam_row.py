@@ -13,8 +13,9 @@ CELL_WIDTH = 4.17
 WELL_GAP = 1.4
 VSS_RAIL = (0.0, 0.34)
 VDD_RAIL = (4.66, 5.0)
-ML_TRACK = (3.30, 3.60)
-SML_TRACK = (2.40, 2.70)
+ML_TRACK = (3.685, 4.015)
+SML_TRACK = (1.985, 2.315)
+SHIELD_TRACK = (2.615, 3.385)
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
