@@ -29,7 +29,7 @@ Vk15 k15_in 0 PWL(0 {kb(1,15,-1)} {edge} {kb(1,15,bit_a)} {cycle+idle} {kb(1,15,
 * search_row at ff_hot read the race margin 33 to 35 mV high (0.097 to 0.112 V against 0.064 to 0.077 V)
 
 .save v(search) v(match) v(matchb) v(vrow) i(vsa) v(xword.ml) v(xword.sml) v(vhit) v(vmiss) v(xreference.grep)
-.save v(xword.xrow.xbit0.g) v(xword.xrow.xbit1.g) v(xword.xrow.xbit2.g) v(xword.xrow.xbit3.g) v(xword.xrow.xbit4.g) v(xword.xrow.xbit5.g) v(xword.xrow.xbit6.g) v(xword.xrow.xbit7.g) v(xword.xrow.xbit8.g) v(xword.xrow.xbit9.g) v(xword.xrow.xbit10.g) v(xword.xrow.xbit11.g) v(xword.xrow.xbit12.g) v(xword.xrow.xbit13.g) v(xword.xrow.xbit14.g) v(xword.xrow.xbit15.g)
+.save v(xword.xrow.xbit0_g) v(xword.xrow.xbit1_g) v(xword.xrow.xbit2_g) v(xword.xrow.xbit3_g) v(xword.xrow.xbit4_g) v(xword.xrow.xbit5_g) v(xword.xrow.xbit6_g) v(xword.xrow.xbit7_g) v(xword.xrow.xbit8_g) v(xword.xrow.xbit9_g) v(xword.xrow.xbit10_g) v(xword.xrow.xbit11_g) v(xword.xrow.xbit12_g) v(xword.xrow.xbit13_g) v(xword.xrow.xbit14_g) v(xword.xrow.xbit15_g)
 .save @m.xword.xrow.xbit0.xms.msky130_fd_pr__nfet_01v8_lvt[vth]
 .save @m.xword.xrow.xbit1.xms.msky130_fd_pr__nfet_01v8_lvt[vth]
 .save @m.xword.xrow.xbit2.xms.msky130_fd_pr__nfet_01v8_lvt[vth]

@@ -2,7 +2,7 @@ Search path of one word row, a one-bit mismatch after idle, all-match, and one-b
 .include search_setup.spice
 .include search_keys.spice
 
-.save v(search) v(match) v(matchb) v(vrow) i(vsa) v(xword.ml) v(xword.sml) v(xword.xrow.xbit0.g) v(xword.xrow.xbit15.g)
+.save v(search) v(match) v(matchb) v(vrow) i(vsa) v(xword.ml) v(xword.sml) v(xword.xrow.xbit0_g) v(xword.xrow.xbit15_g)
 .save v(vhit) v(vmiss) v(xreference.grep)
 
 .control
@@ -17,8 +17,8 @@ let vdd = v(vrow)
 let isa = -i(vsa)
 let ml = v(xword.ml)
 let sml = v(xword.sml)
-let g_first = v(xword.xrow.xbit0.g)
-let g_last = v(xword.xrow.xbit15.g)
+let g_first = v(xword.xrow.xbit0_g)
+let g_last = v(xword.xrow.xbit15_g)
 let vhit = v(vhit)
 let vmiss = v(vmiss)
 let g_replica = v(xreference.grep)

@@ -93,7 +93,7 @@ Xlatchm match 0 match_q vrow 0 out_latch
 Xlatchmb matchb 0 matchb_q vrow 0 out_latch
 
 * stored word
-.ic v(xword.xrow.xbit0.q)=0 v(xword.xrow.xbit0.qb)={vdd} v(xword.xrow.xbit1.q)={vdd} v(xword.xrow.xbit1.qb)=0 v(xword.xrow.xbit2.q)=0 v(xword.xrow.xbit2.qb)={vdd} v(xword.xrow.xbit3.q)=0 v(xword.xrow.xbit3.qb)={vdd}
-.ic v(xword.xrow.xbit4.q)={vdd} v(xword.xrow.xbit4.qb)=0 v(xword.xrow.xbit5.q)=0 v(xword.xrow.xbit5.qb)={vdd} v(xword.xrow.xbit6.q)={vdd} v(xword.xrow.xbit6.qb)=0 v(xword.xrow.xbit7.q)={vdd} v(xword.xrow.xbit7.qb)=0
-.ic v(xword.xrow.xbit8.q)=0 v(xword.xrow.xbit8.qb)={vdd} v(xword.xrow.xbit9.q)=0 v(xword.xrow.xbit9.qb)={vdd} v(xword.xrow.xbit10.q)={vdd} v(xword.xrow.xbit10.qb)=0 v(xword.xrow.xbit11.q)=0 v(xword.xrow.xbit11.qb)={vdd}
-.ic v(xword.xrow.xbit12.q)={vdd} v(xword.xrow.xbit12.qb)=0 v(xword.xrow.xbit13.q)={vdd} v(xword.xrow.xbit13.qb)=0 v(xword.xrow.xbit14.q)=0 v(xword.xrow.xbit14.qb)={vdd} v(xword.xrow.xbit15.q)={vdd} v(xword.xrow.xbit15.qb)=0
+.ic v(xword.xrow.xbit0_q)=0 v(xword.xrow.xbit0_qb)={vdd} v(xword.xrow.xbit1_q)={vdd} v(xword.xrow.xbit1_qb)=0 v(xword.xrow.xbit2_q)=0 v(xword.xrow.xbit2_qb)={vdd} v(xword.xrow.xbit3_q)=0 v(xword.xrow.xbit3_qb)={vdd}
+.ic v(xword.xrow.xbit4_q)={vdd} v(xword.xrow.xbit4_qb)=0 v(xword.xrow.xbit5_q)=0 v(xword.xrow.xbit5_qb)={vdd} v(xword.xrow.xbit6_q)={vdd} v(xword.xrow.xbit6_qb)=0 v(xword.xrow.xbit7_q)={vdd} v(xword.xrow.xbit7_qb)=0
+.ic v(xword.xrow.xbit8_q)=0 v(xword.xrow.xbit8_qb)={vdd} v(xword.xrow.xbit9_q)=0 v(xword.xrow.xbit9_qb)={vdd} v(xword.xrow.xbit10_q)={vdd} v(xword.xrow.xbit10_qb)=0 v(xword.xrow.xbit11_q)=0 v(xword.xrow.xbit11_qb)={vdd}
+.ic v(xword.xrow.xbit12_q)={vdd} v(xword.xrow.xbit12_qb)=0 v(xword.xrow.xbit13_q)={vdd} v(xword.xrow.xbit13_qb)=0 v(xword.xrow.xbit14_q)=0 v(xword.xrow.xbit14_qb)={vdd} v(xword.xrow.xbit15_q)={vdd} v(xword.xrow.xbit15_qb)=0

@@ -99,7 +99,7 @@ def draw_cell(layout):
     # rails, lines and columns
     for y in (VSS_RAIL, VDD_RAIL, WL_TRACK, RWL_TRACK):
         box(cell, "met1", 0, y[0], width, y[1])
-    for y in (ML_TRACK, SML_TRACK):
+    for y in (ML_TRACK, SHIELD_TRACK, SML_TRACK):
         box(cell, "met3", 0, y[0], width, y[1])
     for x in COLUMNS.values():
         box(cell, "met2", x - 0.07, 0, x + 0.07, height)
@@ -177,13 +177,17 @@ def draw_cell(layout):
     box(cell, "poly", match_gate_x - 0.135, 2.725, STACK_X + 0.34, 3.275)
     licon(cell, match_gate_x, 3.00)
     box(cell, "li", COMPARE_X + 0.045, 2.915, match_gate_x + 0.165, 3.085)
-    for y in (SML_TRACK, ML_TRACK):
-        middle = (y[0] + y[1]) / 2
-        licon(cell, STACK_X, middle)
-        centred_box(cell, "li", STACK_X, middle, 0.17, 0.33)
-        mcon(cell, STACK_X, middle)
-        via1(cell, STACK_X, middle)
+    # The stacks step on met2 from the device's contacts out to the tracks, which lie apart with the
+    # shield between them.
+    for contact_y, track in ((2.55, SML_TRACK), (3.45, ML_TRACK)):
+        middle = (track[0] + track[1]) / 2
+        licon(cell, STACK_X, contact_y)
+        centred_box(cell, "li", STACK_X, contact_y, 0.17, 0.33)
+        mcon(cell, STACK_X, contact_y)
+        via1(cell, STACK_X, contact_y)
         via2(cell, STACK_X, middle)
+        box(cell, "met2", STACK_X - 0.14, min(contact_y - 0.16, middle - 0.185),
+            STACK_X + 0.14, max(contact_y + 0.16, middle + 0.185))
     box(cell, "lvtn", COMPARE_X - 0.18, 2.095, STACK_X + 0.39, 3.905)
 
     # search lines and q on met1
@@ -280,8 +284,21 @@ def draw_row(layout):
     sense, pins = draw_sense(layout)
     placement = db.DTrans(db.DVector(-WELL_GAP, 0))
     top.insert(db.DCellInstArray(sense.cell_index(), placement))
-    for name, y in (("met3", ML_TRACK), ("met3", SML_TRACK), ("met1", VSS_RAIL)):
-        box(top, name, -WELL_GAP, y[0], 0, y[1])
+    box(top, "met1", -WELL_GAP, VSS_RAIL[0], 0, VSS_RAIL[1])
+
+    # match lines step in the gap from the sense amplifier's tracks out to the array's, around the shield
+    step = (-WELL_GAP + 0.3, -WELL_GAP + 0.6)
+    for sense_track, track in ((SENSE_ML_TRACK, ML_TRACK), (SENSE_SML_TRACK, SML_TRACK)):
+        box(top, "met3", -WELL_GAP, sense_track[0], step[1], sense_track[1])
+        box(top, "met3", step[0], min(sense_track[0], track[0]), step[1], max(sense_track[1], track[1]))
+        box(top, "met3", step[0], track[0], 0, track[1])
+
+    # shield tied to VSS in the gap
+    tie_x = -0.25
+    box(top, "met3", step[1] + 0.3, SHIELD_TRACK[0], 0, SHIELD_TRACK[1])
+    via1(top, tie_x, 0.17)
+    box(top, "met2", tie_x - 0.15, 0.01, tie_x + 0.15, 3.185)
+    via2(top, tie_x, (SHIELD_TRACK[0] + SHIELD_TRACK[1]) / 2)
 
     # the sense amplifier's VDD is a rail of its own
     for port, (layer_name, pin_box) in pins.items():
@@ -305,8 +322,10 @@ SENSE_PGATE = 1.97
 SENSE_NGATE = 1.395
 SENSE_TAIL_BUS = 2.54
 SENSE_ENB_VIA = 1.92
-SENSE_TRACKS = {"miss": (0.30, 0.60), "hit": (1.05, 1.35), "enb": (1.755, 2.085), "SML": SML_TRACK,
-                "ML": ML_TRACK, "cs": (3.915, 4.245)}
+SENSE_ML_TRACK = (3.30, 3.60)
+SENSE_SML_TRACK = (2.40, 2.70)
+SENSE_TRACKS = {"miss": (0.30, 0.60), "hit": (1.05, 1.35), "enb": (1.755, 2.085), "SML": SENSE_SML_TRACK,
+                "ML": SENSE_ML_TRACK, "cs": (3.915, 4.245)}
 
 
 def sense_snap(value):
@@ -778,8 +797,8 @@ def draw_sense(layout):
     hit_centre, miss_centre, bias_x = -6.8, -30.2, -25.25
 
     enb_gate, charge_source = sense_reset(cell)
-    hit = sense_comparator(cell, hit_centre, 1, True, 2.0, ML_TRACK, SENSE_TRACKS["hit"])
-    miss = sense_comparator(cell, miss_centre, -1, False, 1.0, SML_TRACK, SENSE_TRACKS["miss"])
+    hit = sense_comparator(cell, hit_centre, 1, True, 2.0, SENSE_ML_TRACK, SENSE_TRACKS["hit"])
+    miss = sense_comparator(cell, miss_centre, -1, False, 1.0, SENSE_SML_TRACK, SENSE_TRACKS["miss"])
     strip, drains, levels, bias, supply = sense_bias(cell, bias_x)
     sense_clear(cell, -13.5, "hit")
     miss_clear = sense_clear(cell, -24.9, "miss")
@@ -816,8 +835,8 @@ def draw_sense(layout):
     # one nitride cut over all gate contacts, which sit in the band between the two rows
     sense_box(cell, "npc", left + 0.3, 1.21, -0.45, 2.155)
     sense_merge(cell, "lvtn", 0.4)
-    pins["ML"] = ("met3", db.DBox(-0.4, ML_TRACK[0], 0.0, ML_TRACK[1]))
-    pins["SML"] = ("met3", db.DBox(-0.4, SML_TRACK[0], 0.0, SML_TRACK[1]))
+    pins["ML"] = ("met3", db.DBox(-0.4, SENSE_ML_TRACK[0], 0.0, SENSE_ML_TRACK[1]))
+    pins["SML"] = ("met3", db.DBox(-0.4, SENSE_SML_TRACK[0], 0.0, SENSE_SML_TRACK[1]))
     pins["VSS"] = ("met1", db.DBox(-0.4, VSS_RAIL[0], 0.0, VSS_RAIL[1]))
     return cell, pins
 
