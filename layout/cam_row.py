@@ -617,6 +617,55 @@ def sense_stack(cell, x, y, level, contact=True):
     sense_via2(cell, x, level)
 
 
+def sense_enable(cell, x, search, xm, xb):
+    # p-channel devices as pairs of 0.42 um fingers, the n-channel stack as two mirrored halves of
+    # 0.63 um fingers, on six gate lines SEARCH xm xb xb xm SEARCH
+    stack = sense_strip(cell, x, SENSE_NDIFF, 0.63, 0.15, 6)
+    sense_strip(cell, x, SENSE_PDIFF, 0.42, 0.15, 6)
+    columns, gates = stack["columns"], stack["gates"]
+    for gate in gates:
+        sense_line(cell, gate, SENSE_NDIFF + 0.63, SENSE_PDIFF)
+
+    # outer lines joined over the p-channel row, inner xm lines inside them, xb lines on a bar
+    for index, top in ((0, 3.56), (5, 3.56), (1, 3.2), (4, 3.2)):
+        sense_line(cell, gates[index], SENSE_PDIFF + 0.42, top)
+    sense_box(cell, "poly", gates[0] - 0.075, 3.41, gates[5] + 0.075, 3.56)
+    sense_box(cell, "poly", gates[1] - 0.075, 3.05, gates[4] + 0.075, 3.2)
+    sense_box(cell, "poly", gates[2] - 0.075, 1.465, gates[3] + 0.075, 1.735)
+
+    # gate contacts: SEARCH and xb above the n-channel row, xm below the p-channel row
+    sense_contact(cell, gates[0], 1.6, pad_y=0.165, li_x=0.165, li_y=0.085)
+    sense_up(cell, gates[0], 1.6)
+    sense_box(cell, "met1", search, SENSE_NGATE - 0.115, gates[0] + 0.13, SENSE_NGATE + 0.115)
+    sense_box(cell, "met1", gates[0] - 0.13, SENSE_NGATE - 0.115, gates[0] + 0.13, 1.76)
+    sense_contact(cell, columns[3], 1.6, li_x=0.165, li_y=0.085)
+    sense_stack(cell, columns[3], 1.6, xb)
+    sense_contact(cell, gates[4], SENSE_PGATE, pad_y=0.165, li_x=0.165, li_y=0.085)
+    sense_stack(cell, gates[4], SENSE_PGATE, xm)
+
+    # stack nodes en1 and en2 on met1 across the VSS column
+    for index in (1, 2, 4, 5):
+        sense_column(cell, stack, index, 0.715, 1.255)
+    sense_column(cell, stack, 3, 0.13, stack["high"])
+    for level, pair in ((0.8, (1, 5)), (1.17, (2, 4))):
+        for index in pair:
+            sense_square(cell, "mcon", columns[index], level, 0.085)
+        sense_box(cell, "met1", columns[pair[0]] - 0.145, level - 0.115, columns[pair[1]] + 0.145, level + 0.115)
+
+    # enb on both rows, VDD columns to the rail
+    for index in (0, 6):
+        sense_up(cell, columns[index], 0.8, 2)
+        sense_up(cell, columns[index], 2.5, 2)
+        sense_box(cell, "met2", columns[index] - 0.13, 0.8, columns[index] + 0.13, 2.5)
+    for index in (2, 4):
+        sense_up(cell, columns[index], 2.5)
+    sense_box(cell, "met1", columns[0], 2.37, columns[6], 2.63)
+    sense_via2(cell, columns[0], SENSE_ENB_VIA)
+    for index in (1, 3, 5):
+        sense_box(cell, "li", columns[index] - 0.085, 2.6, columns[index] + 0.085, 4.6)
+    return {"enb": columns[0], "xm": gates[4], "xb": columns[3], "right": stack["right"]}
+
+
 def sense_logic(cell, left, pins):
     xm, xb, f = 3.45, 4.08, 2.55
     nmos_top = SENSE_NDIFF + 0.42
@@ -761,39 +810,19 @@ def sense_logic(cell, left, pins):
     sense_box(cell, "met1", x5 + 7.1 - 0.13, 2.87, x3 + 0.555 + 0.13, 3.13)
     pins["MATCH"] = ("met1", db.DBox(sense_snap(x3 + 0.425), 2.87, sense_snap(x3 + 0.685), 3.13))
 
-    # enable: p-channel devices in parallel, n-channel stack, on three shared gate lines
-    for y in (SENSE_NDIFF, SENSE_PDIFF):
-        sense_strip(cell, x1, y, 0.42, 0.15, 3)
-    for gate in (x1 + 0.34, x1 + 0.77, x1 + 1.2):
-        sense_line(cell, gate, nmos_top, SENSE_PDIFF)
-    sense_contact(cell, x1 + 0.34, SENSE_NGATE, pad_y=0.165)
-    sense_up(cell, x1 + 0.34, SENSE_NGATE)
-    sense_box(cell, "met1", search, SENSE_NGATE - 0.115, x1 + 0.34, SENSE_NGATE + 0.115)
-    sense_contact(cell, x1 + 0.77, SENSE_PGATE, pad_y=0.165)
-    sense_stack(cell, x1 + 0.77, SENSE_PGATE, xm)
-    sense_contact(cell, x1 + 1.2, SENSE_NGATE, pad_y=0.165)
-    sense_stack(cell, x1 + 1.2, SENSE_NGATE, xb)
-    sense_up(cell, x1 + 0.125, 0.87, 2)
-    sense_up(cell, x1 + 0.125, 2.5, 2)
-    sense_up(cell, x1 + 0.985, 2.5)
-    sense_box(cell, "met1", x1 + 0.125, 2.37, x1 + 0.985, 2.63)
-    sense_box(cell, "met2", x1 - 0.005, 0.87, x1 + 0.255, 2.5)
-    sense_via2(cell, x1 + 0.125, SENSE_ENB_VIA)
-    sense_box(cell, "li", x1 + 1.33, 0.13, x1 + 1.5, 1.0)
-    for x in (x1 + 0.555, x1 + 1.415):
-        sense_box(cell, "li", x - 0.085, 2.6, x + 0.085, 4.6)
+    enable = sense_enable(cell, x1, search, xm, xb)
 
     sense_box(cell, "met3", x5 + 2.935 - 0.165, f - 0.165, x4 + 0.985 + 0.165, f + 0.165)
-    sense_box(cell, "met3", xm_left - 0.165, xm - 0.165, x1 + 0.77 + 0.165, xm + 0.165)
-    sense_box(cell, "met3", x2 + 0.6 - 0.165, xb - 0.165, x1 + 1.2 + 0.165, xb + 0.165)
+    sense_box(cell, "met3", xm_left - 0.165, xm - 0.165, enable["xm"] + 0.165, xm + 0.165)
+    sense_box(cell, "met3", x2 + 0.6 - 0.165, xb - 0.165, enable["xb"] + 0.165, xb + 0.165)
     sense_strap(cell, pins, "SEARCH", search, 0.13)
-    return {"enb": x1 + 0.125, "miss": miss_pin, "hit": hit_pin, "right": x1 + 1.54}
+    return {"enb": enable["enb"], "miss": miss_pin, "hit": hit_pin, "right": enable["right"]}
 
 
 def draw_sense(layout):
     cell = layout.create_cell("ml_sense_layout")
     pins = {}
-    left = -50.6
+    left = -51.9
     hit_centre, miss_centre, bias_x = -6.8, -30.2, -25.25
 
     enb_gate, charge_source = sense_reset(cell)
