@@ -324,7 +324,8 @@ SENSE_TAIL_BUS = 2.54
 SENSE_ENB_VIA = 1.92
 SENSE_ML_TRACK = (3.30, 3.60)
 SENSE_SML_TRACK = (2.40, 2.70)
-SENSE_TRACKS = {"miss": (0.30, 0.60), "hit": (1.05, 1.35), "enb": (1.755, 2.085), "SML": SENSE_SML_TRACK,
+SENSE_XB, SENSE_XM, SENSE_F = 4.08, 3.45, 0.45
+SENSE_TRACKS = {"enb": (1.755, 2.085), "SML": SENSE_SML_TRACK,
                 "ML": SENSE_ML_TRACK, "cs": (3.915, 4.245)}
 
 
@@ -435,7 +436,7 @@ def sense_reset(cell):
     return middle, source
 
 
-def sense_comparator(cell, centre, side, lvt, width, input_track, output_track):
+def sense_comparator(cell, centre, side, lvt, width, input_track):
     # input pair A B B A, the inverting input B in the middle; the end drains are not on a rail,
     # so the dummies sit on diffusion islands of their own
     pair = sense_strip(cell, centre - 1.685, SENSE_PDIFF, width, 0.5, 4, lvt)
@@ -496,10 +497,7 @@ def sense_comparator(cell, centre, side, lvt, width, input_track, output_track):
         sense_column(cell, dummy, 0 if x < centre else 1, dummy["low"], 1.56)
 
     # output to its track
-    sense_up(cell, centre, 0.91, 2)
-    level = sum(output_track) / 2
-    sense_box(cell, "met2", centre - 0.13, min(level, 0.91), centre + 0.13, max(level, 0.91))
-    sense_via2(cell, centre, level)
+    sense_up(cell, centre, 0.91)
 
     # tail switch
     switch_x = centre - 4.3 if side > 0 else centre + 3.62
@@ -551,24 +549,6 @@ def sense_bias(cell, x):
     return strip, drains, levels, bias, supply
 
 
-def sense_clear(cell, x, track):
-    clear = sense_strip(cell, x, SENSE_NDIFF, 0.42, 0.15, 1)
-    drain, source = clear["columns"]
-    gate = clear["gates"][0]
-    sense_column(cell, clear, 1, 0.13, clear["high"])
-    sense_box(cell, "poly", gate - 0.075, SENSE_NDIFF + 0.42, gate + 0.075, 1.56)
-    sense_contact(cell, gate, SENSE_NGATE, pad_x=0.165, pad_y=0.135)
-    sense_box(cell, "li", gate - 0.085, SENSE_NGATE - 0.085, gate + 0.6, SENSE_NGATE + 0.085)
-    sense_up(cell, gate + 0.5, SENSE_NGATE, 2)
-    sense_box(cell, "met2", gate + 0.37, SENSE_NGATE, gate + 0.63, SENSE_ENB_VIA)
-    sense_via2(cell, gate + 0.5, SENSE_ENB_VIA)
-    sense_up(cell, drain, 0.87, 2)
-    level = sum(SENSE_TRACKS[track]) / 2
-    sense_box(cell, "met2", drain - 0.13, min(level, 0.87), drain + 0.13, max(level, 0.87))
-    sense_via2(cell, drain, level)
-    return drain
-
-
 def sense_strap(cell, pins, name, x, half=0.15):
     sense_box(cell, "met2", x - half, 0.0, x + half, ROW_HEIGHT)
     pins[name] = ("met2", db.DBox(sense_snap(x - half), 0.0, sense_snap(x + half), ROW_HEIGHT))
@@ -615,6 +595,71 @@ def sense_stack(cell, x, y, level, contact=True):
     sense_via(cell, x, y)
     sense_box(cell, "met2", x - 0.13, min(y, level) - 0.16, x + 0.13, max(y, level) + 0.16)
     sense_via2(cell, x, level)
+
+
+def sense_via_wide(cell, x, y):
+    sense_square(cell, "via", x, y, 0.075)
+    sense_square(cell, "met1", x, y, 0.16, 0.13)
+    sense_square(cell, "met2", x, y, 0.16, 0.13)
+
+
+def sense_set(cell, centre, direction, drain_level, lock_level):
+    # clear, set and lockout in the n-channel row beside the comparator output, which reaches them on met1;
+    # the rows of met1 are 0.645 for the risers, 1.03 for bs and 1.42 for the gate contacts
+    near = centre + direction * 4.885
+    x = near if direction > 0 else near - 0.86
+    clear = sense_strip(cell, x, SENSE_NDIFF, 0.42, 0.15, 1)
+    gate = clear["gates"][0]
+    drain, source = (clear["columns"][1], clear["columns"][0]) if direction > 0 else clear["columns"]
+    sense_box(cell, "li", source - 0.085, 0.13, source + 0.085, clear["high"])
+    sense_line(cell, gate, SENSE_NDIFF + 0.42, 1.56)
+    sense_contact(cell, gate, SENSE_NGATE, pad_x=0.165, pad_y=0.135)
+    stack = gate - direction * 0.5
+    sense_box(cell, "li", gate, SENSE_NGATE - 0.085, gate - direction * 0.6, SENSE_NGATE + 0.085)
+    sense_up(cell, stack, SENSE_NGATE, 2)
+    sense_box(cell, "met2", stack - 0.13, SENSE_NGATE, stack + 0.13, SENSE_ENB_VIA)
+    sense_via2(cell, stack, SENSE_ENB_VIA)
+
+    # output to the clear drain and on to the set gates
+    sense_up(cell, drain, 0.91)
+    sense_box(cell, "met1", centre, 0.78, drain, 1.04)
+    sense_box(cell, "met1", drain - 0.13, 0.78, drain + 0.13, 1.55)
+
+    def pair(x, lvt):
+        strip = sense_strip(cell, x, SENSE_NDIFF, 0.42, 0.15, 2, lvt)
+        outer, middle, last = strip["columns"]
+        first_gate, second_gate = strip["gates"]
+        sense_box(cell, "poly", first_gate - 0.075, 1.2, second_gate + 0.075, 1.57)
+        sense_contact(cell, middle, 1.42, li_x=0.165, li_y=0.085)
+        sense_column(cell, strip, 1, strip["low"], 1.145)
+        sense_square(cell, "mcon", middle, 1.03, 0.085)
+        sense_square(cell, "mcon", middle, 1.42, 0.085)
+        for column in (outer, last):
+            sense_column(cell, strip, 0 if column == outer else 2, 0.56, strip["high"])
+            sense_square(cell, "mcon", column, 0.645, 0.085)
+            sense_via_wide(cell, column, 0.645)
+        return outer, middle, last
+
+    # set device, two fingers around bs
+    a = x + 1.13 if direction > 0 else x - 1.38
+    outer, set_middle, last = pair(a, True)
+    drain_end = max(outer, last)
+    for column in (outer, last):
+        sense_box(cell, "met2", column - 0.13, 0.645, column + 0.13, drain_level)
+        sense_via2(cell, column, drain_level)
+    sense_box(cell, "met1", min(drain, set_middle) - 0.145, 1.305, max(drain, set_middle) + 0.145, 1.535)
+
+    # lockout, two fingers around bs, its outer columns on the foot
+    b = a + direction * 1.38
+    outer, lock_middle, last = pair(b, False)
+    for column in (outer, last):
+        sense_box(cell, "met2", column - 0.13, SENSE_F, column + 0.13, 0.645)
+        sense_via2(cell, column, SENSE_F)
+    sense_via_wide(cell, lock_middle, 1.42)
+    sense_box(cell, "met2", lock_middle - 0.13, 1.42, lock_middle + 0.13, lock_level)
+    sense_via2(cell, lock_middle, lock_level)
+    sense_box(cell, "met1", min(set_middle, lock_middle) - 0.145, 0.915, max(set_middle, lock_middle) + 0.145, 1.145)
+    return {SENSE_F: max(outer, last), drain_level: drain_end, lock_level: lock_middle}
 
 
 def sense_enable(cell, x, search, xm, xb):
@@ -667,7 +712,7 @@ def sense_enable(cell, x, search, xm, xb):
 
 
 def sense_logic(cell, left, pins):
-    xm, xb, f = 3.45, 4.08, 2.55
+    xm, xb, f = SENSE_XM, SENSE_XB, 2.55
     nmos_top = SENSE_NDIFF + 0.42
     x2 = left + 0.46
     x5 = x2 + 1.3
@@ -718,27 +763,6 @@ def sense_logic(cell, left, pins):
         sense_box(cell, "li", last - 0.085, 0.9, last + 0.085, 1.375)
         sense_box(cell, "li", first - 0.085, 1.205, last + 0.085, 1.375)
 
-    # set device of the MATCHB rail, two fingers around bs
-    first, middle, last = strip(x5 + 0.2, True)
-    bridge(first, last)
-    sense_contact(cell, middle, 1.75)
-    sense_stack(cell, middle, 1.75, sum(SENSE_TRACKS["miss"]) / 2)
-    sense_up(cell, middle, 0.87)
-    sense_up(cell, first, 0.87, 2)
-    sense_box(cell, "met2", first - 0.13, 0.87, first + 0.13, xb)
-    sense_box(cell, "met1", middle - 0.13, 0.71, x5 + 2.505 + 0.13, 1.03)
-    miss_pin = middle
-
-    # lockout of the MATCHB rail, two fingers around bs, gate xm
-    first, middle, last = strip(x5 + 1.95, False)
-    bridge(first, last)
-    sense_contact(cell, middle, 1.75)
-    sense_stack(cell, middle, 1.75, xm)
-    sense_up(cell, middle, 0.87)
-    sense_up(cell, last, 0.87, 2)
-    sense_stack(cell, last, 0.87, f)
-    xm_left = middle
-
     # holds, their gate lines run up into the keeper gates
     hold = sense_strip(cell, x5 + 3.85, SENSE_NDIFF, 0.42, 0.15, 2)
     for gate in hold["gates"]:
@@ -752,29 +776,6 @@ def sense_logic(cell, left, pins):
     sense_up(cell, held_m, 0.87)
     sense_box(cell, "met1", held_m - 0.13, 0.71, x5 + 5.15 + 0.13, 1.03)
     sense_stack(cell, x5 + 5.15, 0.87, xm, False)
-
-    # lockout of the MATCH rail, two fingers around f, gate xb
-    first, middle, last = strip(x5 + 5.75, False)
-    bridge(first, last)
-    sense_box(cell, "poly", x5 + 5.485, 1.6, x5 + 6.1, 1.9)
-    sense_contact(cell, x5 + 5.65, 1.75)
-    sense_stack(cell, x5 + 5.65, 1.75, xb)
-    sense_up(cell, middle, 0.87, 2)
-    sense_stack(cell, middle, 0.87, f)
-    sense_up(cell, last, 0.87)
-    sense_box(cell, "met1", last - 0.13, 0.71, x5 + 8.055 + 0.13, 1.03)
-
-    # set device of the MATCH rail, two fingers around ms
-    first, middle, last = strip(x5 + 7.5, True)
-    bridge(first, last)
-    sense_contact(cell, middle, 1.75)
-    sense_up(cell, middle, 1.75, 2)
-    sense_box(cell, "met2", middle - 0.13, 1.2, middle + 0.13, 1.75)
-    sense_via2(cell, middle, 1.2)
-    sense_up(cell, middle, 0.87)
-    sense_up(cell, last, 0.87, 2)
-    sense_box(cell, "met2", last - 0.13, 0.87, last + 0.13, xm)
-    hit_pin = middle
 
     # precharge devices over the two fingers of the f pull-down, all four on SEARCH
     for y in (SENSE_NDIFF, SENSE_PDIFF):
@@ -812,11 +813,11 @@ def sense_logic(cell, left, pins):
 
     enable = sense_enable(cell, x1, search, xm, xb)
 
-    sense_box(cell, "met3", x5 + 2.935 - 0.165, f - 0.165, x4 + 0.985 + 0.165, f + 0.165)
-    sense_box(cell, "met3", xm_left - 0.165, xm - 0.165, enable["xm"] + 0.165, xm + 0.165)
+    sense_box(cell, "met3", x5 + 4.405 - 0.165, f - 0.165, x4 + 0.985 + 0.165, f + 0.165)
+    sense_box(cell, "met3", x5 + 5.15 - 0.165, xm - 0.165, enable["xm"] + 0.165, xm + 0.165)
     sense_box(cell, "met3", x2 + 0.6 - 0.165, xb - 0.165, enable["xb"] + 0.165, xb + 0.165)
     sense_strap(cell, pins, "SEARCH", search, 0.13)
-    return {"enb": enable["enb"], "miss": miss_pin, "hit": hit_pin, "right": enable["right"]}
+    return {"enb": enable["enb"], "f": x4 + 0.985, "right": enable["right"]}
 
 
 def draw_sense(layout):
@@ -826,11 +827,11 @@ def draw_sense(layout):
     hit_centre, miss_centre, bias_x = -6.8, -30.2, -25.25
 
     enb_gate, charge_source = sense_reset(cell)
-    hit = sense_comparator(cell, hit_centre, 1, True, 2.0, SENSE_ML_TRACK, SENSE_TRACKS["hit"])
-    miss = sense_comparator(cell, miss_centre, -1, False, 1.0, SENSE_SML_TRACK, SENSE_TRACKS["miss"])
+    hit = sense_comparator(cell, hit_centre, 1, True, 2.0, SENSE_ML_TRACK)
+    miss = sense_comparator(cell, miss_centre, -1, False, 1.0, SENSE_SML_TRACK)
     strip, drains, levels, bias, supply = sense_bias(cell, bias_x)
-    sense_clear(cell, -13.5, "hit")
-    miss_clear = sense_clear(cell, -24.9, "miss")
+    sense_set(cell, miss_centre, 1, SENSE_XB, SENSE_XM)
+    hit_end = sense_set(cell, hit_centre, -1, SENSE_XM, SENSE_XB)
 
     # BIAS mirror drains
     for unit, xs in drains.items():
@@ -852,8 +853,12 @@ def draw_sense(layout):
     sense_track(cell, "ML", hit["input"] - 0.165, 0.0)
     sense_track(cell, "SML", miss["input"] - 0.165, 0.0)
     sense_track(cell, "enb", logic["enb"] - 0.165, enb_gate + 0.165)
-    sense_track(cell, "hit", logic["hit"] - 0.165, hit_centre + 0.165)
-    sense_track(cell, "miss", logic["miss"] - 0.165, miss_clear + 0.165)
+
+    # decision nodes and the foot from the logic out to the set stacks
+    sense_box(cell, "met3", logic["f"] - 0.165, SENSE_F - 0.165, logic["f"] + 0.165, 2.55 + 0.165)
+    sense_box(cell, "met3", logic["f"] - 0.165, SENSE_F - 0.165, hit_end[SENSE_F] + 0.165, SENSE_F + 0.165)
+    sense_box(cell, "met3", logic["enb"], SENSE_XM - 0.165, hit_end[SENSE_XM] + 0.165, SENSE_XM + 0.165)
+    sense_box(cell, "met3", logic["enb"], SENSE_XB - 0.165, hit_end[SENSE_XB] + 0.165, SENSE_XB + 0.165)
 
     sense_rails(cell, left)
     sense_strap(cell, pins, "VHIT", hit["strap"])
