@@ -622,8 +622,8 @@ def sense_set(cell, centre, direction, drain_level, lock_level):
 
     # output to the clear drain and on to the set gates
     sense_up(cell, drain, 0.91)
-    sense_box(cell, "met1", centre, 0.78, drain, 1.04)
-    sense_box(cell, "met1", drain - 0.13, 0.78, drain + 0.13, 1.55)
+    sense_box(cell, "met1", centre, 0.84, drain, 0.98)
+    sense_box(cell, "met1", drain - 0.07, 0.84, drain + 0.07, 1.4)
 
     def pair(x, lvt):
         strip = sense_strip(cell, x, SENSE_NDIFF, 0.42, 0.15, 2, lvt)
