@@ -40,7 +40,7 @@ def pwl(name, node, levels):
 
 
 def charger_fingers(netlist):
-    """The charger's fingers in the extracted row, each with the sign that makes its drain current flow into ML."""
+    """The names of the charger's fingers in the extracted row."""
     fingers = []
     for line in Path(netlist).read_text().splitlines():
         fields = line.split()
@@ -51,9 +51,9 @@ def charger_fingers(netlist):
             continue
         if model != "sky130_fd_pr__pfet_01v8_lvt":
             raise ValueError(f"{netlist}: charger finger {fields[0]} is a {model}")
-        # Magic names either end of a finger its drain; the kit model's drain current is positive from source to
-        # drain in normal conduction, so a finger extracted the other way round counts negated
-        fingers.append((fields[0].lower(), 1 if drain == CHARGER_DRAIN else -1))
+        # Magic names either end of a finger its drain, and ngspice reports a positive drain current for
+        # both orientations, so every finger counts alike
+        fingers.append(fields[0].lower())
     if not fingers:
         raise ValueError(f"{netlist}: no device with gate {CHARGER_GATE} on {CHARGER_DRAIN}")
     return fingers
@@ -89,13 +89,13 @@ def text(netlist=EXTRACTED_ROW):
     lines += ["", f"* charger supply charge of each row, from the drain currents of its {len(fingers)} fingers"]
     names = []
     for row in range(WORDS):
-        probes = [(f"@m.xcore.xrow{row}.xrow.{finger}.msky130_fd_pr__pfet_01v8_lvt[id]", sign) for finger, sign in fingers]
-        lines.append(".save " + " ".join(probe for probe, _ in probes))
-        for index, (probe, sign) in enumerate(probes):
+        probes = [f"@m.xcore.xrow{row}.xrow.{finger}.msky130_fd_pr__pfet_01v8_lvt[id]" for finger in fingers]
+        lines.append(".save " + " ".join(probes))
+        for index, probe in enumerate(probes):
             name = f"charger_charge{row}_{index}"
             lines.append(f".meas tran {name} integ {probe} from={{first_search}} to={{last_search}}")
-            names.append(("-" if sign < 0 else "+") + name)
-    lines.append(".meas tran charger_charge param='" + "".join(names).lstrip("+") + "'")
+            names.append(name)
+    lines.append(".meas tran charger_charge param='" + "+".join(names) + "'")
     return "\n".join(lines) + "\n"
 
 

@@ -10,7 +10,7 @@ import make_energy_stimulus  # noqa: E402
 
 def test_fingers_in_both_orientations():
     fingers = make_energy_stimulus.charger_fingers(CASES / "charger_row.spice")
-    assert fingers == [("x0", 1), ("x1", -1)]
+    assert fingers == ["x0", "x1"]
 
 
 def test_probes_and_signs_in_the_stimulus():
@@ -19,7 +19,7 @@ def test_probes_and_signs_in_the_stimulus():
     assert "@m.xcore.xrow15.xrow.x1.msky130_fd_pr__pfet_01v8_lvt[id]" in text
     total = [line for line in text.splitlines() if line.startswith(".meas tran charger_charge param=")]
     assert total == [".meas tran charger_charge param='" + "".join(
-        f"+charger_charge{row}_0-charger_charge{row}_1" for row in range(16)).lstrip("+") + "'"]
+        f"+charger_charge{row}_0+charger_charge{row}_1" for row in range(16)).lstrip("+") + "'"]
 
 
 def test_row_without_charger_fails():
