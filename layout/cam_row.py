@@ -324,9 +324,9 @@ SENSE_TAIL_BUS = 2.54
 SENSE_ENB_VIA = 1.92
 SENSE_ML_TRACK = (3.30, 3.60)
 SENSE_SML_TRACK = (2.40, 2.70)
-SENSE_XB, SENSE_XM, SENSE_F = 4.08, 3.45, 0.45
-SENSE_TRACKS = {"enb": (1.755, 2.085), "SML": SENSE_SML_TRACK,
-                "ML": SENSE_ML_TRACK, "cs": (3.915, 4.245)}
+SENSE_XB, SENSE_XM, SENSE_F = 4.08, 2.55, 0.45
+SENSE_TRACKS = {"enb": (1.755, 2.085), "SML": SENSE_SML_TRACK, "ML": SENSE_ML_TRACK,
+                "ML over": (3.915, 4.245), "ht1": (0.915, 1.245)}
 
 
 def sense_snap(value):
@@ -432,7 +432,7 @@ def sense_reset(cell):
     source = charge["columns"][1]
     sense_column(cell, charge, 1, charge["high"] - 0.1, 4.135)
     sense_box(cell, "li", source - 0.085, 4.0, source + 0.085, 4.165)
-    sense_up(cell, source, 4.08, 3)
+    sense_up(cell, source, 4.08)
     return middle, source
 
 
@@ -513,7 +513,7 @@ def sense_comparator(cell, centre, side, lvt, width, input_track):
     sense_box(cell, "met1", min(tail, centre - 0.78) - 0.13, SENSE_TAIL_BUS - 0.13,
               max(tail, centre + 0.78) + 0.13, SENSE_TAIL_BUS + 0.13)
     sense_up(cell, feed, SENSE_TAIL_BUS)
-    return {"strap": strap, "feed": feed, "input": tap}
+    return {"strap": strap, "feed": feed, "input": tap, "switch": gate}
 
 
 def sense_bias(cell, x):
@@ -643,7 +643,7 @@ def sense_set(cell, centre, direction, drain_level, lock_level):
     # set device, two fingers around bs
     a = x + 1.13 if direction > 0 else x - 1.38
     outer, set_middle, last = pair(a, True)
-    drain_end = max(outer, last)
+    drains = (outer, last)
     for column in (outer, last):
         sense_box(cell, "met2", column - 0.13, 0.645, column + 0.13, drain_level)
         sense_via2(cell, column, drain_level)
@@ -659,7 +659,7 @@ def sense_set(cell, centre, direction, drain_level, lock_level):
     sense_box(cell, "met2", lock_middle - 0.13, 1.42, lock_middle + 0.13, lock_level)
     sense_via2(cell, lock_middle, lock_level)
     sense_box(cell, "met1", min(set_middle, lock_middle) - 0.145, 0.915, max(set_middle, lock_middle) + 0.145, 1.145)
-    return {SENSE_F: max(outer, last), drain_level: drain_end, lock_level: lock_middle}
+    return {SENSE_F: (outer, last), drain_level: drains, lock_level: (lock_middle,)}
 
 
 def sense_enable(cell, x, search, xm, xb):
@@ -712,7 +712,7 @@ def sense_enable(cell, x, search, xm, xb):
 
 
 def sense_logic(cell, left, pins):
-    xm, xb, f = SENSE_XM, SENSE_XB, 2.55
+    xm, xb, f = SENSE_XM, SENSE_XB, SENSE_F
     nmos_top = SENSE_NDIFF + 0.42
     x2 = left + 0.46
     x5 = x2 + 1.3
@@ -739,7 +739,7 @@ def sense_logic(cell, left, pins):
     sense_column(cell, keep, 0, 2.6, 4.165)
     sense_up(cell, x5 + 0.125, xb, 3)
     sense_column(cell, keep, 1, 2.6, 4.6)
-    sense_column(cell, keep, 2, 2.6, 3.535)
+    sense_column(cell, keep, 2, 2.6, xm + 0.085)
     sense_up(cell, x5 + 8.685, xm, 3)
     for x in (x5 + 1.6, x5 + 7.1):
         sense_box(cell, "poly", x - 0.165, 1.805, x + 0.165, SENSE_PDIFF)
@@ -789,7 +789,7 @@ def sense_logic(cell, left, pins):
     sense_box(cell, "li", x4 + 0.04, 2.6, x4 + 0.21, 4.165)
     sense_up(cell, x4 + 0.125, xb, 3)
     sense_box(cell, "li", x4 + 0.47, 2.6, x4 + 0.64, 4.6)
-    sense_box(cell, "li", x4 + 0.9, 2.6, x4 + 1.07, 3.535)
+    sense_box(cell, "li", x4 + 0.9, 2.6, x4 + 1.07, xm + 0.085)
     sense_up(cell, x4 + 0.985, xm, 3)
     sense_box(cell, "li", x4 + 0.47, 0.13, x4 + 0.64, 1.0)
     sense_up(cell, x4 + 0.125, 0.87)
@@ -821,44 +821,59 @@ def sense_logic(cell, left, pins):
 
 
 def draw_sense(layout):
+    # from the right edge: reset and charge switch, BIAS strip, miss comparator, decision logic, hit comparator;
+    # the decision nodes and the foot then stay between the two set stacks
     cell = layout.create_cell("ml_sense_layout")
     pins = {}
-    left = -51.9
-    hit_centre, miss_centre, bias_x = -6.8, -30.2, -25.25
+    bias_x = -14.85
+    miss_centre = bias_x - 4.65
+    logic_left = miss_centre - 8.505 - 0.5 - 16.49
+    hit_centre = logic_left + 0.46 - 0.5 - 8.505
+    left = sense_snap(hit_centre - 5.05)
 
     enb_gate, charge_source = sense_reset(cell)
-    hit = sense_comparator(cell, hit_centre, 1, True, 2.0, SENSE_ML_TRACK)
-    miss = sense_comparator(cell, miss_centre, -1, False, 1.0, SENSE_SML_TRACK)
     strip, drains, levels, bias, supply = sense_bias(cell, bias_x)
-    sense_set(cell, miss_centre, 1, SENSE_XB, SENSE_XM)
-    hit_end = sense_set(cell, hit_centre, -1, SENSE_XM, SENSE_XB)
+    miss = sense_comparator(cell, miss_centre, -1, False, 1.0, SENSE_SML_TRACK)
+    miss_set = sense_set(cell, miss_centre, -1, SENSE_XB, SENSE_XM)
+    logic = sense_logic(cell, logic_left, pins)
+    hit = sense_comparator(cell, hit_centre, 1, True, 2.0, SENSE_ML_TRACK)
+    hit_set = sense_set(cell, hit_centre, 1, SENSE_XM, SENSE_XB)
 
-    # BIAS mirror drains
+    # BIAS mirror drains: charger on met1 to the charge switch, miss tail to its switch on the left
     for unit, xs in drains.items():
         sense_box(cell, "met1", min(xs) - 0.13, levels[unit] - 0.13, max(xs) + 0.13, levels[unit] + 0.13)
-    charge_x = strip["right"] + 0.35
-    sense_box(cell, "met1", max(drains["C"]), levels["C"] - 0.13, charge_x + 0.13, levels["C"] + 0.13)
-    sense_via(cell, charge_x, levels["C"])
-    sense_via2(cell, charge_x, 4.08)
-    sense_track(cell, "cs", charge_x - 0.165, charge_source + 0.165)
-    jog = strip["right"] + 0.8
-    sense_box(cell, "met1", max(drains["H"]), levels["H"] - 0.13, jog + 0.13, levels["H"] + 0.13)
-    sense_box(cell, "met1", jog - 0.13, SENSE_TAIL_BUS - 0.13, jog + 0.13, levels["H"] + 0.13)
-    sense_box(cell, "met1", jog - 0.13, SENSE_TAIL_BUS - 0.13, hit["feed"] + 0.13, SENSE_TAIL_BUS + 0.13)
+    sense_box(cell, "met1", max(drains["C"]), levels["C"] - 0.13, charge_source + 0.13, levels["C"] + 0.13)
     sense_box(cell, "met1", miss["feed"] - 0.13, levels["M"] - 0.13, min(drains["M"]) + 0.13, levels["M"] + 0.13)
 
-    logic = sense_logic(cell, left, pins)
+    # hit tail over the whole block on its own track
+    hit_tail = min(drains["H"])
+    low, high = SENSE_TRACKS["ht1"]
+    level = (low + high) / 2
+    sense_via(cell, hit_tail, levels["H"])
+    sense_stack(cell, hit_tail, levels["H"], level, False)
+    turn = hit_centre - 4.7
+    sense_box(cell, "met1", turn - 0.13, SENSE_TAIL_BUS - 0.13, hit["feed"] + 0.13, SENSE_TAIL_BUS + 0.13)
+    sense_stack(cell, turn, SENSE_TAIL_BUS, level, False)
+    sense_track(cell, "ht1", turn - 0.165, hit_tail + 0.165)
 
-    # tracks
-    sense_track(cell, "ML", hit["input"] - 0.165, 0.0)
+    # ML rises over the BIAS strip and the miss comparator, where SML runs beside it
+    ml_low, ml_high = SENSE_ML_TRACK
+    over_low, over_high = SENSE_TRACKS["ML over"]
+    rise = -1.435
+    fall = miss_centre
+    sense_track(cell, "ML", hit["input"] - 0.165, fall + 0.165)
+    sense_box(cell, "met3", fall - 0.165, ml_low, fall + 0.165, over_high)
+    sense_track(cell, "ML over", fall - 0.165, rise + 0.165)
+    sense_box(cell, "met3", rise - 0.165, ml_low, rise + 0.165, over_high)
+    sense_track(cell, "ML", rise - 0.165, 0.0)
     sense_track(cell, "SML", miss["input"] - 0.165, 0.0)
-    sense_track(cell, "enb", logic["enb"] - 0.165, enb_gate + 0.165)
+    sense_track(cell, "enb", hit["switch"] - 0.165, enb_gate + 0.165)
 
-    # decision nodes and the foot from the logic out to the set stacks
-    sense_box(cell, "met3", logic["f"] - 0.165, SENSE_F - 0.165, logic["f"] + 0.165, 2.55 + 0.165)
-    sense_box(cell, "met3", logic["f"] - 0.165, SENSE_F - 0.165, hit_end[SENSE_F] + 0.165, SENSE_F + 0.165)
-    sense_box(cell, "met3", logic["enb"], SENSE_XM - 0.165, hit_end[SENSE_XM] + 0.165, SENSE_XM + 0.165)
-    sense_box(cell, "met3", logic["enb"], SENSE_XB - 0.165, hit_end[SENSE_XB] + 0.165, SENSE_XB + 0.165)
+    # decision nodes and the foot between the two set stacks
+    for level, ends in ((SENSE_F, (hit_set[SENSE_F], miss_set[SENSE_F])),
+                        (SENSE_XM, (hit_set[SENSE_XM], miss_set[SENSE_XM])),
+                        (SENSE_XB, (hit_set[SENSE_XB], miss_set[SENSE_XB]))):
+        sense_box(cell, "met3", min(ends[0]) - 0.165, level - 0.165, max(ends[1]) + 0.165, level + 0.165)
 
     sense_rails(cell, left)
     sense_strap(cell, pins, "VHIT", hit["strap"])
