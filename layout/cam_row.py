@@ -711,14 +711,30 @@ def sense_enable(cell, x, search, xm, xb):
     return {"enb": columns[0], "xm": gates[4], "xb": columns[3], "right": stack["right"]}
 
 
+def sense_keeper(cell, x, drain_side, level, gate):
+    keep = sense_strip(cell, x, SENSE_PDIFF, 0.42, 4.0, 1)
+    drain, supply = keep["columns"] if drain_side < 0 else keep["columns"][::-1]
+    sense_box(cell, "li", drain - 0.085, 2.6, drain + 0.085, level + 0.085)
+    sense_up(cell, drain, level, 3)
+    sense_box(cell, "li", supply - 0.085, 2.6, supply + 0.085, 4.6)
+    gate_x = x + gate
+    sense_box(cell, "poly", gate_x - 0.165, 1.805, gate_x + 0.165, SENSE_PDIFF)
+    sense_contact(cell, gate_x, SENSE_PGATE, pad_x=0.165, pad_y=0.135)
+    sense_up(cell, gate_x, SENSE_PGATE, 2)
+    sense_box(cell, "met2", gate_x - 0.13, SENSE_PGATE, gate_x + 0.13, 3.0)
+    sense_via(cell, gate_x, 3.0)
+    return gate_x
+
+
 def sense_logic(cell, left, pins):
     xm, xb, f = SENSE_XM, SENSE_XB, SENSE_F
     nmos_top = SENSE_NDIFF + 0.42
     x2 = left + 0.46
-    x5 = x2 + 1.3
-    x4 = x5 + 9.3
+    x5 = x2 + 1.45
+    x4 = x5 + 1.65
     x3 = x4 + 1.5
     x1 = x3 + 1.1
+    right = x1 + 2.83
 
     # MATCHB inverter, its input contact moved off the gate line so the output can pass on li
     for y, width in ((SENSE_NDIFF, 0.42), (SENSE_PDIFF, 0.84)):
@@ -731,51 +747,35 @@ def sense_logic(cell, left, pins):
     sense_box(cell, "li", x2 + 0.47, 0.13, x2 + 0.64, 1.0)
     sense_box(cell, "li", x2 + 0.47, 2.8, x2 + 0.64, 4.6)
     sense_up(cell, x2 + 0.125, 3.0)
-    sense_box(cell, "met1", x2 + 0.125 - 0.13, 2.87, x5 + 1.6 + 0.13, 3.13)
     pins["MATCHB"] = ("met1", db.DBox(sense_snap(x2 - 0.005), 2.87, sense_snap(x2 + 0.255), 3.13))
 
-    # keepers, long so that the decision rail overpowers them
-    keep = sense_strip(cell, x5, SENSE_PDIFF, 0.42, 4.0, 2)
-    sense_column(cell, keep, 0, 2.6, 4.165)
-    sense_up(cell, x5 + 0.125, xb, 3)
-    sense_column(cell, keep, 1, 2.6, 4.6)
-    sense_column(cell, keep, 2, 2.6, xm + 0.085)
-    sense_up(cell, x5 + 8.685, xm, 3)
-    for x in (x5 + 1.6, x5 + 7.1):
-        sense_box(cell, "poly", x - 0.165, 1.805, x + 0.165, SENSE_PDIFF)
-        sense_contact(cell, x, SENSE_PGATE, pad_x=0.165, pad_y=0.135)
-        sense_up(cell, x, SENSE_PGATE, 2)
-        sense_box(cell, "met2", x - 0.13, SENSE_PGATE, x + 0.13, 3.0)
-        sense_via(cell, x, 3.0)
+    # keepers over the set stacks, long so that the decision rail overpowers them; each gate contact sits
+    # between the clear and set risers of the stack below
+    xb_gate = sense_keeper(cell, x2 - 4.88, 1, xb, 1.305)
+    xm_gate = sense_keeper(cell, right + 0.35, -1, xm, 3.13)
 
-    # n-channel strips under the keepers; the 0.84 um devices are two 0.42 um fingers, so every
-    # n-channel gate contact fits below the p-channel row, and a li bridge joins the outer columns
-    def strip(x, lvt):
-        chain = sense_strip(cell, x, SENSE_NDIFF, 0.42, 0.15, 2, lvt)
-        first, middle, last = chain["columns"]
-        for gate in chain["gates"]:
-            sense_line(cell, gate, nmos_top, 1.6)
-        sense_box(cell, "poly", chain["gates"][0] - 0.075, 1.6, chain["gates"][1] + 0.075, 1.9)
-        return first, middle, last
-
-    def bridge(first, last):
-        sense_box(cell, "li", first - 0.085, 0.9, first + 0.085, 1.375)
-        sense_box(cell, "li", last - 0.085, 0.9, last + 0.085, 1.375)
-        sense_box(cell, "li", first - 0.085, 1.205, last + 0.085, 1.375)
-
-    # holds, their gate lines run up into the keeper gates
-    hold = sense_strip(cell, x5 + 3.85, SENSE_NDIFF, 0.42, 0.15, 2)
-    for gate in hold["gates"]:
-        sense_line(cell, gate, nmos_top, SENSE_PDIFF)
+    # holds, their gates contacted over the p-channel row on the MATCHB and MATCH lines
+    hold = sense_strip(cell, x5, SENSE_NDIFF, 0.42, 0.15, 2)
+    gate_b, gate_m = hold["gates"]
+    sense_line(cell, gate_b, nmos_top, 3.165)
+    sense_line(cell, gate_m, nmos_top, 2.665)
+    sense_contact(cell, gate_b, 3.0, pad_y=0.165)
+    sense_up(cell, gate_b, 3.0)
+    sense_contact(cell, gate_m, 2.5, pad_y=0.165)
+    sense_up(cell, gate_m, 2.5)
+    sense_box(cell, "npc", gate_b - 0.185, 2.0, gate_m + 0.185, 3.185)
+    sense_box(cell, "met1", xb_gate - 0.13, 2.87, gate_b + 0.13, 3.13)
+    sense_box(cell, "met1", gate_m - 0.13, 2.34, gate_m + 0.13, 3.13)
+    sense_box(cell, "met1", gate_m - 0.13, 2.87, xm_gate + 0.13, 3.13)
     held_b, shared, held_m = hold["columns"]
     sense_up(cell, held_b, 0.87)
-    sense_box(cell, "met1", x5 + 3.5 - 0.13, 0.71, held_b + 0.13, 1.03)
-    sense_stack(cell, x5 + 3.5, 0.87, xb, False)
+    sense_box(cell, "met1", x5 - 0.35 - 0.13, 0.71, held_b + 0.13, 1.03)
+    sense_stack(cell, x5 - 0.35, 0.87, xb, False)
     sense_up(cell, shared, 0.87, 2)
     sense_stack(cell, shared, 0.87, f)
     sense_up(cell, held_m, 0.87)
-    sense_box(cell, "met1", held_m - 0.13, 0.71, x5 + 5.15 + 0.13, 1.03)
-    sense_stack(cell, x5 + 5.15, 0.87, xm, False)
+    sense_box(cell, "met1", held_m - 0.13, 0.71, x5 + 1.3 + 0.13, 1.03)
+    sense_stack(cell, x5 + 1.3, 0.87, xm, False)
 
     # precharge devices over the two fingers of the f pull-down, all four on SEARCH
     for y in (SENSE_NDIFF, SENSE_PDIFF):
@@ -808,13 +808,12 @@ def sense_logic(cell, left, pins):
     sense_box(cell, "li", x3 + 0.04, 0.13, x3 + 0.21, 1.0)
     sense_box(cell, "li", x3 + 0.04, 2.8, x3 + 0.21, 4.6)
     sense_up(cell, x3 + 0.555, 3.0)
-    sense_box(cell, "met1", x5 + 7.1 - 0.13, 2.87, x3 + 0.555 + 0.13, 3.13)
     pins["MATCH"] = ("met1", db.DBox(sense_snap(x3 + 0.425), 2.87, sense_snap(x3 + 0.685), 3.13))
 
     enable = sense_enable(cell, x1, search, xm, xb)
 
-    sense_box(cell, "met3", x5 + 4.405 - 0.165, f - 0.165, x4 + 0.985 + 0.165, f + 0.165)
-    sense_box(cell, "met3", x5 + 5.15 - 0.165, xm - 0.165, enable["xm"] + 0.165, xm + 0.165)
+    sense_box(cell, "met3", x5 + 0.405 - 0.165, f - 0.165, x4 + 0.985 + 0.165, f + 0.165)
+    sense_box(cell, "met3", x5 + 1.3 - 0.165, xm - 0.165, enable["xm"] + 0.165, xm + 0.165)
     sense_box(cell, "met3", x2 + 0.6 - 0.165, xb - 0.165, enable["xb"] + 0.165, xb + 0.165)
     sense_strap(cell, pins, "SEARCH", search, 0.13)
     return {"enb": enable["enb"], "f": x4 + 0.985, "right": enable["right"]}
@@ -827,7 +826,7 @@ def draw_sense(layout):
     pins = {}
     bias_x = -14.85
     miss_centre = bias_x - 4.65
-    logic_left = miss_centre - 8.505 - 0.5 - 16.49
+    logic_left = miss_centre - 8.505 - 0.5 - 8.99
     hit_centre = logic_left + 0.46 - 0.5 - 8.505
     left = sense_snap(hit_centre - 5.05)
 
