@@ -324,9 +324,9 @@ SENSE_TAIL_BUS = 2.54
 SENSE_ENB_VIA = 1.92
 SENSE_ML_TRACK = (3.30, 3.60)
 SENSE_SML_TRACK = (2.40, 2.70)
-SENSE_XB, SENSE_XM, SENSE_F = 4.08, 2.55, 0.45
+SENSE_XB, SENSE_XM, SENSE_F = 4.30, 2.55, 0.45
 SENSE_TRACKS = {"enb": (1.755, 2.085), "SML": SENSE_SML_TRACK, "ML": SENSE_ML_TRACK,
-                "ML over": (3.915, 4.245), "ht1": (0.915, 1.245)}
+                "ML over": (3.915, 4.245), "ht1": (0.955, 1.285)}
 
 
 def sense_snap(value):
@@ -786,7 +786,7 @@ def sense_logic(cell, left, pins):
     search = x4 + 0.555
     sense_contact(cell, search, SENSE_NGATE)
     sense_up(cell, search, SENSE_NGATE, 2)
-    sense_box(cell, "li", x4 + 0.04, 2.6, x4 + 0.21, 4.165)
+    sense_box(cell, "li", x4 + 0.04, 2.6, x4 + 0.21, xb + 0.085)
     sense_up(cell, x4 + 0.125, xb, 3)
     sense_box(cell, "li", x4 + 0.47, 2.6, x4 + 0.64, 4.6)
     sense_box(cell, "li", x4 + 0.9, 2.6, x4 + 1.07, xm + 0.085)
