@@ -324,9 +324,9 @@ SENSE_TAIL_BUS = 2.54
 SENSE_ENB_VIA = 1.92
 SENSE_ML_TRACK = (3.30, 3.60)
 SENSE_SML_TRACK = (2.40, 2.70)
-SENSE_XB, SENSE_XM, SENSE_F = 4.30, 2.55, 0.45
+SENSE_XB, SENSE_XM, SENSE_F = 4.30, 1.12, 0.315
 SENSE_TRACKS = {"enb": (1.755, 2.085), "SML": SENSE_SML_TRACK, "ML": SENSE_ML_TRACK,
-                "ML over": (3.915, 4.245), "ht1": (0.955, 1.285)}
+                "ML over": (3.915, 4.245), "ht1": (2.385, 2.715), "ht1 bias": (0.955, 1.285)}
 
 
 def sense_snap(value):
@@ -653,7 +653,7 @@ def sense_set(cell, centre, direction, drain_level, lock_level):
     b = a + direction * 1.38
     outer, lock_middle, last = pair(b, False)
     for column in (outer, last):
-        sense_box(cell, "met2", column - 0.13, SENSE_F, column + 0.13, 0.645)
+        sense_box(cell, "met2", column - 0.16, SENSE_F, column + 0.16, 0.645)
         sense_via2(cell, column, SENSE_F)
     sense_via_wide(cell, lock_middle, 1.42)
     sense_box(cell, "met2", lock_middle - 0.13, 1.42, lock_middle + 0.13, lock_level)
@@ -714,8 +714,11 @@ def sense_enable(cell, x, search, xm, xb):
 def sense_keeper(cell, x, drain_side, level, gate):
     keep = sense_strip(cell, x, SENSE_PDIFF, 0.42, 4.0, 1)
     drain, supply = keep["columns"] if drain_side < 0 else keep["columns"][::-1]
-    sense_box(cell, "li", drain - 0.085, 2.6, drain + 0.085, level + 0.085)
-    sense_up(cell, drain, level, 3)
+    if level > SENSE_PDIFF:
+        sense_box(cell, "li", drain - 0.085, 2.6, drain + 0.085, level + 0.085)
+        sense_up(cell, drain, level, 3)
+    else:
+        sense_stack(cell, drain, 2.55, level)
     sense_box(cell, "li", supply - 0.085, 2.6, supply + 0.085, 4.6)
     gate_x = x + gate
     sense_box(cell, "poly", gate_x - 0.165, 1.805, gate_x + 0.165, SENSE_PDIFF)
@@ -789,13 +792,12 @@ def sense_logic(cell, left, pins):
     sense_box(cell, "li", x4 + 0.04, 2.6, x4 + 0.21, xb + 0.085)
     sense_up(cell, x4 + 0.125, xb, 3)
     sense_box(cell, "li", x4 + 0.47, 2.6, x4 + 0.64, 4.6)
-    sense_box(cell, "li", x4 + 0.9, 2.6, x4 + 1.07, xm + 0.085)
-    sense_up(cell, x4 + 0.985, xm, 3)
+    sense_stack(cell, x4 + 0.985, 2.55, xm)
     sense_box(cell, "li", x4 + 0.47, 0.13, x4 + 0.64, 1.0)
-    sense_up(cell, x4 + 0.125, 0.87)
-    sense_up(cell, x4 + 0.985, 0.87, 2)
+    sense_up(cell, x4 + 0.125, 0.87, 2)
+    sense_up(cell, x4 + 0.985, 0.87)
     sense_box(cell, "met1", x4 + 0.125, 0.71, x4 + 0.985, 1.03)
-    sense_stack(cell, x4 + 0.985, 0.87, f)
+    sense_stack(cell, x4 + 0.125, 0.87, f)
 
     # MATCH inverter, mirror of the MATCHB one
     for y, width in ((SENSE_NDIFF, 0.42), (SENSE_PDIFF, 0.84)):
@@ -816,7 +818,7 @@ def sense_logic(cell, left, pins):
     sense_box(cell, "met3", x5 + 1.3 - 0.165, xm - 0.165, enable["xm"] + 0.165, xm + 0.165)
     sense_box(cell, "met3", x2 + 0.6 - 0.165, xb - 0.165, enable["xb"] + 0.165, xb + 0.165)
     sense_strap(cell, pins, "SEARCH", search, 0.13)
-    return {"enb": enable["enb"], "f": x4 + 0.985, "right": enable["right"]}
+    return {"enb": enable["enb"], "right": enable["right"]}
 
 
 def draw_sense(layout):
@@ -844,16 +846,21 @@ def draw_sense(layout):
     sense_box(cell, "met1", max(drains["C"]), levels["C"] - 0.13, charge_source + 0.13, levels["C"] + 0.13)
     sense_box(cell, "met1", miss["feed"] - 0.13, levels["M"] - 0.13, min(drains["M"]) + 0.13, levels["M"] + 0.13)
 
-    # hit tail over the whole block on its own track
+    # hit tail over the whole block, above the decision nodes, and under SML once it has ended
     hit_tail = min(drains["H"])
-    low, high = SENSE_TRACKS["ht1"]
-    level = (low + high) / 2
+    upper = sum(SENSE_TRACKS["ht1"]) / 2
+    lower = sum(SENSE_TRACKS["ht1 bias"]) / 2
     sense_via(cell, hit_tail, levels["H"])
-    sense_stack(cell, hit_tail, levels["H"], level, False)
+    sense_stack(cell, hit_tail, levels["H"], lower, False)
     turn = hit_centre - 4.7
     sense_box(cell, "met1", turn - 0.13, SENSE_TAIL_BUS - 0.13, hit["feed"] + 0.13, SENSE_TAIL_BUS + 0.13)
-    sense_stack(cell, turn, SENSE_TAIL_BUS, level, False)
-    sense_track(cell, "ht1", turn - 0.165, hit_tail + 0.165)
+    sense_stack(cell, turn, SENSE_TAIL_BUS, upper, False)
+    step = miss_centre - 2.0
+    sense_via2(cell, step, upper)
+    sense_box(cell, "met2", step - 0.13, lower, step + 0.13, upper)
+    sense_via2(cell, step, lower)
+    sense_track(cell, "ht1", turn - 0.165, step + 0.165)
+    sense_track(cell, "ht1 bias", step - 0.165, hit_tail + 0.165)
 
     # ML rises over the BIAS strip and the miss comparator, where SML runs beside it
     ml_low, ml_high = SENSE_ML_TRACK
