@@ -324,9 +324,9 @@ SENSE_TAIL_BUS = 2.54
 SENSE_ENB_VIA = 1.92
 SENSE_ML_TRACK = (3.30, 3.60)
 SENSE_SML_TRACK = (2.40, 2.70)
-SENSE_XB, SENSE_XM, SENSE_F = 4.30, 1.12, 0.315
+SENSE_XB, SENSE_XM, SENSE_F = 2.55, 1.12, 0.315
 SENSE_TRACKS = {"enb": (1.755, 2.085), "SML": SENSE_SML_TRACK, "ML": SENSE_ML_TRACK,
-                "ML over": (3.915, 4.245), "ht1": (2.385, 2.715), "ht1 bias": (0.955, 1.285)}
+                "ML over": (3.915, 4.245), "ht1": (4.135, 4.465), "ht1 bias": (0.955, 1.285)}
 
 
 def sense_snap(value):
