@@ -324,9 +324,10 @@ SENSE_TAIL_BUS = 2.54
 SENSE_ENB_VIA = 1.92
 SENSE_ML_TRACK = (3.30, 3.60)
 SENSE_SML_TRACK = (2.40, 2.70)
-SENSE_XB, SENSE_XM, SENSE_F = 2.55, 1.12, 0.315
+SENSE_XB, SENSE_XM, SENSE_F = 2.405, 1.36, 0.315
 SENSE_TRACKS = {"enb": (1.755, 2.085), "SML": SENSE_SML_TRACK, "ML": SENSE_ML_TRACK,
-                "ML over": (3.915, 4.245), "ht1": (4.135, 4.465), "ht1 bias": (0.955, 1.285)}
+                "ML over": (3.915, 4.245), "enb over": (3.915, 4.245),
+                "ht1": (4.55, 4.85), "ht1 bias": (0.955, 1.285)}
 
 
 def sense_snap(value):
@@ -617,8 +618,11 @@ def sense_set(cell, centre, direction, drain_level, lock_level):
     stack = gate - direction * 0.5
     sense_box(cell, "li", gate, SENSE_NGATE - 0.085, gate - direction * 0.6, SENSE_NGATE + 0.085)
     sense_up(cell, stack, SENSE_NGATE, 2)
-    sense_box(cell, "met2", stack - 0.13, SENSE_NGATE, stack + 0.13, SENSE_ENB_VIA)
+    # enb steps here from its own track up over the decision nodes
+    over = sum(SENSE_TRACKS["enb over"]) / 2
+    sense_box(cell, "met2", stack - 0.13, SENSE_NGATE, stack + 0.13, over)
     sense_via2(cell, stack, SENSE_ENB_VIA)
+    sense_via2(cell, stack, over)
 
     # output to the clear drain and on to the set gates
     sense_up(cell, drain, 0.91)
@@ -659,7 +663,7 @@ def sense_set(cell, centre, direction, drain_level, lock_level):
     sense_box(cell, "met2", lock_middle - 0.13, 1.42, lock_middle + 0.13, lock_level)
     sense_via2(cell, lock_middle, lock_level)
     sense_box(cell, "met1", min(set_middle, lock_middle) - 0.145, 0.915, max(set_middle, lock_middle) + 0.145, 1.145)
-    return {SENSE_F: (outer, last), drain_level: drains, lock_level: (lock_middle,)}
+    return {SENSE_F: (outer, last), drain_level: drains, lock_level: (lock_middle,), "clear": stack}
 
 
 def sense_enable(cell, x, search, xm, xb):
@@ -705,7 +709,9 @@ def sense_enable(cell, x, search, xm, xb):
     for index in (2, 4):
         sense_up(cell, columns[index], 2.5)
     sense_box(cell, "met1", columns[0], 2.37, columns[6], 2.63)
-    sense_via2(cell, columns[0], SENSE_ENB_VIA)
+    over = sum(SENSE_TRACKS["enb over"]) / 2
+    sense_box(cell, "met2", columns[0] - 0.13, 2.5, columns[0] + 0.13, over)
+    sense_via2(cell, columns[0], over)
     for index in (1, 3, 5):
         sense_box(cell, "li", columns[index] - 0.085, 2.6, columns[index] + 0.085, 4.6)
     return {"enb": columns[0], "xm": gates[4], "xb": columns[3], "right": stack["right"]}
@@ -873,7 +879,9 @@ def draw_sense(layout):
     sense_box(cell, "met3", rise - 0.165, ml_low, rise + 0.165, over_high)
     sense_track(cell, "ML", rise - 0.165, 0.0)
     sense_track(cell, "SML", miss["input"] - 0.165, 0.0)
-    sense_track(cell, "enb", hit["switch"] - 0.165, enb_gate + 0.165)
+    sense_track(cell, "enb", hit["switch"] - 0.165, hit_set["clear"] + 0.165)
+    sense_track(cell, "enb over", hit_set["clear"] - 0.165, miss_set["clear"] + 0.165)
+    sense_track(cell, "enb", miss_set["clear"] - 0.165, enb_gate + 0.165)
 
     # decision nodes and the foot between the two set stacks
     for level, ends in ((SENSE_F, (hit_set[SENSE_F], miss_set[SENSE_F])),
