@@ -327,7 +327,8 @@ SENSE_SML_TRACK = (2.40, 2.70)
 SENSE_XB, SENSE_XM, SENSE_F = 2.405, 1.36, 0.315
 SENSE_TRACKS = {"enb": (1.755, 2.085), "SML": SENSE_SML_TRACK, "ML": SENSE_ML_TRACK,
                 "ML over": (3.915, 4.245), "enb over": (3.915, 4.245),
-                "ht1": (4.55, 4.85), "ht1 bias": (0.955, 1.285)}
+                "ht1": (4.55, 4.85), "ht1 bias": (0.955, 1.285),
+                "SML low": (0.15, 0.48)}
 
 
 def sense_snap(value):
@@ -427,8 +428,10 @@ def sense_reset(cell):
     sense_via2(cell, ml, 3.45)
     sml = pull["columns"][2]
     sense_up(cell, sml, 0.87, 2)
-    sense_box(cell, "met2", sml - 0.13, 0.71, sml + 0.13, 2.55)
+    low = sum(SENSE_TRACKS["SML low"]) / 2
+    sense_box(cell, "met2", sml - 0.13, low, sml + 0.13, 2.55)
     sense_via2(cell, sml, 2.55)
+    sense_via2(cell, sml, low)
 
     source = charge["columns"][1]
     sense_column(cell, charge, 1, charge["high"] - 0.1, 4.135)
@@ -840,7 +843,7 @@ def draw_sense(layout):
 
     enb_gate, charge_source = sense_reset(cell)
     strip, drains, levels, bias, supply = sense_bias(cell, bias_x)
-    miss = sense_comparator(cell, miss_centre, -1, False, 1.0, SENSE_SML_TRACK)
+    miss = sense_comparator(cell, miss_centre, -1, False, 1.0, SENSE_TRACKS["SML low"])
     miss_set = sense_set(cell, miss_centre, -1, SENSE_XB, SENSE_XM)
     logic = sense_logic(cell, logic_left, pins)
     hit = sense_comparator(cell, hit_centre, 1, True, 2.0, SENSE_ML_TRACK)
@@ -868,17 +871,18 @@ def draw_sense(layout):
     sense_track(cell, "ht1", turn - 0.165, step + 0.165)
     sense_track(cell, "ht1 bias", step - 0.165, hit_tail + 0.165)
 
-    # ML rises over the BIAS strip and the miss comparator, where SML runs beside it
+    # ML rises over the BIAS strip and the miss comparator, SML drops to the bottom track there
     ml_low, ml_high = SENSE_ML_TRACK
     over_low, over_high = SENSE_TRACKS["ML over"]
-    rise = -1.435
+    rise, pull_sml = -1.435, -0.575
     fall = miss_centre
     sense_track(cell, "ML", hit["input"] - 0.165, fall + 0.165)
     sense_box(cell, "met3", fall - 0.165, ml_low, fall + 0.165, over_high)
     sense_track(cell, "ML over", fall - 0.165, rise + 0.165)
     sense_box(cell, "met3", rise - 0.165, ml_low, rise + 0.165, over_high)
     sense_track(cell, "ML", rise - 0.165, 0.0)
-    sense_track(cell, "SML", miss["input"] - 0.165, 0.0)
+    sense_track(cell, "SML low", miss["input"] - 0.165, pull_sml + 0.165)
+    sense_track(cell, "SML", pull_sml - 0.375, 0.0)
     sense_track(cell, "enb", hit["switch"] - 0.165, hit_set["clear"] + 0.165)
     sense_track(cell, "enb over", hit_set["clear"] - 0.165, miss_set["clear"] + 0.165)
     sense_track(cell, "enb", miss_set["clear"] - 0.165, enb_gate + 0.165)
