@@ -621,7 +621,7 @@ def sense_set(cell, centre, direction, drain_level, lock_level):
     stack = gate - direction * 0.5
     sense_box(cell, "li", gate, SENSE_NGATE - 0.085, gate - direction * 0.6, SENSE_NGATE + 0.085)
     sense_up(cell, stack, SENSE_NGATE, 2)
-    # enb steps here from its own track up over the decision nodes
+    # enb steps here from its own track up over the decision logic
     over = sum(SENSE_TRACKS["enb over"]) / 2
     sense_box(cell, "met2", stack - 0.13, SENSE_NGATE, stack + 0.13, over)
     sense_via2(cell, stack, SENSE_ENB_VIA)
@@ -827,7 +827,6 @@ def sense_logic(cell, left, pins):
     sense_box(cell, "met3", x5 + 1.3 - 0.165, xm - 0.165, enable["xm"] + 0.165, xm + 0.165)
     sense_box(cell, "met3", x2 + 0.6 - 0.165, xb - 0.165, enable["xb"] + 0.165, xb + 0.165)
     sense_strap(cell, pins, "SEARCH", search, 0.13)
-    return {"enb": enable["enb"], "right": enable["right"]}
 
 
 def draw_sense(layout):
@@ -842,10 +841,10 @@ def draw_sense(layout):
     left = sense_snap(hit_centre - 5.05)
 
     enb_gate, charge_source = sense_reset(cell)
-    strip, drains, levels, bias, supply = sense_bias(cell, bias_x)
+    _, drains, levels, bias, supply = sense_bias(cell, bias_x)
     miss = sense_comparator(cell, miss_centre, -1, False, 1.0, SENSE_TRACKS["SML low"])
     miss_set = sense_set(cell, miss_centre, -1, SENSE_XB, SENSE_XM)
-    logic = sense_logic(cell, logic_left, pins)
+    sense_logic(cell, logic_left, pins)
     hit = sense_comparator(cell, hit_centre, 1, True, 2.0, SENSE_ML_TRACK)
     hit_set = sense_set(cell, hit_centre, 1, SENSE_XM, SENSE_XB)
 
@@ -855,7 +854,7 @@ def draw_sense(layout):
     sense_box(cell, "met1", max(drains["C"]), levels["C"] - 0.13, charge_source + 0.13, levels["C"] + 0.13)
     sense_box(cell, "met1", miss["feed"] - 0.13, levels["M"] - 0.13, min(drains["M"]) + 0.13, levels["M"] + 0.13)
 
-    # hit tail over the whole block, above the decision nodes, and under SML once it has ended
+    # hit tail on the top track over the decision logic, on a low track over the BIAS strip
     hit_tail = min(drains["H"])
     upper = sum(SENSE_TRACKS["ht1"]) / 2
     lower = sum(SENSE_TRACKS["ht1 bias"]) / 2
@@ -872,14 +871,12 @@ def draw_sense(layout):
     sense_track(cell, "ht1 bias", step - 0.165, hit_tail + 0.165)
 
     # ML rises over the BIAS strip and the miss comparator, SML drops to the bottom track there
-    ml_low, ml_high = SENSE_ML_TRACK
-    over_low, over_high = SENSE_TRACKS["ML over"]
-    rise, pull_sml = -1.435, -0.575
-    fall = miss_centre
+    rise, fall, pull_sml = -1.435, miss_centre, -0.575
+    low, high = SENSE_ML_TRACK[0], SENSE_TRACKS["ML over"][1]
     sense_track(cell, "ML", hit["input"] - 0.165, fall + 0.165)
-    sense_box(cell, "met3", fall - 0.165, ml_low, fall + 0.165, over_high)
+    sense_box(cell, "met3", fall - 0.165, low, fall + 0.165, high)
     sense_track(cell, "ML over", fall - 0.165, rise + 0.165)
-    sense_box(cell, "met3", rise - 0.165, ml_low, rise + 0.165, over_high)
+    sense_box(cell, "met3", rise - 0.165, low, rise + 0.165, high)
     sense_track(cell, "ML", rise - 0.165, 0.0)
     sense_track(cell, "SML low", miss["input"] - 0.165, pull_sml + 0.165)
     sense_track(cell, "SML", pull_sml - 0.375, 0.0)
