@@ -801,7 +801,7 @@ def sense_logic(cell, left, pins):
     sense_box(cell, "li", x4 + 0.04, 2.6, x4 + 0.21, xb + 0.085)
     sense_up(cell, x4 + 0.125, xb, 3)
     sense_box(cell, "li", x4 + 0.47, 2.6, x4 + 0.64, 4.6)
-    sense_stack(cell, x4 + 0.985, 2.55, xm)
+    sense_up(cell, x4 + 0.985, 2.55)
     sense_box(cell, "li", x4 + 0.47, 0.13, x4 + 0.64, 1.0)
     sense_up(cell, x4 + 0.125, 0.87, 2)
     sense_up(cell, x4 + 0.985, 0.87)
@@ -815,6 +815,9 @@ def sense_logic(cell, left, pins):
     sense_box(cell, "poly", x3 + 0.08, 1.685, x3 + 0.415, 1.955)
     sense_contact(cell, x3 + 0.08, 1.82, pad_x=0.165, pad_y=0.135)
     sense_stack(cell, x3 + 0.08, 1.82, xm)
+    # the precharge drain joins this riser on met1, clear of the SEARCH strap
+    sense_box(cell, "met1", x4 + 0.985 - 0.13, 2.39, x3 + 0.08 + 0.13, 2.71)
+    sense_box(cell, "met1", x3 + 0.08 - 0.13, 1.82, x3 + 0.08 + 0.13, 2.71)
     sense_box(cell, "li", x3 + 0.47, 0.705, x3 + 0.64, 3.085)
     sense_box(cell, "li", x3 + 0.04, 0.13, x3 + 0.21, 1.0)
     sense_box(cell, "li", x3 + 0.04, 2.8, x3 + 0.21, 4.6)
