@@ -324,9 +324,11 @@ SENSE_TAIL_BUS = 2.54
 SENSE_ENB_VIA = 1.92
 SENSE_ML_TRACK = (3.30, 3.60)
 SENSE_SML_TRACK = (2.40, 2.70)
-SENSE_XB, SENSE_XM, SENSE_F = 4.08, 3.45, 0.45
-SENSE_TRACKS = {"enb": (1.755, 2.085), "SML": SENSE_SML_TRACK,
-                "ML": SENSE_ML_TRACK, "cs": (3.915, 4.245)}
+SENSE_XB, SENSE_XM, SENSE_F = 2.405, 1.36, 0.315
+SENSE_TRACKS = {"enb": (1.755, 2.085), "SML": SENSE_SML_TRACK, "ML": SENSE_ML_TRACK,
+                "ML over": (3.915, 4.245), "enb over": (3.915, 4.245),
+                "ht1": (4.55, 4.85), "ht1 bias": (0.955, 1.285),
+                "SML low": (0.15, 0.48)}
 
 
 def sense_snap(value):
@@ -426,13 +428,15 @@ def sense_reset(cell):
     sense_via2(cell, ml, 3.45)
     sml = pull["columns"][2]
     sense_up(cell, sml, 0.87, 2)
-    sense_box(cell, "met2", sml - 0.13, 0.71, sml + 0.13, 2.55)
+    low = sum(SENSE_TRACKS["SML low"]) / 2
+    sense_box(cell, "met2", sml - 0.13, low, sml + 0.13, 2.55)
     sense_via2(cell, sml, 2.55)
+    sense_via2(cell, sml, low)
 
     source = charge["columns"][1]
     sense_column(cell, charge, 1, charge["high"] - 0.1, 4.135)
     sense_box(cell, "li", source - 0.085, 4.0, source + 0.085, 4.165)
-    sense_up(cell, source, 4.08, 3)
+    sense_up(cell, source, 4.08)
     return middle, source
 
 
@@ -513,7 +517,7 @@ def sense_comparator(cell, centre, side, lvt, width, input_track):
     sense_box(cell, "met1", min(tail, centre - 0.78) - 0.13, SENSE_TAIL_BUS - 0.13,
               max(tail, centre + 0.78) + 0.13, SENSE_TAIL_BUS + 0.13)
     sense_up(cell, feed, SENSE_TAIL_BUS)
-    return {"strap": strap, "feed": feed, "input": tap}
+    return {"strap": strap, "feed": feed, "input": tap, "switch": gate}
 
 
 def sense_bias(cell, x):
@@ -617,8 +621,11 @@ def sense_set(cell, centre, direction, drain_level, lock_level):
     stack = gate - direction * 0.5
     sense_box(cell, "li", gate, SENSE_NGATE - 0.085, gate - direction * 0.6, SENSE_NGATE + 0.085)
     sense_up(cell, stack, SENSE_NGATE, 2)
-    sense_box(cell, "met2", stack - 0.13, SENSE_NGATE, stack + 0.13, SENSE_ENB_VIA)
+    # enb steps here from its own track up over the decision logic
+    over = sum(SENSE_TRACKS["enb over"]) / 2
+    sense_box(cell, "met2", stack - 0.13, SENSE_NGATE, stack + 0.13, over)
     sense_via2(cell, stack, SENSE_ENB_VIA)
+    sense_via2(cell, stack, over)
 
     # output to the clear drain and on to the set gates
     sense_up(cell, drain, 0.91)
@@ -643,7 +650,7 @@ def sense_set(cell, centre, direction, drain_level, lock_level):
     # set device, two fingers around bs
     a = x + 1.13 if direction > 0 else x - 1.38
     outer, set_middle, last = pair(a, True)
-    drain_end = max(outer, last)
+    drains = (outer, last)
     for column in (outer, last):
         sense_box(cell, "met2", column - 0.13, 0.645, column + 0.13, drain_level)
         sense_via2(cell, column, drain_level)
@@ -653,13 +660,13 @@ def sense_set(cell, centre, direction, drain_level, lock_level):
     b = a + direction * 1.38
     outer, lock_middle, last = pair(b, False)
     for column in (outer, last):
-        sense_box(cell, "met2", column - 0.13, SENSE_F, column + 0.13, 0.645)
+        sense_box(cell, "met2", column - 0.16, SENSE_F, column + 0.16, 0.645)
         sense_via2(cell, column, SENSE_F)
     sense_via_wide(cell, lock_middle, 1.42)
     sense_box(cell, "met2", lock_middle - 0.13, 1.42, lock_middle + 0.13, lock_level)
     sense_via2(cell, lock_middle, lock_level)
     sense_box(cell, "met1", min(set_middle, lock_middle) - 0.145, 0.915, max(set_middle, lock_middle) + 0.145, 1.145)
-    return {SENSE_F: max(outer, last), drain_level: drain_end, lock_level: lock_middle}
+    return {SENSE_F: (outer, last), drain_level: drains, lock_level: (lock_middle,), "clear": stack}
 
 
 def sense_enable(cell, x, search, xm, xb):
@@ -705,20 +712,41 @@ def sense_enable(cell, x, search, xm, xb):
     for index in (2, 4):
         sense_up(cell, columns[index], 2.5)
     sense_box(cell, "met1", columns[0], 2.37, columns[6], 2.63)
-    sense_via2(cell, columns[0], SENSE_ENB_VIA)
+    over = sum(SENSE_TRACKS["enb over"]) / 2
+    sense_box(cell, "met2", columns[0] - 0.13, 2.5, columns[0] + 0.13, over)
+    sense_via2(cell, columns[0], over)
     for index in (1, 3, 5):
         sense_box(cell, "li", columns[index] - 0.085, 2.6, columns[index] + 0.085, 4.6)
     return {"enb": columns[0], "xm": gates[4], "xb": columns[3], "right": stack["right"]}
 
 
+def sense_keeper(cell, x, drain_side, level, gate):
+    keep = sense_strip(cell, x, SENSE_PDIFF, 0.42, 4.0, 1)
+    drain, supply = keep["columns"] if drain_side < 0 else keep["columns"][::-1]
+    if level > SENSE_PDIFF:
+        sense_box(cell, "li", drain - 0.085, 2.6, drain + 0.085, level + 0.085)
+        sense_up(cell, drain, level, 3)
+    else:
+        sense_stack(cell, drain, 2.55, level)
+    sense_box(cell, "li", supply - 0.085, 2.6, supply + 0.085, 4.6)
+    gate_x = x + gate
+    sense_box(cell, "poly", gate_x - 0.165, 1.805, gate_x + 0.165, SENSE_PDIFF)
+    sense_contact(cell, gate_x, SENSE_PGATE, pad_x=0.165, pad_y=0.135)
+    sense_up(cell, gate_x, SENSE_PGATE, 2)
+    sense_box(cell, "met2", gate_x - 0.13, SENSE_PGATE, gate_x + 0.13, 3.0)
+    sense_via(cell, gate_x, 3.0)
+    return gate_x
+
+
 def sense_logic(cell, left, pins):
-    xm, xb, f = SENSE_XM, SENSE_XB, 2.55
+    xm, xb, f = SENSE_XM, SENSE_XB, SENSE_F
     nmos_top = SENSE_NDIFF + 0.42
     x2 = left + 0.46
-    x5 = x2 + 1.3
-    x4 = x5 + 9.3
+    x5 = x2 + 1.45
+    x4 = x5 + 1.65
     x3 = x4 + 1.5
     x1 = x3 + 1.1
+    right = x1 + 2.83
 
     # MATCHB inverter, its input contact moved off the gate line so the output can pass on li
     for y, width in ((SENSE_NDIFF, 0.42), (SENSE_PDIFF, 0.84)):
@@ -731,51 +759,35 @@ def sense_logic(cell, left, pins):
     sense_box(cell, "li", x2 + 0.47, 0.13, x2 + 0.64, 1.0)
     sense_box(cell, "li", x2 + 0.47, 2.8, x2 + 0.64, 4.6)
     sense_up(cell, x2 + 0.125, 3.0)
-    sense_box(cell, "met1", x2 + 0.125 - 0.13, 2.87, x5 + 1.6 + 0.13, 3.13)
     pins["MATCHB"] = ("met1", db.DBox(sense_snap(x2 - 0.005), 2.87, sense_snap(x2 + 0.255), 3.13))
 
-    # keepers, long so that the decision rail overpowers them
-    keep = sense_strip(cell, x5, SENSE_PDIFF, 0.42, 4.0, 2)
-    sense_column(cell, keep, 0, 2.6, 4.165)
-    sense_up(cell, x5 + 0.125, xb, 3)
-    sense_column(cell, keep, 1, 2.6, 4.6)
-    sense_column(cell, keep, 2, 2.6, 3.535)
-    sense_up(cell, x5 + 8.685, xm, 3)
-    for x in (x5 + 1.6, x5 + 7.1):
-        sense_box(cell, "poly", x - 0.165, 1.805, x + 0.165, SENSE_PDIFF)
-        sense_contact(cell, x, SENSE_PGATE, pad_x=0.165, pad_y=0.135)
-        sense_up(cell, x, SENSE_PGATE, 2)
-        sense_box(cell, "met2", x - 0.13, SENSE_PGATE, x + 0.13, 3.0)
-        sense_via(cell, x, 3.0)
+    # keepers over the set stacks, long so that the decision rail overpowers them; each gate contact sits
+    # between the clear and set risers of the stack below
+    xb_gate = sense_keeper(cell, x2 - 4.88, 1, xb, 1.305)
+    xm_gate = sense_keeper(cell, right + 0.35, -1, xm, 3.13)
 
-    # n-channel strips under the keepers; the 0.84 um devices are two 0.42 um fingers, so every
-    # n-channel gate contact fits below the p-channel row, and a li bridge joins the outer columns
-    def strip(x, lvt):
-        chain = sense_strip(cell, x, SENSE_NDIFF, 0.42, 0.15, 2, lvt)
-        first, middle, last = chain["columns"]
-        for gate in chain["gates"]:
-            sense_line(cell, gate, nmos_top, 1.6)
-        sense_box(cell, "poly", chain["gates"][0] - 0.075, 1.6, chain["gates"][1] + 0.075, 1.9)
-        return first, middle, last
-
-    def bridge(first, last):
-        sense_box(cell, "li", first - 0.085, 0.9, first + 0.085, 1.375)
-        sense_box(cell, "li", last - 0.085, 0.9, last + 0.085, 1.375)
-        sense_box(cell, "li", first - 0.085, 1.205, last + 0.085, 1.375)
-
-    # holds, their gate lines run up into the keeper gates
-    hold = sense_strip(cell, x5 + 3.85, SENSE_NDIFF, 0.42, 0.15, 2)
-    for gate in hold["gates"]:
-        sense_line(cell, gate, nmos_top, SENSE_PDIFF)
+    # holds, their gates contacted over the p-channel row on the MATCHB and MATCH lines
+    hold = sense_strip(cell, x5, SENSE_NDIFF, 0.42, 0.15, 2)
+    gate_b, gate_m = hold["gates"]
+    sense_line(cell, gate_b, nmos_top, 3.165)
+    sense_line(cell, gate_m, nmos_top, 2.665)
+    sense_contact(cell, gate_b, 3.0, pad_y=0.165)
+    sense_up(cell, gate_b, 3.0)
+    sense_contact(cell, gate_m, 2.5, pad_y=0.165)
+    sense_up(cell, gate_m, 2.5)
+    sense_box(cell, "npc", gate_b - 0.185, 2.0, gate_m + 0.185, 3.185)
+    sense_box(cell, "met1", xb_gate - 0.13, 2.87, gate_b + 0.13, 3.13)
+    sense_box(cell, "met1", gate_m - 0.13, 2.34, gate_m + 0.13, 3.13)
+    sense_box(cell, "met1", gate_m - 0.13, 2.87, xm_gate + 0.13, 3.13)
     held_b, shared, held_m = hold["columns"]
     sense_up(cell, held_b, 0.87)
-    sense_box(cell, "met1", x5 + 3.5 - 0.13, 0.71, held_b + 0.13, 1.03)
-    sense_stack(cell, x5 + 3.5, 0.87, xb, False)
+    sense_box(cell, "met1", x5 - 0.35 - 0.13, 0.71, held_b + 0.13, 1.03)
+    sense_stack(cell, x5 - 0.35, 0.87, xb, False)
     sense_up(cell, shared, 0.87, 2)
     sense_stack(cell, shared, 0.87, f)
     sense_up(cell, held_m, 0.87)
-    sense_box(cell, "met1", held_m - 0.13, 0.71, x5 + 5.15 + 0.13, 1.03)
-    sense_stack(cell, x5 + 5.15, 0.87, xm, False)
+    sense_box(cell, "met1", held_m - 0.13, 0.71, x5 + 1.3 + 0.13, 1.03)
+    sense_stack(cell, x5 + 1.3, 0.87, xm, False)
 
     # precharge devices over the two fingers of the f pull-down, all four on SEARCH
     for y in (SENSE_NDIFF, SENSE_PDIFF):
@@ -786,16 +798,15 @@ def sense_logic(cell, left, pins):
     search = x4 + 0.555
     sense_contact(cell, search, SENSE_NGATE)
     sense_up(cell, search, SENSE_NGATE, 2)
-    sense_box(cell, "li", x4 + 0.04, 2.6, x4 + 0.21, 4.165)
+    sense_box(cell, "li", x4 + 0.04, 2.6, x4 + 0.21, xb + 0.085)
     sense_up(cell, x4 + 0.125, xb, 3)
     sense_box(cell, "li", x4 + 0.47, 2.6, x4 + 0.64, 4.6)
-    sense_box(cell, "li", x4 + 0.9, 2.6, x4 + 1.07, 3.535)
-    sense_up(cell, x4 + 0.985, xm, 3)
+    sense_up(cell, x4 + 0.985, 2.55)
     sense_box(cell, "li", x4 + 0.47, 0.13, x4 + 0.64, 1.0)
-    sense_up(cell, x4 + 0.125, 0.87)
-    sense_up(cell, x4 + 0.985, 0.87, 2)
+    sense_up(cell, x4 + 0.125, 0.87, 2)
+    sense_up(cell, x4 + 0.985, 0.87)
     sense_box(cell, "met1", x4 + 0.125, 0.71, x4 + 0.985, 1.03)
-    sense_stack(cell, x4 + 0.985, 0.87, f)
+    sense_stack(cell, x4 + 0.125, 0.87, f)
 
     # MATCH inverter, mirror of the MATCHB one
     for y, width in ((SENSE_NDIFF, 0.42), (SENSE_PDIFF, 0.84)):
@@ -804,61 +815,83 @@ def sense_logic(cell, left, pins):
     sense_box(cell, "poly", x3 + 0.08, 1.685, x3 + 0.415, 1.955)
     sense_contact(cell, x3 + 0.08, 1.82, pad_x=0.165, pad_y=0.135)
     sense_stack(cell, x3 + 0.08, 1.82, xm)
+    # the precharge drain joins this riser on met1, clear of the SEARCH strap
+    sense_box(cell, "met1", x4 + 0.985 - 0.13, 2.39, x3 + 0.08 + 0.13, 2.71)
+    sense_box(cell, "met1", x3 + 0.08 - 0.13, 1.82, x3 + 0.08 + 0.13, 2.71)
     sense_box(cell, "li", x3 + 0.47, 0.705, x3 + 0.64, 3.085)
     sense_box(cell, "li", x3 + 0.04, 0.13, x3 + 0.21, 1.0)
     sense_box(cell, "li", x3 + 0.04, 2.8, x3 + 0.21, 4.6)
     sense_up(cell, x3 + 0.555, 3.0)
-    sense_box(cell, "met1", x5 + 7.1 - 0.13, 2.87, x3 + 0.555 + 0.13, 3.13)
     pins["MATCH"] = ("met1", db.DBox(sense_snap(x3 + 0.425), 2.87, sense_snap(x3 + 0.685), 3.13))
 
     enable = sense_enable(cell, x1, search, xm, xb)
 
-    sense_box(cell, "met3", x5 + 4.405 - 0.165, f - 0.165, x4 + 0.985 + 0.165, f + 0.165)
-    sense_box(cell, "met3", x5 + 5.15 - 0.165, xm - 0.165, enable["xm"] + 0.165, xm + 0.165)
+    sense_box(cell, "met3", x5 + 0.405 - 0.165, f - 0.165, x4 + 0.985 + 0.165, f + 0.165)
+    sense_box(cell, "met3", x5 + 1.3 - 0.165, xm - 0.165, enable["xm"] + 0.165, xm + 0.165)
     sense_box(cell, "met3", x2 + 0.6 - 0.165, xb - 0.165, enable["xb"] + 0.165, xb + 0.165)
     sense_strap(cell, pins, "SEARCH", search, 0.13)
-    return {"enb": enable["enb"], "f": x4 + 0.985, "right": enable["right"]}
 
 
 def draw_sense(layout):
+    # from the right edge: reset and charge switch, BIAS strip, miss comparator, decision logic, hit comparator;
+    # the decision nodes and the foot then stay between the two set stacks
     cell = layout.create_cell("ml_sense_layout")
     pins = {}
-    left = -51.9
-    hit_centre, miss_centre, bias_x = -6.8, -30.2, -25.25
+    bias_x = -14.85
+    miss_centre = bias_x - 4.65
+    logic_left = miss_centre - 8.505 - 0.5 - 8.99
+    hit_centre = logic_left + 0.46 - 0.5 - 8.505
+    left = sense_snap(hit_centre - 5.05)
 
     enb_gate, charge_source = sense_reset(cell)
+    _, drains, levels, bias, supply = sense_bias(cell, bias_x)
+    miss = sense_comparator(cell, miss_centre, -1, False, 1.0, SENSE_TRACKS["SML low"])
+    miss_set = sense_set(cell, miss_centre, -1, SENSE_XB, SENSE_XM)
+    sense_logic(cell, logic_left, pins)
     hit = sense_comparator(cell, hit_centre, 1, True, 2.0, SENSE_ML_TRACK)
-    miss = sense_comparator(cell, miss_centre, -1, False, 1.0, SENSE_SML_TRACK)
-    strip, drains, levels, bias, supply = sense_bias(cell, bias_x)
-    sense_set(cell, miss_centre, 1, SENSE_XB, SENSE_XM)
-    hit_end = sense_set(cell, hit_centre, -1, SENSE_XM, SENSE_XB)
+    hit_set = sense_set(cell, hit_centre, 1, SENSE_XM, SENSE_XB)
 
-    # BIAS mirror drains
+    # BIAS mirror drains: charger on met1 to the charge switch, miss tail to its switch on the left
     for unit, xs in drains.items():
         sense_box(cell, "met1", min(xs) - 0.13, levels[unit] - 0.13, max(xs) + 0.13, levels[unit] + 0.13)
-    charge_x = strip["right"] + 0.35
-    sense_box(cell, "met1", max(drains["C"]), levels["C"] - 0.13, charge_x + 0.13, levels["C"] + 0.13)
-    sense_via(cell, charge_x, levels["C"])
-    sense_via2(cell, charge_x, 4.08)
-    sense_track(cell, "cs", charge_x - 0.165, charge_source + 0.165)
-    jog = strip["right"] + 0.8
-    sense_box(cell, "met1", max(drains["H"]), levels["H"] - 0.13, jog + 0.13, levels["H"] + 0.13)
-    sense_box(cell, "met1", jog - 0.13, SENSE_TAIL_BUS - 0.13, jog + 0.13, levels["H"] + 0.13)
-    sense_box(cell, "met1", jog - 0.13, SENSE_TAIL_BUS - 0.13, hit["feed"] + 0.13, SENSE_TAIL_BUS + 0.13)
+    sense_box(cell, "met1", max(drains["C"]), levels["C"] - 0.13, charge_source + 0.13, levels["C"] + 0.13)
     sense_box(cell, "met1", miss["feed"] - 0.13, levels["M"] - 0.13, min(drains["M"]) + 0.13, levels["M"] + 0.13)
 
-    logic = sense_logic(cell, left, pins)
+    # hit tail on the top track over the decision logic, on a low track over the BIAS strip
+    hit_tail = min(drains["H"])
+    upper = sum(SENSE_TRACKS["ht1"]) / 2
+    lower = sum(SENSE_TRACKS["ht1 bias"]) / 2
+    sense_via(cell, hit_tail, levels["H"])
+    sense_stack(cell, hit_tail, levels["H"], lower, False)
+    turn = hit_centre - 4.7
+    sense_box(cell, "met1", turn - 0.13, SENSE_TAIL_BUS - 0.13, hit["feed"] + 0.13, SENSE_TAIL_BUS + 0.13)
+    sense_stack(cell, turn, SENSE_TAIL_BUS, upper, False)
+    step = miss_centre - 2.0
+    sense_via2(cell, step, upper)
+    sense_box(cell, "met2", step - 0.13, lower, step + 0.13, upper)
+    sense_via2(cell, step, lower)
+    sense_track(cell, "ht1", turn - 0.165, step + 0.165)
+    sense_track(cell, "ht1 bias", step - 0.165, hit_tail + 0.165)
 
-    # tracks
-    sense_track(cell, "ML", hit["input"] - 0.165, 0.0)
-    sense_track(cell, "SML", miss["input"] - 0.165, 0.0)
-    sense_track(cell, "enb", logic["enb"] - 0.165, enb_gate + 0.165)
+    # ML rises over the BIAS strip and the miss comparator, SML drops to the bottom track there
+    rise, fall, pull_sml = -1.435, miss_centre, -0.575
+    low, high = SENSE_ML_TRACK[0], SENSE_TRACKS["ML over"][1]
+    sense_track(cell, "ML", hit["input"] - 0.165, fall + 0.165)
+    sense_box(cell, "met3", fall - 0.165, low, fall + 0.165, high)
+    sense_track(cell, "ML over", fall - 0.165, rise + 0.165)
+    sense_box(cell, "met3", rise - 0.165, low, rise + 0.165, high)
+    sense_track(cell, "ML", rise - 0.165, 0.0)
+    sense_track(cell, "SML low", miss["input"] - 0.165, pull_sml + 0.165)
+    sense_track(cell, "SML", pull_sml - 0.375, 0.0)
+    sense_track(cell, "enb", hit["switch"] - 0.165, hit_set["clear"] + 0.165)
+    sense_track(cell, "enb over", hit_set["clear"] - 0.165, miss_set["clear"] + 0.165)
+    sense_track(cell, "enb", miss_set["clear"] - 0.165, enb_gate + 0.165)
 
-    # decision nodes and the foot from the logic out to the set stacks
-    sense_box(cell, "met3", logic["f"] - 0.165, SENSE_F - 0.165, logic["f"] + 0.165, 2.55 + 0.165)
-    sense_box(cell, "met3", logic["f"] - 0.165, SENSE_F - 0.165, hit_end[SENSE_F] + 0.165, SENSE_F + 0.165)
-    sense_box(cell, "met3", logic["enb"], SENSE_XM - 0.165, hit_end[SENSE_XM] + 0.165, SENSE_XM + 0.165)
-    sense_box(cell, "met3", logic["enb"], SENSE_XB - 0.165, hit_end[SENSE_XB] + 0.165, SENSE_XB + 0.165)
+    # decision nodes and the foot between the two set stacks
+    for level, ends in ((SENSE_F, (hit_set[SENSE_F], miss_set[SENSE_F])),
+                        (SENSE_XM, (hit_set[SENSE_XM], miss_set[SENSE_XM])),
+                        (SENSE_XB, (hit_set[SENSE_XB], miss_set[SENSE_XB]))):
+        sense_box(cell, "met3", min(ends[0]) - 0.165, level - 0.165, max(ends[1]) + 0.165, level + 0.165)
 
     sense_rails(cell, left)
     sense_strap(cell, pins, "VHIT", hit["strap"])
