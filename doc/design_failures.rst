@@ -127,3 +127,31 @@ Comparator offset bench tripped at switch-on
 --------------------------------------------
 
 The first 300-sample run of block_ml_sense at ff_hot gave a hit-comparator offset of 59 mV one sigma: in about a third of the samples MATCH rose as SEARCH rose, with ML still 115 mV below VHIT. The bench held ML 120 mV below VHIT before SEARCH rose, so the comparator was switched on with its inputs near balance, and at ff_hot its output rose before the mirror load settled. No search does that, because ML is held at ground until SEARCH rises. The bench now starts ML and SML at ground and brings them to 120 mV below their thresholds in the first 1.5 ns, and the hit offset at ff_hot is 10.2 mV one sigma in 16 samples. The runs of the other corners were repeated with the mended bench.
+
+Word row layout: rule slips
+---------------------------
+
+The word row (layout/cam_row.py) met these rule failures while it was drawn, each found by the kit's KLayout deck or Magic's full rules through ``signoff run signoff/cam_row.toml``:
+
+- The q and qb local-interconnect trunks of the cell step sideways at the other node's gate contact. Where two offset bars overlapped by only 0.045 um, the li was 0.11 um wide at the corner (li.1). The steps are now bars 0.17 um high spanning both trunk positions, which also closed a 0.015 um notch (li.3).
+- The storage diffusion is 0.6 um wide at the access devices and 0.64 um at the pull-downs. The width step sat 0.14 um from the pull-down gate, where poly.7 wants 0.25 um and poly.4 0.075 um to the access gate's end cap. The q and qb regions are 0.325 um long instead of 0.28, which costs 0.09 um of cell width.
+- With rows stacked mirrored, rail contacts 0.085 um from the cell edge came 0.17 um from their mirror images (ct.2, mcon.2). They sit 0.095 um from the edge.
+- In the sense amplifier, poly pads with 0.08 um vertical enclosure came within 0.195 um of the load gate bar (poly.2). Gate pads are 0.27 by 0.33 um, with the 0.08 um enclosure sideways (licon.8a).
+- Separate nitride poly cuts around contacts at different heights merged with narrow necks (npc.1, npc.2). One npc band covers every gate contact of the sense amplifier, so every n-channel diffusion there ends below it and its 0.84 um devices are two fingers.
+- Via2 pads of 0.33 um on 0.30 um met3 tracks left 0.285 um to the next track and notches between pads of one net (met3.2). Tracks are drawn at pad height.
+- A poly extension stopped 0.015 um short of its gate line, which showed as poly.2 and as a floating gate in LVS. A via stack drawn without its mcon left three gate contacts on li, which LVS showed as floating gates on xm, xb and miss.
+
+Match lines coupled in the drawn row
+------------------------------------
+
+The first drawn row ran ML and SML side by side on met3, 0.6 um apart, over all sixteen cells. Extracted, the two lines coupled by 5.6 fF against about 9 fF from each to ground. In an all-match search SML floats while ML rises to VHIT, and search_row at tt on the extracted row showed SML rising 0.30 V with ML, above VMISS (0.135 V), so the all-match margin was negative. A schematic run of search_row with the same coupling added to the estimated wire loads gave one wrong decision at tt. ML and SML now lie 1.37 um apart with a VSS met3 shield between them, tied to VSS in the well gap. The coupling is 1.3 fF in the whole row, and each line has 11 to 12 fF to VSS.
+
+Sense amplifier slow with its wiring
+------------------------------------
+
+The first drawn sense amplifier was 50.6 um long, with the decision logic at one end, the BIAS strip in the middle and the hit comparator at the other end. Extracted, its fast nodes carried 5 to 10 fF of wire each (enb 10.4, hit 7.8, xb 7.0, xm 6.8, cs 5.1, miss 5.0 fF), which the schematic, sized without wire loads, could not drive. The enable node took 0.4 ns to fall at tt, the comparator outputs took up to 2 ns to cross at ss_cold, and the charge current 1 ns after the decision was 1.9 to 2.4 uA at tt and 6.5 to 13.2 uA at ss_cold against the 2 uA limit (search_row on the extracted row at each corner). With the sense amplifier's wire capacitance taken out of the extracted netlist, the same block run at tt gave 0.26 to 0.62 uA. The enable gate is now three times wider, each comparator's set stack sits beside its output, and the blocks are reordered from the array side (reset pull-downs and charge switch, BIAS strip, miss comparator, decision logic, hit comparator), so that the decision nodes stay between the two set stacks. Extracted, hit and miss then carry 2.2 and 2.1 fF, xb and xm 5.7 and 6.2 fF, f 3.7 fF, cs 3.4 fF and enb 13.8 fF, and the charge current 1 ns after the decision is 0.54 to 1.84 uA except in the all-match search at ss_cold (3.55 uA) and sf_hot (2.37 uA), which stays open (doc/open_rows.rst).
+
+Planted charger fault no longer reached the simulated row
+---------------------------------------------------------
+
+The planted fault that held the ML charger on patched spice/ml_sense.spice. Once the word row was drawn, every search bench simulates the row extracted from its layout, so a patch to the schematic alone changes nothing that search_row simulates and only breaks the row's LVS. It was replaced by a slip in a block that stays schematic: tests/faults/thresholds_swapped.patch swaps VHIT and VMISS in the port order of charge_reference, and search_row at tt on a patched copy made 3 wrong decisions of 4. charge_current itself is open on the drawn row, so no fault can point at it until it is met.

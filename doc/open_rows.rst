@@ -1,7 +1,49 @@
 Rows and budgets not met
 ========================
 
-Each entry gives the best figure, the run that made it and every attempt with what it gave. Every figure is from the schematic with estimated wire loads, and the word row is not drawn yet.
+Each entry gives the best figure, the run that made it and every attempt with what it gave. The word row is drawn (layout/cam_row.py), and every search bench of signoff/keamatch.toml simulates it extracted. Figures marked schematic come from runs before the row was drawn, with estimated wire loads.
+
+Charge current on the drawn row
+-------------------------------
+
+The specification allows 2 uA 1 ns after the decision. On the extracted row, search_row gives (uA, first search after idle / all-match / miss bit 0 / miss bit 15, ``signoff sim signoff/keamatch.toml search_row --corner CORNER``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sense amplifier layout
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_cold
+     - sf_hot
+   * - First drawn floorplan, ML and SML shielded
+     - 1.94 to 2.37
+     - 6.52 to 13.25
+     - 1.69 to 2.11
+     - 1.79 to 2.42
+     - 4.41 to 5.17
+   * - Enable gate three times wider, set stacks beside the comparator outputs
+     - 1.56 to 1.93
+     - 1.70 to 1.85
+     - 2.13 to 3.07
+     - 1.21 to 1.42
+     - 1.68 to 1.88
+   * - Blocks reordered so the decision nodes stay between the set stacks (committed)
+     - 0.77 / 1.49 / 1.01 / 0.98
+     - 1.48 / 3.55 / 1.84 / 1.82
+     - 0.82 / 1.57 / 1.16 / 1.12
+     - 0.54 / 1.22 / 0.70 / 0.68
+     - 1.35 / 2.37 / 1.58 / 1.56
+
+The schematic with estimated wire loads gave 0.30 to 1.65 uA. In the committed layout the all-match search misses at ss_cold and sf_hot. In the ss_cold all-match case of block_cam_row, 1 ns after the decision the enable node enb is still 23 mV below VDD and rising at 0.1 V/ns, and the hit comparator's tail node falls at 0.35 V/ns, which draws current through its junctions to the sense amplifier's n-well. enb now carries 13.8 fF of wire besides its seven gates, and the enable gate's 0.84 um p-channel devices pull it up. The next step is a buffered enable (the three-input gate driving two inverters, the last one sized for the load) and a pull-down on each tail node gated by enb, so that the tails stop at the decision instead of decaying.
+
+Late decisions at ss_cold on the drawn row
+------------------------------------------
+
+search_mc on the extracted row (``signoff sim signoff/keamatch.toml search_mc --corner ss_cold``, 30 samples) decides late in 6 samples: 8 of 120 decisions cross VDD/2 3.62 to 3.86 ns after SEARCH, past the 3.6 ns deadline that 125 MHz leaves. Seven are all-match searches, and one sample is late in its two one-bit mismatches too. No rail is wrong, and the other corners make no wrong or late decision (slowest 1.64 ns at tt, 1.03 at ff_hot, 2.84 at fs_cold, 2.08 at sf_hot). On the schematic the same bench made none (slowest 3.40 ns).
+
+In block_cam_row at ss_cold the all-match search takes 0.12 ns from SEARCH to the enable falling, 1.82 ns until ML reaches VHIT, 0.87 ns more for the hit comparator's output, 0.32 ns for xm to fall and 0.32 ns for MATCH to rise (3.33 ns). ML carries 27 fF drawn against the 19.7 fF estimated, so the charger takes longer to bring it to VHIT, and the comparator and the decision logic are slower with their wiring. The three sense amplifier layouts of the charge-current table gave an ss_cold all-match delay in search_row of 3.59, 3.01 and 3.25 ns; search_mc ran on the last one only. A faster all-match path at ss_cold needs either a larger charge current, which the race margin cannot spare (see below), or a faster hit path, for example a hit comparator with a larger tail that conducts only near the threshold.
 
 Search energy
 -------------
@@ -75,6 +117,8 @@ The next step is a sense amplifier whose comparators draw a small current until 
 
 Race margin
 -----------
+
+On the drawn row, extracted, search_row gives a race margin of -0.134 to -0.025 V at tt, -0.092 to +0.042 V at ss_cold, -0.174 to -0.114 V at ff_hot, -0.150 to -0.011 V at fs_cold and -0.112 to -0.018 V at sf_hot (``signoff sim signoff/keamatch.toml search_row --corner CORNER``). ML is then already above VHIT when MATCHB rises, and the decision rests on the miss comparator starting first and the lockout stopping the hit rail. search_row and search_mc (30 samples at each corner) still decide right every time. The comparators and the decision logic are slower with their wiring than on the schematic, while ML, at 27 fF, rises about as fast as with the estimated 19.7 fF and its junctions. The figures below are from the schematic.
 
 The plan requires VHIT minus ML when MATCHB rises in a one-bit mismatch to be at least 6 x sqrt(sigma_hit^2 + a^2 sigma_miss^2 + sigma_cell^2) plus the kick. With the comparator offsets measured at 10.7 mV (hit) and 10.0 mV (miss) one sigma and sigma_cell not yet measured (taken as 0, so the shortfall is a lower bound), search_row in the clean-clone ``make test`` run gives:
 

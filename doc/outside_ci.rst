@@ -1,7 +1,7 @@
 Runs outside CI
 ===============
 
-These runs are make targets that CI does not run. Each was run once on this revision, and its result is recorded here. All figures are from the schematic.
+These runs are make targets that CI does not run. Each was run once before the word row was drawn, and its result is recorded here. All figures are from the schematic with estimated wire loads. None of them has been repeated on the drawn row: ``make margins`` stops there, because search_margin saves the threshold of each schematic match device by name and the extracted row renumbers its devices (signoff/pending, margin_run_extracted), and the other targets were not rerun.
 
 Key-change disturb
 ------------------

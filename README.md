@@ -8,7 +8,7 @@ The technique follows "A Self-Disabled Sensing Technique for Content-Addressable
 
 ```
  K[15:0] --> sl_driver x16 --SL/SLB--+
- D[15:0] --> write_driver x16 --BL/BLB-+--> 16 x word_row = cam_row (cam_cell x16 on ML/SML, ml_sense) + cam_row_wires
+ D[15:0] --> write_driver x16 --BL/BLB-+--> 16 x word_row = cam_row (cam_cell x16 on ML/SML, ml_sense; drawn)
  A[3:0], WE, RE, CLK --> row_decoder --WL/RWL--+            |                         |
  SE, CLK --> SEARCH (one driver per row)                    |                   MATCH, MATCHB
  charge_reference (always on) --BIAS, VHIT, VMISS--> every ml_sense
@@ -22,7 +22,7 @@ The technique follows "A Self-Disabled Sensing Technique for Content-Addressable
 | cam_cell | spice/cam_cell.spice | 6T storage, minimum-width lvt pass devices forming G = Q xor key, lvt match device MS from ML to SML, read port |
 | ml_sense | spice/ml_sense.spice | Self-disabled sense amplifier: charger mirrored from BIAS, miss comparator (SML against VMISS), hit comparator (ML against VHIT), two rails with lockout; the decision switches off the charger and both comparators and pulls ML and SML low |
 | charge_reference | spice/charge_reference.spice | Always-on replica compare path that sets BIAS, with a pull-down on its compare node, and the shared VHIT and VMISS divider of kit poly resistors; decoupled, nothing sampled or held |
-| cam_row, word_row | spice/cam_row.spice, spice/word_row.spice | Sixteen cells and the sense amplifier; word_row adds the estimated wire loads of cam_row_wires |
+| cam_row, word_row | spice/cam_row.spice, spice/word_row.spice, layout/cam_row.py | Sixteen cells and the sense amplifier, drawn by layout/cam_row.py and simulated extracted in every bench of signoff/keamatch.toml; word_row is the row as the core places it |
 | sl_driver | spice/sl_driver.spice | Break-before-make search-line driver |
 | write_driver | spice/write_driver.spice | Bit-line driver, both lines high when idle |
 | row_decoder | spice/row_decoder.spice | Static 4-to-16 decoder, WL and RWL gated by the evaluate phase |
@@ -35,32 +35,71 @@ CLK high is the reset phase (word lines low, ML, SML and the sense outputs low, 
 
 The test pattern has 180 operations. Each of two checkerboard backgrounds is written, read back, searched with both of its words and then with 32 keys one bit away from them (every bit, from 0x5555 and from 0xAAAA). An address pass writes sixteen different words, searches with each and reads them back. PASS is sampled at the 181st CLK rise after reset release, and the tester strobes it one cycle before and at that cycle.
 
+## Layout
+
+The word row, cam_row, is drawn by layout/cam_row.py, one klayout.db script run with $PYTHON_EXE (`make layout` writes build/gds/cam_row.gds, which is never committed). The cell is drawn once and placed sixteen times at a 4.17 um pitch in a 5.0 um row, and the sense amplifier sits in the same row height at the bit 0 end, 1.4 um away so that its n-well (VDDSA) stays apart from the cells' (VDD).
+
+| Item | Value |
+|---|---|
+| Cell | 4.17 x 5.0 um, 20.85 um2 (budget 30, aim 25) |
+| Sense amplifier | 51.09 x 5.0 um, 255.5 um2 |
+| Row | 119.2 x 5.0 um, 596.05 um2 |
+| Column lines (BL, SLB, SL, BLB, RBL) | met2, full cell height, so rows stack mirrored about their rails |
+| WL, RWL, VDD, VSS | met1 along the row |
+| ML, SML | met3 along the row, 1.37 um apart with a VSS met3 shield between them, tied to VSS in the well gap |
+| Sense amplifier order from the array | reset pull-downs and charge switch, BIAS strip, miss comparator, decision logic, hit comparator |
+
+The matching that the sense path needs is drawn in: each comparator's input pair is interdigitated A B B A with a dummy gate at each end, its mirror loads are paired the same way, and the charger and both comparator tails (all mirrored from BIAS) are fingers of one strip, units of two fingers in the order H C M H C H M C H with a dummy at each end, so that every device's centroid is in the middle. The cells are not mirrored, so every cell's compare devices see the same surroundings.
+
+`signoff run signoff/cam_row.toml` checks the row alone: no violation in the kit's KLayout deck or in Magic's full rules, an LVS match in netgen (215 devices and 93 ports), an extracted netlist with 267.1 fF of wiring, and the block bench block_cam_row (the row with ideal search lines and the schematic reference) deciding right at tt, ss_cold and ff_hot with its slowest decision 3.34 ns at ss_cold (limit 4 ns). The planted fault tests/faults/sml_gap_open.patch, which leaves SML out of the well gap, fails its LVS.
+
+Extracted wiring (sum of the capacitances on each net in build/extracted/cam_row.spice, written by `signoff extract signoff/cam_row.toml`) against the estimates the schematic used before:
+
+| Net | Extracted, fF | Estimate, fF |
+|---|---|---|
+| ML | 26.95 | 19.68 |
+| SML | 22.82 | 19.68 |
+| ML to SML coupling | 0.83 | none |
+| WL / RWL | 24.41 / 22.91 | 17.28 / 17.28 |
+| SEARCH into the row | 3.20 | none (budget 5) |
+| SL / SLB / BL / BLB / RBL, per cell | 1.63 / 1.88 / 1.16 / 1.09 / 1.10 | 0.92 each |
+
+![Word row](doc/cam_row_layout.png)
+
+![Sense amplifier and the first cells](doc/cam_row_layout_edge.png)
+
+doc/figures/row_layout.py draws both pictures from build/gds/cam_row.gds (`$PYTHON_EXE doc/figures/row_layout.py build/gds/cam_row.gds doc/cam_row_layout.png 1800` and the same with `doc/cam_row_layout_edge.png 1400 -24 10`).
+
 ## Results
 
-Every figure is from the schematic with estimated wire loads (the word row is not drawn yet). The search_row, search_mc and macro_test figures come from the clean-clone `make test` run named under Run times, at the corner given. The block figures come from `signoff sim signoff/keamatch.toml BENCH --corner CORNER`.
+The word row is drawn (layout/cam_row.py, below), and every search bench of signoff/keamatch.toml simulates it extracted by Magic, capacitance only. The extracted search_row figures come from `signoff sim signoff/keamatch.toml search_row --corner CORNER` and search_mc from `signoff sim signoff/keamatch.toml search_mc --corner CORNER` on the committed layout; the clean-clone `make test` run named under Run times repeats them. Figures marked schematic are from the last clean-clone run before the row was drawn, with estimated wire loads in place of the layout.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_cold | sf_hot | Status |
 |---|---|---|---|---|---|---|---|
-| Search delay, first search after idle / all-match / miss bit 0 / miss bit 15 (search_row), ns | 4 (3 at tt) | 0.81 / 1.10 / 0.86 / 0.86 | 1.93 / 2.69 / 2.22 / 2.21 | 0.52 / 0.67 / 0.53 / 0.53 | 1.54 / 2.07 / 1.75 / 1.75 | 1.02 / 1.37 / 1.07 / 1.07 | met on the schematic |
-| Charge current 1 ns after the decision (search_row), uA | 2 | 0.49 to 0.75 | 0.33 to 0.63 | 0.70 to 1.65 | 0.30 to 0.41 | 0.53 to 0.94 | met on the schematic |
-| Wrong decisions (search_row) | 0 | 0 | 0 | 0 | 0 | 0 | met on the schematic |
-| Wrong decisions in 30 mismatch samples (search_mc) | 0 | 0 | 0 | 0 | 0 | 0 | met on the schematic |
-| Slowest decision in 30 mismatch samples (search_mc), ns | none | 1.21 | 3.40 | 0.70 | 2.52 | 1.52 | measured |
-| Macro test errors at 125 MHz (macro_test) | 0 | 0 | 0 | 0 | 0 | 0 | met on the schematic |
-| Macro test errors at 200 MHz and 250 MHz (macro_test, tt) | 0 | 0 / 0 | | | | | 200 MHz met on the schematic; 250 MHz (stretch) printed |
-| Smallest capture margin at 125 MHz (macro_test), ns; 1.26 at 200 MHz and 0.83 at 250 MHz (tt) | none | 2.83 | 1.13 | 3.23 | 1.61 | 2.53 | measured |
-| Search energy (search_energy), fJ per bit per search | 16 | 22.30 | | | | | missed, listed in signoff/pending |
+| Search delay, first search after idle / all-match / miss bit 0 / miss bit 15 (search_row), ns, extracted | 4 (3 at tt) | 1.13 / 1.53 / 1.34 / 1.34 | 2.51 / 3.25 / 3.13 / 3.12 | 0.76 / 0.99 / 0.82 / 0.82 | 1.97 / 2.45 / 2.43 / 2.43 | 1.40 / 1.93 / 1.64 / 1.64 | met extracted |
+| Search delay, the same cases, schematic | | 0.81 / 1.10 / 0.86 / 0.86 | 1.93 / 2.69 / 2.22 / 2.21 | 0.52 / 0.67 / 0.53 / 0.53 | 1.54 / 2.07 / 1.75 / 1.75 | 1.02 / 1.37 / 1.07 / 1.07 | |
+| Search delay stretch (2 ns at tt, printed) | 2 | 1.53 | | | | | met extracted at tt |
+| Charge current 1 ns after the decision (search_row), uA, extracted | 2 | 0.77 to 1.49 | 1.48 to 3.55 | 0.82 to 1.57 | 0.54 to 1.22 | 1.35 to 2.37 | missed at ss_cold and sf_hot (all-match), listed in signoff/pending |
+| Wrong decisions (search_row), extracted | 0 | 0 | 0 | 0 | 0 | 0 | met extracted |
+| Wrong decisions in 30 mismatch samples (search_mc), extracted | 0 | 0 | 8 (late, in 6 samples) | 0 | 0 | 0 | missed at ss_cold, listed in signoff/pending |
+| Slowest decision in 30 mismatch samples (search_mc), ns, extracted | none | 1.64 | 3.86 | 1.03 | 2.84 | 2.08 | measured |
+| Macro test errors at 125 MHz (macro_test), schematic | 0 | 0 | 0 | 0 | 0 | 0 | met on the schematic |
+| Macro test errors at 200 MHz and 250 MHz (macro_test, tt), schematic | 0 | 0 / 0 | | | | | 200 MHz met on the schematic; 250 MHz (stretch) printed |
+| Smallest capture margin at 125 MHz (macro_test), ns, schematic; 1.26 at 200 MHz and 0.83 at 250 MHz (tt) | none | 2.83 | 1.13 | 3.23 | 1.61 | 2.53 | measured |
+| Search energy (search_energy), fJ per bit per search, schematic | 16 | 22.30 | | | | | missed, listed in signoff/pending |
 
-search_row also prints, for each case, G and the replica's compare node at SEARCH rise, the SML peak and its height above VMISS, ML minus SML at the decision, the race margin (VHIT minus ML when MATCHB rises) with a = dML/dSML at the miss crossing, and the all-match SML rise until MATCH rises.
+search_row also prints, for each case, G and the replica's compare node at SEARCH rise, the SML peak and its height above VMISS, ML minus SML at the decision, the race margin (VHIT minus ML when MATCHB rises) with a = dML/dSML at the miss crossing, and the all-match SML rise until MATCH rises. Extracted (the same runs as above) and, in brackets, schematic:
 
 | Margin (search_row, V) | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|
-| G in a one-bit mismatch | 1.223 | 0.980 | 1.458 | 0.967 | 1.141 |
-| Replica compare node minus G (budget 50 mV) | -0.004 to -0.003 | 0.015 to 0.016 | -0.022 to -0.021 | 0.017 to 0.018 | -0.008 to -0.006 |
-| SML peak minus VMISS | 0.286 to 0.303 | 0.209 to 0.248 | 0.333 to 0.343 | 0.199 to 0.231 | 0.288 to 0.300 |
-| Race margin, VHIT minus ML when MATCHB rises | 0.089 to 0.110 | 0.112 to 0.159 | 0.064 to 0.077 | 0.096 to 0.138 | 0.061 to 0.075 |
-| a = dML/dSML at the miss crossing | 1.16 to 1.18 | 1.04 to 1.07 | 1.39 to 1.40 | 0.98 to 1.08 | 1.15 to 1.17 |
-| VMISS minus the all-match SML rise | 0.091 | 0.089 | 0.094 | 0.084 | 0.089 |
+| G in a one-bit mismatch | 1.221 (1.223) | 0.979 (0.980) | 1.456 (1.458) | 0.967 (0.967) | 1.139 (1.141) |
+| Replica compare node minus G (budget 50 mV) | -0.002 to -0.001 | 0.016 to 0.017 | -0.019 | 0.018 | -0.005 to -0.004 |
+| SML peak minus VMISS | 0.395 to 0.484 (0.286 to 0.303) | 0.299 to 0.384 (0.209 to 0.248) | 0.473 to 0.525 (0.333 to 0.343) | 0.283 to 0.347 (0.199 to 0.231) | 0.373 to 0.453 (0.288 to 0.300) |
+| Race margin, VHIT minus ML when MATCHB rises | -0.134 to -0.025 (0.089 to 0.110) | -0.092 to 0.042 (0.112 to 0.159) | -0.174 to -0.114 (0.064 to 0.077) | -0.150 to -0.011 (0.096 to 0.138) | -0.112 to -0.018 (0.061 to 0.075) |
+| a = dML/dSML at the miss crossing | 1.24 to 1.28 (1.16 to 1.18) | 1.17 to 1.19 (1.04 to 1.07) | 1.40 to 1.41 (1.39 to 1.40) | 1.18 to 1.24 (0.98 to 1.08) | 1.23 to 1.27 (1.15 to 1.17) |
+| VMISS minus the all-match SML rise | 0.078 (0.091) | 0.084 (0.089) | 0.078 (0.094) | 0.076 (0.084) | 0.077 (0.089) |
+
+On the extracted row ML is already above VHIT when MATCHB rises in most one-bit mismatches. The decision is still right in every search_row and search_mc run, because the miss comparator starts first and the lockout stops the hit rail once the decision node falls, but the race no longer has the plan's margin (doc/open_rows.rst). The comparators and the decision logic are slower with their wiring than on the schematic, while ML rises about as fast.
 
 `make margins` (300 mismatch samples at each corner, search_margin and block_ml_sense, outside CI; doc/outside_ci.rst) gives, schematic, the race margin at 3.3 (tt), 3.0 (ss_cold), 3.9 (ff_hot; 2.6 with the committed 10 ps deck), 2.8 (fs_cold) and 2.1 (sf_hot) sigma against the plan's 6, read with a 40 ps step that puts it about 12 mV (tt) to 34 mV (ff_hot) high; the SML margin at 8.3 to 20.5 sigma, the all-match SML margin at 7.2 to 8.8 sigma and the headroom at 3.1 (fs_cold) to 45.5 sigma against 3; the comparators' trip spread at 10.0 to 11.8 mV (hit) and 10.7 to 12.1 mV (miss, 12.1 at ss_cold against 12) one sigma. At ss_cold 6 of the 300 all-match searches decide after the 3.6 ns deadline. These are listed in signoff/pending and doc/open_rows.rst.
 
@@ -70,7 +109,7 @@ Search energy at tt by group (search_energy in the clean-clone `make test` run, 
 
 The key-change disturb bench (`make disturb`) gives a largest storage-node bump of 0.061 V at tt, 0.048 V at fs_cold, 0.059 V at sf_hot and 0.071 V at ff_hot (budget 0.3 V). doc/outside_ci.rst records it with the crossing runs.
 
-The planted fault tests/faults/no_self_disable.patch holds the ML charger on. search_row then read about 35 uA at tt (`signoff sim` on a patched copy, before the last decoupling and hit-tail changes), and `signoff run` must see spec:charge_current fail.
+The planted circuit fault tests/faults/thresholds_swapped.patch swaps VHIT and VMISS in the port order of charge_reference; search_row at tt on a patched copy made 3 wrong decisions of 4 (`signoff sim signoff/keamatch.toml search_row --corner tt`), and `signoff run` must see spec:search_row_decisions fail. The planted layout fault tests/faults/sml_gap_open.patch leaves SML out of the well gap in layout/cam_row.py, and signoff/cam_row.toml must see its lvs check fail.
 
 ### Run times
 
@@ -97,9 +136,9 @@ make macro-tt
 make test
 ```
 
-Both install the Python packages they import (requirements.txt) on first use. `make test` checks that the generated netlists match their generators, runs the Python tests and the logic test, then `signoff run` on every configuration in signoff/, and prints signoff/pending. .ci/run installs only the system packages and calls `make test`. The project needs the `signoff` command (installed on the project's machines), ngspice 45 with KLU and d_cosim, Icarus Verilog and the SKY130 kit under PDK_ROOT. Only the last line SIGNOFF PASS of a `signoff run` means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row not yet met and every part of the specification not yet built.
+Both install the Python packages they import (requirements.txt) on first use. `make test` draws and extracts the word row, checks that the generated netlists match their generators, runs the Python tests and the logic test, then `signoff run` on every configuration in signoff/, and prints signoff/pending. .ci/run installs only the system packages and calls `make test`. The project needs the `signoff` command (installed on the project's machines, with Magic and netgen for the drawn row), ngspice 45 with KLU and d_cosim, Icarus Verilog, the KLayout Python module (the layout script runs with $PYTHON_EXE where it is set) and the SKY130 kit under PDK_ROOT. Only the last line SIGNOFF PASS of a `signoff run` means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row not yet met and every part of the specification not yet built.
 
-Other targets: `make rtl` builds the sequencer for d_cosim, `make logic-test` runs the sequencer's testbench with its injected faults, `make tolerance BENCH=macro_test` (or `BENCH=search_energy`) compares a whole-core bench with a reltol 1e-4 run over the opening piece of the pattern (search_energy whole), `make disturb` runs the key-change disturb bench at tt, fs_cold, sf_hot and ff_hot, `make crossings` runs each block's shortest bench at the crossing corners, `make margins` runs 300 mismatch samples of search_margin and block_ml_sense at each corner and prints the plan's margins in sigma (doc/outside_ci.rst), and `make core` and `make stimulus` rewrite the generated netlist and the search_energy stimulus.
+Other targets: `make layout` draws the word row into build/gds/cam_row.gds (every signoff run needs it, and `make test` makes it first), `make rtl` builds the sequencer for d_cosim, `make logic-test` runs the sequencer's testbench with its injected faults, `make tolerance BENCH=macro_test` (or `BENCH=search_energy`) compares a whole-core bench with a reltol 1e-4 run over the opening piece of the pattern (search_energy whole), `make disturb` runs the key-change disturb bench at tt, fs_cold, sf_hot and ff_hot, `make crossings` runs each block's shortest bench at the crossing corners, `make margins` runs 300 mismatch samples of search_margin and block_ml_sense at each corner and prints the plan's margins in sigma (doc/outside_ci.rst), and `make core` and `make stimulus` rewrite the generated netlist and the search_energy stimulus.
 
 ## Benches
 
@@ -111,6 +150,7 @@ Other targets: `make rtl` builds the sequencer for d_cosim, `make logic-test` ru
 | block_ml_sense (outside CI) | One ml_sense on charge_reference with ML ramped through VHIT in one search and SML through VMISS in the next, 22 mV/ns | offset_hit_mv, offset_miss_mv (trip point minus threshold), wrong_rails |
 | search_energy | keamatch_core_groups with 16 random stored words and 16 random keys (3 of them stored words) from seed 1, one supply source per energy group | energy_fj_per_bit, one figure per group, idle_fj_per_cycle, clk_to_search_ns |
 | macro_test | keamatch_core and keamatch_bist in d_cosim, the sequencer's clock through a 0.3 ns chain of kit clock buffers, every storage node starting at 0 | errors, operations, capture_margin_ns |
+| block_cam_row (signoff/cam_row.toml) | The drawn row alone, extracted, with ideal search-line sources, the schematic charge_reference and the search_row cases | delay_ns, wrong_decisions, charge_current_ua |
 | block_charge_reference | charge_reference with sixteen sense amplifiers switching on its outputs | levels, static_current_ua, kick of each node |
 | disturb | One cell storing 1 and one storing 0 on a real sl_driver, the key toggled 100 times | storage_margin_v, storage_bump_v |
 | block_* | One bench per periphery block with its real load | delays and levels of that block |
