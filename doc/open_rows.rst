@@ -48,6 +48,8 @@ In block_cam_row at ss_cold the all-match search takes 0.12 ns from SEARCH to th
 Search energy
 -------------
 
+On the drawn row, extracted, search_energy at tt in the clean-clone ``make test`` run gives 35.22 fJ per bit per search: search lines 5.47, cells 1.17, charger 5.16, sense amplifiers 17.05, charge_reference 0.33, clock and phase gating 2.62, output latches 3.42. The schematic figures below were 22.30 in all. The row's wiring (ML 27 fF, SML 23 fF, about 80 fF on the sense amplifier's own nodes) accounts for most of the rise. No energy attempt was made on the drawn row.
+
 search_energy at tt in the clean-clone ``make test`` run (commit 0730fab, reltol 1e-4 without bypass) gives 22.30 fJ per bit per search against the specification's 16 fJ; the table below is from the run before, at reltol 1e-3 with bypass (doc/simulation.rst gives both). The bench has one supply source per group, and the ML charger is separated by integrating the drain current of each row's charger device.
 
 .. list-table::
@@ -179,7 +181,7 @@ The all-match decision at ss_cold takes 2.69 ns in search_row against the plan's
 CPU time
 --------
 
-The plan budgets a whole CI run at 200 CPU-minutes. The clean-clone ``make test`` run of commit 0730fab took about 375 CPU-minutes (93 minutes on eight cores), and each bench is over its share:
+The plan budgets a whole CI run at 200 CPU-minutes. With the row extracted, the clean-clone ``make test`` run of commit ad75c9e took about 575 CPU-minutes (138 minutes on eight cores, exit 0): macro_test 2,859 to 4,216 s a run, search_mc 38 to 55 s a sample, search_energy 1,520 s (README, Run times). No CPU attempt was made on the drawn row. The figures below are from the schematic run of commit 0730fab, which took about 375 CPU-minutes (93 minutes on eight cores), with each bench over its share:
 
 .. list-table::
    :header-rows: 1

@@ -83,10 +83,10 @@ The word row is drawn (layout/cam_row.py, below), and every search bench of sign
 | Wrong decisions (search_row), extracted | 0 | 0 | 0 | 0 | 0 | 0 | met extracted |
 | Wrong decisions in 30 mismatch samples (search_mc), extracted | 0 | 0 | 8 (late, in 6 samples) | 0 | 0 | 0 | missed at ss_cold, listed in signoff/pending |
 | Slowest decision in 30 mismatch samples (search_mc), ns, extracted | none | 1.64 | 3.86 | 1.03 | 2.84 | 2.08 | measured |
-| Macro test errors at 125 MHz (macro_test), schematic | 0 | 0 | 0 | 0 | 0 | 0 | met on the schematic |
-| Macro test errors at 200 MHz and 250 MHz (macro_test, tt), schematic | 0 | 0 / 0 | | | | | 200 MHz met on the schematic; 250 MHz (stretch) printed |
-| Smallest capture margin at 125 MHz (macro_test), ns, schematic; 1.26 at 200 MHz and 0.83 at 250 MHz (tt) | none | 2.83 | 1.13 | 3.23 | 1.61 | 2.53 | measured |
-| Search energy (search_energy), fJ per bit per search, schematic | 16 | 22.30 | | | | | missed, listed in signoff/pending |
+| Macro test errors at 125 MHz (macro_test), extracted | 0 | 0 | 0 | 0 | 0 | 0 | met extracted |
+| Macro test errors at 200 MHz and 250 MHz (macro_test, tt), extracted; capture margin 0.80 and 0.30 ns (1.26 and 0.83 schematic) | 0 | 0 / 0 | | | | | 200 MHz met extracted; 250 MHz (stretch) printed |
+| Smallest capture margin at 125 MHz (macro_test), ns, extracted (schematic in brackets) | none | 2.34 (2.83) | 0.56 (1.13) | 2.93 (3.23) | 1.24 (1.61) | 2.02 (2.53) | measured |
+| Search energy (search_energy), fJ per bit per search, extracted | 16 | 35.22 (22.30 schematic) | | | | | missed, listed in signoff/pending |
 
 search_row also prints, for each case, G and the replica's compare node at SEARCH rise, the SML peak and its height above VMISS, ML minus SML at the decision, the race margin (VHIT minus ML when MATCHB rises) with a = dML/dSML at the miss crossing, and the all-match SML rise until MATCH rises. Extracted (the same runs as above) and, in brackets, schematic:
 
@@ -105,7 +105,7 @@ On the extracted row ML is already above VHIT when MATCHB rises in most one-bit 
 
 charge_reference (block_charge_reference) draws 6.0 uA at tt, 9.6 uA at ff_hot, 2.9 uA at ss_cold and fs_cold and 4.9 uA at sf_hot, against the plan's 8 and 15 uA. When sixteen sense amplifiers switch, BIAS kicks by 11.8 mV at tt and 23.1 mV at ff_hot (budget 20 mV).
 
-Search energy at tt by group (search_energy in the clean-clone `make test` run, one supply source a group), in fJ per bit per search against the plan's budget: search-line drivers and lines 4.12 (5.0), cells and compare nodes 1.06 (1.4), ML charger with ML and SML 2.89 (2.0), sense amplifiers without the charger 8.81 (2.3), charge_reference 0.34 (0.45), clock, SEARCH gating, decoder and read precharge 1.71 (1.6), output latches and their clock 3.38 (2.0), total 22.30 (14.8, limit 16), at reltol 1e-4 without bypass since its tolerance comparison (doc/simulation.rst). With CLK running and no search the core spends 341.3 fJ a cycle. CLK fall to SEARCH is 0.21 ns at tt (0.32 ns at ss_cold in an earlier run; budget 0.4 ns).
+Search energy at tt by group (search_energy in the clean-clone `make test` run, one supply source a group, the row extracted), in fJ per bit per search against the plan's budget, with the schematic figures in brackets: search-line drivers and lines 5.47 (4.12; budget 5.0), cells and compare nodes 1.17 (1.06; 1.4), ML charger with ML and SML 5.16 (2.89; 2.0), sense amplifiers without the charger 17.05 (8.81; 2.3), charge_reference 0.33 (0.34; 0.45), clock, SEARCH gating, decoder and read precharge 2.62 (1.71; 1.6), output latches and their clock 3.42 (3.38; 2.0), total 35.22 (22.30; 14.8, limit 16), at reltol 1e-4 without bypass since its tolerance comparison (doc/simulation.rst). The charger's share comes from the drain currents of its six fingers, found by name in the extracted row. The drawn row's wiring doubles the sense amplifier's share: ML and SML carry 27 and 23 fF, and the sense amplifier's own nodes about 80 fF. With CLK running and no search the core spends 341.3 fJ a cycle. CLK fall to SEARCH is 0.25 ns at tt (0.32 ns at ss_cold in an earlier schematic run; budget 0.4 ns).
 
 The key-change disturb bench (`make disturb`) gives a largest storage-node bump of 0.061 V at tt, 0.048 V at fs_cold, 0.059 V at sf_hot and 0.071 V at ff_hot (budget 0.3 V). doc/outside_ci.rst records it with the crossing runs.
 
@@ -113,19 +113,20 @@ The planted circuit fault tests/faults/thresholds_swapped.patch swaps VHIT and V
 
 ### Run times
 
-Each bench run is one single-threaded ngspice process. The times below are the seconds from start to end of each run (one core each, so about its CPU time) in one `make test` on a clean clone (commit 0730fab, `CI=true bash .ci/run` with an empty HOME, 5,602 s from start to end), five runs at a time on eight cores.
+Each bench run is one single-threaded ngspice process. The times below are the seconds from start to end of each run (one core each, so about its CPU time) in one `make test` on a clean clone (commit ad75c9e, `CI=true bash .ci/run` with an empty HOME, exit 0 in 8,259 s), five runs at a time on eight cores, with the row extracted.
 
 | Bench | Runs | Seconds a run | Seconds in all |
 |---|---|---|---|
-| search_row | 5 corners | 79 to 93 | 431 |
-| search_mc | 150 samples | 23 to 42, median 30 | 4,620 |
-| macro_test at 125 MHz | 5 corners | 1,872 (ff_hot), 2,162 (sf_hot), 2,265 (tt), 2,299 (ss_cold), 2,636 (fs_cold) | 11,234 |
-| macro_test at 200 MHz | tt | 2,107 | 2,107 |
-| macro_test at 250 MHz (stretch) | tt | 2,120 | 2,120 |
-| search_energy (reltol 1e-4, no bypass; transient 793 CPU-s) | tt | 1,522 | 1,522 |
-| planted fault (search_row on a patched copy) | 5 corners | about 90 | 165 wall for the five |
+| search_row | 5 corners | 121 to 136 | 636 |
+| search_mc | 150 samples | 38 to 55, median 45 | 6,708 |
+| macro_test at 125 MHz | 5 corners | 3,462 (ff_hot), 3,618 (tt), 3,693 (sf_hot), 4,004 (ss_cold), 4,216 (fs_cold) | 18,993 |
+| macro_test at 200 MHz | tt | 3,066 | 3,066 |
+| macro_test at 250 MHz (stretch) | tt | 2,859 | 2,859 |
+| search_energy (reltol 1e-4, no bypass; transient 1,231 CPU-s) | tt | 1,520 | 1,520 |
+| planted circuit fault (search_row on a patched copy) | 5 corners | about 130 | 135 wall for the five |
+| signoff/cam_row.toml (DRC, LVS, extraction, block_cam_row at three corners, the layout fault) | 1 | | about 40 wall |
 
-Together that is about 22,500 CPU-s, or 375 CPU-minutes, against the plan's budget of 200, so the CPU budget is not met (doc/open_rows.rst). The transient of macro_test takes 9.2 (ff_hot) to 11.5 (tt) CPU-s per simulated cycle (186 cycles) at 125 MHz, 10.2 at 200 MHz and 10.3 at 250 MHz, against the budget of 6. On this eight-core machine the whole run took 93 minutes of CI's 120. The slowest macro run, fs_cold, took 44 of its 60 minutes. `make margins` is outside CI and not counted.
+Together that is about 34,500 CPU-s, or 575 CPU-minutes, against the plan's budget of 200, so the CPU budget is not met (doc/open_rows.rst). The transient of macro_test takes 17.2 (ss_cold) to 18.5 (sf_hot) CPU-s per simulated cycle (186 cycles) at 125 MHz, 15.0 at 200 MHz and 13.8 at 250 MHz, against the budget of 6; five whole-core runs at once share the memory bandwidth, and one run at tt alone took 55 minutes. On this eight-core machine the whole run took 138 minutes, more than CI's 120. The slowest macro run, fs_cold, took 70 of its 90 minutes. `make margins` is outside CI and not counted. The last run on the schematic (commit 0730fab) took about 375 CPU-minutes and 93 minutes.
 
 ## Set-up
 
