@@ -5,8 +5,10 @@ KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 
 BUILD := build
 
-# a whole-core run holds about 3.9 GB, so parallel signoff runs are limited by memory as well as cores
-JOBS ?= $(shell cores=$$(nproc); slots=$$(awk '/MemTotal/ {print int($$2 / 4500000)}' /proc/meminfo); \
+# parallel signoff runs are limited by memory as well as cores: ngspice's largest resident size was
+# 3.69 GB for macro_test (one drawn row) and 4.03 GB for the whole core with sixteen drawn rows
+# (search_energy), so at most one of those beside five of these fits in 3.9 GB a slot
+JOBS ?= $(shell cores=$$(nproc); slots=$$(awk '/MemTotal/ {print int($$2 / 3900000)}' /proc/meminfo); \
 	[ $$slots -lt 1 ] && slots=1; [ $$slots -lt $$cores ] && echo $$slots || echo $$cores)
 
 .PHONY: all rtl core stimulus layout logic-test unit-test test macro-tt tolerance disturb crossings key-lead margins clean

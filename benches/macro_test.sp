@@ -33,70 +33,74 @@ xcore clk we re se a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7
 
 * power-up state: every cell holds 0. A cell that starts at its balance point settles
 * differently whenever the numerics change and costs Newton iterations on every step.
-.ic v(xcore.xrow0.xrow.xbit0_q)=0 v(xcore.xrow0.xrow.xbit0_qb)={vdd} v(xcore.xrow0.xrow.xbit1_q)=0 v(xcore.xrow0.xrow.xbit1_qb)={vdd} v(xcore.xrow0.xrow.xbit2_q)=0 v(xcore.xrow0.xrow.xbit2_qb)={vdd} v(xcore.xrow0.xrow.xbit3_q)=0 v(xcore.xrow0.xrow.xbit3_qb)={vdd}
-+ v(xcore.xrow0.xrow.xbit4_q)=0 v(xcore.xrow0.xrow.xbit4_qb)={vdd} v(xcore.xrow0.xrow.xbit5_q)=0 v(xcore.xrow0.xrow.xbit5_qb)={vdd} v(xcore.xrow0.xrow.xbit6_q)=0 v(xcore.xrow0.xrow.xbit6_qb)={vdd} v(xcore.xrow0.xrow.xbit7_q)=0 v(xcore.xrow0.xrow.xbit7_qb)={vdd}
-+ v(xcore.xrow0.xrow.xbit8_q)=0 v(xcore.xrow0.xrow.xbit8_qb)={vdd} v(xcore.xrow0.xrow.xbit9_q)=0 v(xcore.xrow0.xrow.xbit9_qb)={vdd} v(xcore.xrow0.xrow.xbit10_q)=0 v(xcore.xrow0.xrow.xbit10_qb)={vdd} v(xcore.xrow0.xrow.xbit11_q)=0 v(xcore.xrow0.xrow.xbit11_qb)={vdd}
-+ v(xcore.xrow0.xrow.xbit12_q)=0 v(xcore.xrow0.xrow.xbit12_qb)={vdd} v(xcore.xrow0.xrow.xbit13_q)=0 v(xcore.xrow0.xrow.xbit13_qb)={vdd} v(xcore.xrow0.xrow.xbit14_q)=0 v(xcore.xrow0.xrow.xbit14_qb)={vdd} v(xcore.xrow0.xrow.xbit15_q)=0 v(xcore.xrow0.xrow.xbit15_qb)={vdd}
-.ic v(xcore.xrow1.xrow.xbit0_q)=0 v(xcore.xrow1.xrow.xbit0_qb)={vdd} v(xcore.xrow1.xrow.xbit1_q)=0 v(xcore.xrow1.xrow.xbit1_qb)={vdd} v(xcore.xrow1.xrow.xbit2_q)=0 v(xcore.xrow1.xrow.xbit2_qb)={vdd} v(xcore.xrow1.xrow.xbit3_q)=0 v(xcore.xrow1.xrow.xbit3_qb)={vdd}
-+ v(xcore.xrow1.xrow.xbit4_q)=0 v(xcore.xrow1.xrow.xbit4_qb)={vdd} v(xcore.xrow1.xrow.xbit5_q)=0 v(xcore.xrow1.xrow.xbit5_qb)={vdd} v(xcore.xrow1.xrow.xbit6_q)=0 v(xcore.xrow1.xrow.xbit6_qb)={vdd} v(xcore.xrow1.xrow.xbit7_q)=0 v(xcore.xrow1.xrow.xbit7_qb)={vdd}
-+ v(xcore.xrow1.xrow.xbit8_q)=0 v(xcore.xrow1.xrow.xbit8_qb)={vdd} v(xcore.xrow1.xrow.xbit9_q)=0 v(xcore.xrow1.xrow.xbit9_qb)={vdd} v(xcore.xrow1.xrow.xbit10_q)=0 v(xcore.xrow1.xrow.xbit10_qb)={vdd} v(xcore.xrow1.xrow.xbit11_q)=0 v(xcore.xrow1.xrow.xbit11_qb)={vdd}
-+ v(xcore.xrow1.xrow.xbit12_q)=0 v(xcore.xrow1.xrow.xbit12_qb)={vdd} v(xcore.xrow1.xrow.xbit13_q)=0 v(xcore.xrow1.xrow.xbit13_qb)={vdd} v(xcore.xrow1.xrow.xbit14_q)=0 v(xcore.xrow1.xrow.xbit14_qb)={vdd} v(xcore.xrow1.xrow.xbit15_q)=0 v(xcore.xrow1.xrow.xbit15_qb)={vdd}
-.ic v(xcore.xrow2.xrow.xbit0_q)=0 v(xcore.xrow2.xrow.xbit0_qb)={vdd} v(xcore.xrow2.xrow.xbit1_q)=0 v(xcore.xrow2.xrow.xbit1_qb)={vdd} v(xcore.xrow2.xrow.xbit2_q)=0 v(xcore.xrow2.xrow.xbit2_qb)={vdd} v(xcore.xrow2.xrow.xbit3_q)=0 v(xcore.xrow2.xrow.xbit3_qb)={vdd}
-+ v(xcore.xrow2.xrow.xbit4_q)=0 v(xcore.xrow2.xrow.xbit4_qb)={vdd} v(xcore.xrow2.xrow.xbit5_q)=0 v(xcore.xrow2.xrow.xbit5_qb)={vdd} v(xcore.xrow2.xrow.xbit6_q)=0 v(xcore.xrow2.xrow.xbit6_qb)={vdd} v(xcore.xrow2.xrow.xbit7_q)=0 v(xcore.xrow2.xrow.xbit7_qb)={vdd}
-+ v(xcore.xrow2.xrow.xbit8_q)=0 v(xcore.xrow2.xrow.xbit8_qb)={vdd} v(xcore.xrow2.xrow.xbit9_q)=0 v(xcore.xrow2.xrow.xbit9_qb)={vdd} v(xcore.xrow2.xrow.xbit10_q)=0 v(xcore.xrow2.xrow.xbit10_qb)={vdd} v(xcore.xrow2.xrow.xbit11_q)=0 v(xcore.xrow2.xrow.xbit11_qb)={vdd}
-+ v(xcore.xrow2.xrow.xbit12_q)=0 v(xcore.xrow2.xrow.xbit12_qb)={vdd} v(xcore.xrow2.xrow.xbit13_q)=0 v(xcore.xrow2.xrow.xbit13_qb)={vdd} v(xcore.xrow2.xrow.xbit14_q)=0 v(xcore.xrow2.xrow.xbit14_qb)={vdd} v(xcore.xrow2.xrow.xbit15_q)=0 v(xcore.xrow2.xrow.xbit15_qb)={vdd}
-.ic v(xcore.xrow3.xrow.xbit0_q)=0 v(xcore.xrow3.xrow.xbit0_qb)={vdd} v(xcore.xrow3.xrow.xbit1_q)=0 v(xcore.xrow3.xrow.xbit1_qb)={vdd} v(xcore.xrow3.xrow.xbit2_q)=0 v(xcore.xrow3.xrow.xbit2_qb)={vdd} v(xcore.xrow3.xrow.xbit3_q)=0 v(xcore.xrow3.xrow.xbit3_qb)={vdd}
-+ v(xcore.xrow3.xrow.xbit4_q)=0 v(xcore.xrow3.xrow.xbit4_qb)={vdd} v(xcore.xrow3.xrow.xbit5_q)=0 v(xcore.xrow3.xrow.xbit5_qb)={vdd} v(xcore.xrow3.xrow.xbit6_q)=0 v(xcore.xrow3.xrow.xbit6_qb)={vdd} v(xcore.xrow3.xrow.xbit7_q)=0 v(xcore.xrow3.xrow.xbit7_qb)={vdd}
-+ v(xcore.xrow3.xrow.xbit8_q)=0 v(xcore.xrow3.xrow.xbit8_qb)={vdd} v(xcore.xrow3.xrow.xbit9_q)=0 v(xcore.xrow3.xrow.xbit9_qb)={vdd} v(xcore.xrow3.xrow.xbit10_q)=0 v(xcore.xrow3.xrow.xbit10_qb)={vdd} v(xcore.xrow3.xrow.xbit11_q)=0 v(xcore.xrow3.xrow.xbit11_qb)={vdd}
-+ v(xcore.xrow3.xrow.xbit12_q)=0 v(xcore.xrow3.xrow.xbit12_qb)={vdd} v(xcore.xrow3.xrow.xbit13_q)=0 v(xcore.xrow3.xrow.xbit13_qb)={vdd} v(xcore.xrow3.xrow.xbit14_q)=0 v(xcore.xrow3.xrow.xbit14_qb)={vdd} v(xcore.xrow3.xrow.xbit15_q)=0 v(xcore.xrow3.xrow.xbit15_qb)={vdd}
-.ic v(xcore.xrow4.xrow.xbit0_q)=0 v(xcore.xrow4.xrow.xbit0_qb)={vdd} v(xcore.xrow4.xrow.xbit1_q)=0 v(xcore.xrow4.xrow.xbit1_qb)={vdd} v(xcore.xrow4.xrow.xbit2_q)=0 v(xcore.xrow4.xrow.xbit2_qb)={vdd} v(xcore.xrow4.xrow.xbit3_q)=0 v(xcore.xrow4.xrow.xbit3_qb)={vdd}
-+ v(xcore.xrow4.xrow.xbit4_q)=0 v(xcore.xrow4.xrow.xbit4_qb)={vdd} v(xcore.xrow4.xrow.xbit5_q)=0 v(xcore.xrow4.xrow.xbit5_qb)={vdd} v(xcore.xrow4.xrow.xbit6_q)=0 v(xcore.xrow4.xrow.xbit6_qb)={vdd} v(xcore.xrow4.xrow.xbit7_q)=0 v(xcore.xrow4.xrow.xbit7_qb)={vdd}
-+ v(xcore.xrow4.xrow.xbit8_q)=0 v(xcore.xrow4.xrow.xbit8_qb)={vdd} v(xcore.xrow4.xrow.xbit9_q)=0 v(xcore.xrow4.xrow.xbit9_qb)={vdd} v(xcore.xrow4.xrow.xbit10_q)=0 v(xcore.xrow4.xrow.xbit10_qb)={vdd} v(xcore.xrow4.xrow.xbit11_q)=0 v(xcore.xrow4.xrow.xbit11_qb)={vdd}
-+ v(xcore.xrow4.xrow.xbit12_q)=0 v(xcore.xrow4.xrow.xbit12_qb)={vdd} v(xcore.xrow4.xrow.xbit13_q)=0 v(xcore.xrow4.xrow.xbit13_qb)={vdd} v(xcore.xrow4.xrow.xbit14_q)=0 v(xcore.xrow4.xrow.xbit14_qb)={vdd} v(xcore.xrow4.xrow.xbit15_q)=0 v(xcore.xrow4.xrow.xbit15_qb)={vdd}
-.ic v(xcore.xrow5.xrow.xbit0_q)=0 v(xcore.xrow5.xrow.xbit0_qb)={vdd} v(xcore.xrow5.xrow.xbit1_q)=0 v(xcore.xrow5.xrow.xbit1_qb)={vdd} v(xcore.xrow5.xrow.xbit2_q)=0 v(xcore.xrow5.xrow.xbit2_qb)={vdd} v(xcore.xrow5.xrow.xbit3_q)=0 v(xcore.xrow5.xrow.xbit3_qb)={vdd}
-+ v(xcore.xrow5.xrow.xbit4_q)=0 v(xcore.xrow5.xrow.xbit4_qb)={vdd} v(xcore.xrow5.xrow.xbit5_q)=0 v(xcore.xrow5.xrow.xbit5_qb)={vdd} v(xcore.xrow5.xrow.xbit6_q)=0 v(xcore.xrow5.xrow.xbit6_qb)={vdd} v(xcore.xrow5.xrow.xbit7_q)=0 v(xcore.xrow5.xrow.xbit7_qb)={vdd}
-+ v(xcore.xrow5.xrow.xbit8_q)=0 v(xcore.xrow5.xrow.xbit8_qb)={vdd} v(xcore.xrow5.xrow.xbit9_q)=0 v(xcore.xrow5.xrow.xbit9_qb)={vdd} v(xcore.xrow5.xrow.xbit10_q)=0 v(xcore.xrow5.xrow.xbit10_qb)={vdd} v(xcore.xrow5.xrow.xbit11_q)=0 v(xcore.xrow5.xrow.xbit11_qb)={vdd}
-+ v(xcore.xrow5.xrow.xbit12_q)=0 v(xcore.xrow5.xrow.xbit12_qb)={vdd} v(xcore.xrow5.xrow.xbit13_q)=0 v(xcore.xrow5.xrow.xbit13_qb)={vdd} v(xcore.xrow5.xrow.xbit14_q)=0 v(xcore.xrow5.xrow.xbit14_qb)={vdd} v(xcore.xrow5.xrow.xbit15_q)=0 v(xcore.xrow5.xrow.xbit15_qb)={vdd}
-.ic v(xcore.xrow6.xrow.xbit0_q)=0 v(xcore.xrow6.xrow.xbit0_qb)={vdd} v(xcore.xrow6.xrow.xbit1_q)=0 v(xcore.xrow6.xrow.xbit1_qb)={vdd} v(xcore.xrow6.xrow.xbit2_q)=0 v(xcore.xrow6.xrow.xbit2_qb)={vdd} v(xcore.xrow6.xrow.xbit3_q)=0 v(xcore.xrow6.xrow.xbit3_qb)={vdd}
-+ v(xcore.xrow6.xrow.xbit4_q)=0 v(xcore.xrow6.xrow.xbit4_qb)={vdd} v(xcore.xrow6.xrow.xbit5_q)=0 v(xcore.xrow6.xrow.xbit5_qb)={vdd} v(xcore.xrow6.xrow.xbit6_q)=0 v(xcore.xrow6.xrow.xbit6_qb)={vdd} v(xcore.xrow6.xrow.xbit7_q)=0 v(xcore.xrow6.xrow.xbit7_qb)={vdd}
-+ v(xcore.xrow6.xrow.xbit8_q)=0 v(xcore.xrow6.xrow.xbit8_qb)={vdd} v(xcore.xrow6.xrow.xbit9_q)=0 v(xcore.xrow6.xrow.xbit9_qb)={vdd} v(xcore.xrow6.xrow.xbit10_q)=0 v(xcore.xrow6.xrow.xbit10_qb)={vdd} v(xcore.xrow6.xrow.xbit11_q)=0 v(xcore.xrow6.xrow.xbit11_qb)={vdd}
-+ v(xcore.xrow6.xrow.xbit12_q)=0 v(xcore.xrow6.xrow.xbit12_qb)={vdd} v(xcore.xrow6.xrow.xbit13_q)=0 v(xcore.xrow6.xrow.xbit13_qb)={vdd} v(xcore.xrow6.xrow.xbit14_q)=0 v(xcore.xrow6.xrow.xbit14_qb)={vdd} v(xcore.xrow6.xrow.xbit15_q)=0 v(xcore.xrow6.xrow.xbit15_qb)={vdd}
-.ic v(xcore.xrow7.xrow.xbit0_q)=0 v(xcore.xrow7.xrow.xbit0_qb)={vdd} v(xcore.xrow7.xrow.xbit1_q)=0 v(xcore.xrow7.xrow.xbit1_qb)={vdd} v(xcore.xrow7.xrow.xbit2_q)=0 v(xcore.xrow7.xrow.xbit2_qb)={vdd} v(xcore.xrow7.xrow.xbit3_q)=0 v(xcore.xrow7.xrow.xbit3_qb)={vdd}
-+ v(xcore.xrow7.xrow.xbit4_q)=0 v(xcore.xrow7.xrow.xbit4_qb)={vdd} v(xcore.xrow7.xrow.xbit5_q)=0 v(xcore.xrow7.xrow.xbit5_qb)={vdd} v(xcore.xrow7.xrow.xbit6_q)=0 v(xcore.xrow7.xrow.xbit6_qb)={vdd} v(xcore.xrow7.xrow.xbit7_q)=0 v(xcore.xrow7.xrow.xbit7_qb)={vdd}
-+ v(xcore.xrow7.xrow.xbit8_q)=0 v(xcore.xrow7.xrow.xbit8_qb)={vdd} v(xcore.xrow7.xrow.xbit9_q)=0 v(xcore.xrow7.xrow.xbit9_qb)={vdd} v(xcore.xrow7.xrow.xbit10_q)=0 v(xcore.xrow7.xrow.xbit10_qb)={vdd} v(xcore.xrow7.xrow.xbit11_q)=0 v(xcore.xrow7.xrow.xbit11_qb)={vdd}
-+ v(xcore.xrow7.xrow.xbit12_q)=0 v(xcore.xrow7.xrow.xbit12_qb)={vdd} v(xcore.xrow7.xrow.xbit13_q)=0 v(xcore.xrow7.xrow.xbit13_qb)={vdd} v(xcore.xrow7.xrow.xbit14_q)=0 v(xcore.xrow7.xrow.xbit14_qb)={vdd} v(xcore.xrow7.xrow.xbit15_q)=0 v(xcore.xrow7.xrow.xbit15_qb)={vdd}
-.ic v(xcore.xrow8.xrow.xbit0_q)=0 v(xcore.xrow8.xrow.xbit0_qb)={vdd} v(xcore.xrow8.xrow.xbit1_q)=0 v(xcore.xrow8.xrow.xbit1_qb)={vdd} v(xcore.xrow8.xrow.xbit2_q)=0 v(xcore.xrow8.xrow.xbit2_qb)={vdd} v(xcore.xrow8.xrow.xbit3_q)=0 v(xcore.xrow8.xrow.xbit3_qb)={vdd}
-+ v(xcore.xrow8.xrow.xbit4_q)=0 v(xcore.xrow8.xrow.xbit4_qb)={vdd} v(xcore.xrow8.xrow.xbit5_q)=0 v(xcore.xrow8.xrow.xbit5_qb)={vdd} v(xcore.xrow8.xrow.xbit6_q)=0 v(xcore.xrow8.xrow.xbit6_qb)={vdd} v(xcore.xrow8.xrow.xbit7_q)=0 v(xcore.xrow8.xrow.xbit7_qb)={vdd}
-+ v(xcore.xrow8.xrow.xbit8_q)=0 v(xcore.xrow8.xrow.xbit8_qb)={vdd} v(xcore.xrow8.xrow.xbit9_q)=0 v(xcore.xrow8.xrow.xbit9_qb)={vdd} v(xcore.xrow8.xrow.xbit10_q)=0 v(xcore.xrow8.xrow.xbit10_qb)={vdd} v(xcore.xrow8.xrow.xbit11_q)=0 v(xcore.xrow8.xrow.xbit11_qb)={vdd}
-+ v(xcore.xrow8.xrow.xbit12_q)=0 v(xcore.xrow8.xrow.xbit12_qb)={vdd} v(xcore.xrow8.xrow.xbit13_q)=0 v(xcore.xrow8.xrow.xbit13_qb)={vdd} v(xcore.xrow8.xrow.xbit14_q)=0 v(xcore.xrow8.xrow.xbit14_qb)={vdd} v(xcore.xrow8.xrow.xbit15_q)=0 v(xcore.xrow8.xrow.xbit15_qb)={vdd}
-.ic v(xcore.xrow9.xrow.xbit0_q)=0 v(xcore.xrow9.xrow.xbit0_qb)={vdd} v(xcore.xrow9.xrow.xbit1_q)=0 v(xcore.xrow9.xrow.xbit1_qb)={vdd} v(xcore.xrow9.xrow.xbit2_q)=0 v(xcore.xrow9.xrow.xbit2_qb)={vdd} v(xcore.xrow9.xrow.xbit3_q)=0 v(xcore.xrow9.xrow.xbit3_qb)={vdd}
-+ v(xcore.xrow9.xrow.xbit4_q)=0 v(xcore.xrow9.xrow.xbit4_qb)={vdd} v(xcore.xrow9.xrow.xbit5_q)=0 v(xcore.xrow9.xrow.xbit5_qb)={vdd} v(xcore.xrow9.xrow.xbit6_q)=0 v(xcore.xrow9.xrow.xbit6_qb)={vdd} v(xcore.xrow9.xrow.xbit7_q)=0 v(xcore.xrow9.xrow.xbit7_qb)={vdd}
-+ v(xcore.xrow9.xrow.xbit8_q)=0 v(xcore.xrow9.xrow.xbit8_qb)={vdd} v(xcore.xrow9.xrow.xbit9_q)=0 v(xcore.xrow9.xrow.xbit9_qb)={vdd} v(xcore.xrow9.xrow.xbit10_q)=0 v(xcore.xrow9.xrow.xbit10_qb)={vdd} v(xcore.xrow9.xrow.xbit11_q)=0 v(xcore.xrow9.xrow.xbit11_qb)={vdd}
-+ v(xcore.xrow9.xrow.xbit12_q)=0 v(xcore.xrow9.xrow.xbit12_qb)={vdd} v(xcore.xrow9.xrow.xbit13_q)=0 v(xcore.xrow9.xrow.xbit13_qb)={vdd} v(xcore.xrow9.xrow.xbit14_q)=0 v(xcore.xrow9.xrow.xbit14_qb)={vdd} v(xcore.xrow9.xrow.xbit15_q)=0 v(xcore.xrow9.xrow.xbit15_qb)={vdd}
-.ic v(xcore.xrow10.xrow.xbit0_q)=0 v(xcore.xrow10.xrow.xbit0_qb)={vdd} v(xcore.xrow10.xrow.xbit1_q)=0 v(xcore.xrow10.xrow.xbit1_qb)={vdd} v(xcore.xrow10.xrow.xbit2_q)=0 v(xcore.xrow10.xrow.xbit2_qb)={vdd} v(xcore.xrow10.xrow.xbit3_q)=0 v(xcore.xrow10.xrow.xbit3_qb)={vdd}
-+ v(xcore.xrow10.xrow.xbit4_q)=0 v(xcore.xrow10.xrow.xbit4_qb)={vdd} v(xcore.xrow10.xrow.xbit5_q)=0 v(xcore.xrow10.xrow.xbit5_qb)={vdd} v(xcore.xrow10.xrow.xbit6_q)=0 v(xcore.xrow10.xrow.xbit6_qb)={vdd} v(xcore.xrow10.xrow.xbit7_q)=0 v(xcore.xrow10.xrow.xbit7_qb)={vdd}
-+ v(xcore.xrow10.xrow.xbit8_q)=0 v(xcore.xrow10.xrow.xbit8_qb)={vdd} v(xcore.xrow10.xrow.xbit9_q)=0 v(xcore.xrow10.xrow.xbit9_qb)={vdd} v(xcore.xrow10.xrow.xbit10_q)=0 v(xcore.xrow10.xrow.xbit10_qb)={vdd} v(xcore.xrow10.xrow.xbit11_q)=0 v(xcore.xrow10.xrow.xbit11_qb)={vdd}
-+ v(xcore.xrow10.xrow.xbit12_q)=0 v(xcore.xrow10.xrow.xbit12_qb)={vdd} v(xcore.xrow10.xrow.xbit13_q)=0 v(xcore.xrow10.xrow.xbit13_qb)={vdd} v(xcore.xrow10.xrow.xbit14_q)=0 v(xcore.xrow10.xrow.xbit14_qb)={vdd} v(xcore.xrow10.xrow.xbit15_q)=0 v(xcore.xrow10.xrow.xbit15_qb)={vdd}
-.ic v(xcore.xrow11.xrow.xbit0_q)=0 v(xcore.xrow11.xrow.xbit0_qb)={vdd} v(xcore.xrow11.xrow.xbit1_q)=0 v(xcore.xrow11.xrow.xbit1_qb)={vdd} v(xcore.xrow11.xrow.xbit2_q)=0 v(xcore.xrow11.xrow.xbit2_qb)={vdd} v(xcore.xrow11.xrow.xbit3_q)=0 v(xcore.xrow11.xrow.xbit3_qb)={vdd}
-+ v(xcore.xrow11.xrow.xbit4_q)=0 v(xcore.xrow11.xrow.xbit4_qb)={vdd} v(xcore.xrow11.xrow.xbit5_q)=0 v(xcore.xrow11.xrow.xbit5_qb)={vdd} v(xcore.xrow11.xrow.xbit6_q)=0 v(xcore.xrow11.xrow.xbit6_qb)={vdd} v(xcore.xrow11.xrow.xbit7_q)=0 v(xcore.xrow11.xrow.xbit7_qb)={vdd}
-+ v(xcore.xrow11.xrow.xbit8_q)=0 v(xcore.xrow11.xrow.xbit8_qb)={vdd} v(xcore.xrow11.xrow.xbit9_q)=0 v(xcore.xrow11.xrow.xbit9_qb)={vdd} v(xcore.xrow11.xrow.xbit10_q)=0 v(xcore.xrow11.xrow.xbit10_qb)={vdd} v(xcore.xrow11.xrow.xbit11_q)=0 v(xcore.xrow11.xrow.xbit11_qb)={vdd}
-+ v(xcore.xrow11.xrow.xbit12_q)=0 v(xcore.xrow11.xrow.xbit12_qb)={vdd} v(xcore.xrow11.xrow.xbit13_q)=0 v(xcore.xrow11.xrow.xbit13_qb)={vdd} v(xcore.xrow11.xrow.xbit14_q)=0 v(xcore.xrow11.xrow.xbit14_qb)={vdd} v(xcore.xrow11.xrow.xbit15_q)=0 v(xcore.xrow11.xrow.xbit15_qb)={vdd}
-.ic v(xcore.xrow12.xrow.xbit0_q)=0 v(xcore.xrow12.xrow.xbit0_qb)={vdd} v(xcore.xrow12.xrow.xbit1_q)=0 v(xcore.xrow12.xrow.xbit1_qb)={vdd} v(xcore.xrow12.xrow.xbit2_q)=0 v(xcore.xrow12.xrow.xbit2_qb)={vdd} v(xcore.xrow12.xrow.xbit3_q)=0 v(xcore.xrow12.xrow.xbit3_qb)={vdd}
-+ v(xcore.xrow12.xrow.xbit4_q)=0 v(xcore.xrow12.xrow.xbit4_qb)={vdd} v(xcore.xrow12.xrow.xbit5_q)=0 v(xcore.xrow12.xrow.xbit5_qb)={vdd} v(xcore.xrow12.xrow.xbit6_q)=0 v(xcore.xrow12.xrow.xbit6_qb)={vdd} v(xcore.xrow12.xrow.xbit7_q)=0 v(xcore.xrow12.xrow.xbit7_qb)={vdd}
-+ v(xcore.xrow12.xrow.xbit8_q)=0 v(xcore.xrow12.xrow.xbit8_qb)={vdd} v(xcore.xrow12.xrow.xbit9_q)=0 v(xcore.xrow12.xrow.xbit9_qb)={vdd} v(xcore.xrow12.xrow.xbit10_q)=0 v(xcore.xrow12.xrow.xbit10_qb)={vdd} v(xcore.xrow12.xrow.xbit11_q)=0 v(xcore.xrow12.xrow.xbit11_qb)={vdd}
-+ v(xcore.xrow12.xrow.xbit12_q)=0 v(xcore.xrow12.xrow.xbit12_qb)={vdd} v(xcore.xrow12.xrow.xbit13_q)=0 v(xcore.xrow12.xrow.xbit13_qb)={vdd} v(xcore.xrow12.xrow.xbit14_q)=0 v(xcore.xrow12.xrow.xbit14_qb)={vdd} v(xcore.xrow12.xrow.xbit15_q)=0 v(xcore.xrow12.xrow.xbit15_qb)={vdd}
-.ic v(xcore.xrow13.xrow.xbit0_q)=0 v(xcore.xrow13.xrow.xbit0_qb)={vdd} v(xcore.xrow13.xrow.xbit1_q)=0 v(xcore.xrow13.xrow.xbit1_qb)={vdd} v(xcore.xrow13.xrow.xbit2_q)=0 v(xcore.xrow13.xrow.xbit2_qb)={vdd} v(xcore.xrow13.xrow.xbit3_q)=0 v(xcore.xrow13.xrow.xbit3_qb)={vdd}
-+ v(xcore.xrow13.xrow.xbit4_q)=0 v(xcore.xrow13.xrow.xbit4_qb)={vdd} v(xcore.xrow13.xrow.xbit5_q)=0 v(xcore.xrow13.xrow.xbit5_qb)={vdd} v(xcore.xrow13.xrow.xbit6_q)=0 v(xcore.xrow13.xrow.xbit6_qb)={vdd} v(xcore.xrow13.xrow.xbit7_q)=0 v(xcore.xrow13.xrow.xbit7_qb)={vdd}
-+ v(xcore.xrow13.xrow.xbit8_q)=0 v(xcore.xrow13.xrow.xbit8_qb)={vdd} v(xcore.xrow13.xrow.xbit9_q)=0 v(xcore.xrow13.xrow.xbit9_qb)={vdd} v(xcore.xrow13.xrow.xbit10_q)=0 v(xcore.xrow13.xrow.xbit10_qb)={vdd} v(xcore.xrow13.xrow.xbit11_q)=0 v(xcore.xrow13.xrow.xbit11_qb)={vdd}
-+ v(xcore.xrow13.xrow.xbit12_q)=0 v(xcore.xrow13.xrow.xbit12_qb)={vdd} v(xcore.xrow13.xrow.xbit13_q)=0 v(xcore.xrow13.xrow.xbit13_qb)={vdd} v(xcore.xrow13.xrow.xbit14_q)=0 v(xcore.xrow13.xrow.xbit14_qb)={vdd} v(xcore.xrow13.xrow.xbit15_q)=0 v(xcore.xrow13.xrow.xbit15_qb)={vdd}
-.ic v(xcore.xrow14.xrow.xbit0_q)=0 v(xcore.xrow14.xrow.xbit0_qb)={vdd} v(xcore.xrow14.xrow.xbit1_q)=0 v(xcore.xrow14.xrow.xbit1_qb)={vdd} v(xcore.xrow14.xrow.xbit2_q)=0 v(xcore.xrow14.xrow.xbit2_qb)={vdd} v(xcore.xrow14.xrow.xbit3_q)=0 v(xcore.xrow14.xrow.xbit3_qb)={vdd}
-+ v(xcore.xrow14.xrow.xbit4_q)=0 v(xcore.xrow14.xrow.xbit4_qb)={vdd} v(xcore.xrow14.xrow.xbit5_q)=0 v(xcore.xrow14.xrow.xbit5_qb)={vdd} v(xcore.xrow14.xrow.xbit6_q)=0 v(xcore.xrow14.xrow.xbit6_qb)={vdd} v(xcore.xrow14.xrow.xbit7_q)=0 v(xcore.xrow14.xrow.xbit7_qb)={vdd}
-+ v(xcore.xrow14.xrow.xbit8_q)=0 v(xcore.xrow14.xrow.xbit8_qb)={vdd} v(xcore.xrow14.xrow.xbit9_q)=0 v(xcore.xrow14.xrow.xbit9_qb)={vdd} v(xcore.xrow14.xrow.xbit10_q)=0 v(xcore.xrow14.xrow.xbit10_qb)={vdd} v(xcore.xrow14.xrow.xbit11_q)=0 v(xcore.xrow14.xrow.xbit11_qb)={vdd}
-+ v(xcore.xrow14.xrow.xbit12_q)=0 v(xcore.xrow14.xrow.xbit12_qb)={vdd} v(xcore.xrow14.xrow.xbit13_q)=0 v(xcore.xrow14.xrow.xbit13_qb)={vdd} v(xcore.xrow14.xrow.xbit14_q)=0 v(xcore.xrow14.xrow.xbit14_qb)={vdd} v(xcore.xrow14.xrow.xbit15_q)=0 v(xcore.xrow14.xrow.xbit15_qb)={vdd}
-.ic v(xcore.xrow15.xrow.xbit0_q)=0 v(xcore.xrow15.xrow.xbit0_qb)={vdd} v(xcore.xrow15.xrow.xbit1_q)=0 v(xcore.xrow15.xrow.xbit1_qb)={vdd} v(xcore.xrow15.xrow.xbit2_q)=0 v(xcore.xrow15.xrow.xbit2_qb)={vdd} v(xcore.xrow15.xrow.xbit3_q)=0 v(xcore.xrow15.xrow.xbit3_qb)={vdd}
-+ v(xcore.xrow15.xrow.xbit4_q)=0 v(xcore.xrow15.xrow.xbit4_qb)={vdd} v(xcore.xrow15.xrow.xbit5_q)=0 v(xcore.xrow15.xrow.xbit5_qb)={vdd} v(xcore.xrow15.xrow.xbit6_q)=0 v(xcore.xrow15.xrow.xbit6_qb)={vdd} v(xcore.xrow15.xrow.xbit7_q)=0 v(xcore.xrow15.xrow.xbit7_qb)={vdd}
-+ v(xcore.xrow15.xrow.xbit8_q)=0 v(xcore.xrow15.xrow.xbit8_qb)={vdd} v(xcore.xrow15.xrow.xbit9_q)=0 v(xcore.xrow15.xrow.xbit9_qb)={vdd} v(xcore.xrow15.xrow.xbit10_q)=0 v(xcore.xrow15.xrow.xbit10_qb)={vdd} v(xcore.xrow15.xrow.xbit11_q)=0 v(xcore.xrow15.xrow.xbit11_qb)={vdd}
-+ v(xcore.xrow15.xrow.xbit12_q)=0 v(xcore.xrow15.xrow.xbit12_qb)={vdd} v(xcore.xrow15.xrow.xbit13_q)=0 v(xcore.xrow15.xrow.xbit13_qb)={vdd} v(xcore.xrow15.xrow.xbit14_q)=0 v(xcore.xrow15.xrow.xbit14_qb)={vdd} v(xcore.xrow15.xrow.xbit15_q)=0 v(xcore.xrow15.xrow.xbit15_qb)={vdd}
+* Only q is set: ngspice clears the matrix row of each .ic node in every iteration of the
+* operating point by walking its node list, and 512 such nodes took the operating point from
+* about 105 to about 500 CPU-s; qb follows q through the cell's inverter.
+* Row 0 is the drawn row, extracted (net names xbit0_q); rows 1 to 15 are schematic (xbit0.q).
+.ic v(xcore.xrow0.xrow.xbit0_q)=0 v(xcore.xrow0.xrow.xbit1_q)=0 v(xcore.xrow0.xrow.xbit2_q)=0 v(xcore.xrow0.xrow.xbit3_q)=0
++ v(xcore.xrow0.xrow.xbit4_q)=0 v(xcore.xrow0.xrow.xbit5_q)=0 v(xcore.xrow0.xrow.xbit6_q)=0 v(xcore.xrow0.xrow.xbit7_q)=0
++ v(xcore.xrow0.xrow.xbit8_q)=0 v(xcore.xrow0.xrow.xbit9_q)=0 v(xcore.xrow0.xrow.xbit10_q)=0 v(xcore.xrow0.xrow.xbit11_q)=0
++ v(xcore.xrow0.xrow.xbit12_q)=0 v(xcore.xrow0.xrow.xbit13_q)=0 v(xcore.xrow0.xrow.xbit14_q)=0 v(xcore.xrow0.xrow.xbit15_q)=0
+.ic v(xcore.xrow1.xrow.xbit0.q)=0 v(xcore.xrow1.xrow.xbit1.q)=0 v(xcore.xrow1.xrow.xbit2.q)=0 v(xcore.xrow1.xrow.xbit3.q)=0
++ v(xcore.xrow1.xrow.xbit4.q)=0 v(xcore.xrow1.xrow.xbit5.q)=0 v(xcore.xrow1.xrow.xbit6.q)=0 v(xcore.xrow1.xrow.xbit7.q)=0
++ v(xcore.xrow1.xrow.xbit8.q)=0 v(xcore.xrow1.xrow.xbit9.q)=0 v(xcore.xrow1.xrow.xbit10.q)=0 v(xcore.xrow1.xrow.xbit11.q)=0
++ v(xcore.xrow1.xrow.xbit12.q)=0 v(xcore.xrow1.xrow.xbit13.q)=0 v(xcore.xrow1.xrow.xbit14.q)=0 v(xcore.xrow1.xrow.xbit15.q)=0
+.ic v(xcore.xrow2.xrow.xbit0.q)=0 v(xcore.xrow2.xrow.xbit1.q)=0 v(xcore.xrow2.xrow.xbit2.q)=0 v(xcore.xrow2.xrow.xbit3.q)=0
++ v(xcore.xrow2.xrow.xbit4.q)=0 v(xcore.xrow2.xrow.xbit5.q)=0 v(xcore.xrow2.xrow.xbit6.q)=0 v(xcore.xrow2.xrow.xbit7.q)=0
++ v(xcore.xrow2.xrow.xbit8.q)=0 v(xcore.xrow2.xrow.xbit9.q)=0 v(xcore.xrow2.xrow.xbit10.q)=0 v(xcore.xrow2.xrow.xbit11.q)=0
++ v(xcore.xrow2.xrow.xbit12.q)=0 v(xcore.xrow2.xrow.xbit13.q)=0 v(xcore.xrow2.xrow.xbit14.q)=0 v(xcore.xrow2.xrow.xbit15.q)=0
+.ic v(xcore.xrow3.xrow.xbit0.q)=0 v(xcore.xrow3.xrow.xbit1.q)=0 v(xcore.xrow3.xrow.xbit2.q)=0 v(xcore.xrow3.xrow.xbit3.q)=0
++ v(xcore.xrow3.xrow.xbit4.q)=0 v(xcore.xrow3.xrow.xbit5.q)=0 v(xcore.xrow3.xrow.xbit6.q)=0 v(xcore.xrow3.xrow.xbit7.q)=0
++ v(xcore.xrow3.xrow.xbit8.q)=0 v(xcore.xrow3.xrow.xbit9.q)=0 v(xcore.xrow3.xrow.xbit10.q)=0 v(xcore.xrow3.xrow.xbit11.q)=0
++ v(xcore.xrow3.xrow.xbit12.q)=0 v(xcore.xrow3.xrow.xbit13.q)=0 v(xcore.xrow3.xrow.xbit14.q)=0 v(xcore.xrow3.xrow.xbit15.q)=0
+.ic v(xcore.xrow4.xrow.xbit0.q)=0 v(xcore.xrow4.xrow.xbit1.q)=0 v(xcore.xrow4.xrow.xbit2.q)=0 v(xcore.xrow4.xrow.xbit3.q)=0
++ v(xcore.xrow4.xrow.xbit4.q)=0 v(xcore.xrow4.xrow.xbit5.q)=0 v(xcore.xrow4.xrow.xbit6.q)=0 v(xcore.xrow4.xrow.xbit7.q)=0
++ v(xcore.xrow4.xrow.xbit8.q)=0 v(xcore.xrow4.xrow.xbit9.q)=0 v(xcore.xrow4.xrow.xbit10.q)=0 v(xcore.xrow4.xrow.xbit11.q)=0
++ v(xcore.xrow4.xrow.xbit12.q)=0 v(xcore.xrow4.xrow.xbit13.q)=0 v(xcore.xrow4.xrow.xbit14.q)=0 v(xcore.xrow4.xrow.xbit15.q)=0
+.ic v(xcore.xrow5.xrow.xbit0.q)=0 v(xcore.xrow5.xrow.xbit1.q)=0 v(xcore.xrow5.xrow.xbit2.q)=0 v(xcore.xrow5.xrow.xbit3.q)=0
++ v(xcore.xrow5.xrow.xbit4.q)=0 v(xcore.xrow5.xrow.xbit5.q)=0 v(xcore.xrow5.xrow.xbit6.q)=0 v(xcore.xrow5.xrow.xbit7.q)=0
++ v(xcore.xrow5.xrow.xbit8.q)=0 v(xcore.xrow5.xrow.xbit9.q)=0 v(xcore.xrow5.xrow.xbit10.q)=0 v(xcore.xrow5.xrow.xbit11.q)=0
++ v(xcore.xrow5.xrow.xbit12.q)=0 v(xcore.xrow5.xrow.xbit13.q)=0 v(xcore.xrow5.xrow.xbit14.q)=0 v(xcore.xrow5.xrow.xbit15.q)=0
+.ic v(xcore.xrow6.xrow.xbit0.q)=0 v(xcore.xrow6.xrow.xbit1.q)=0 v(xcore.xrow6.xrow.xbit2.q)=0 v(xcore.xrow6.xrow.xbit3.q)=0
++ v(xcore.xrow6.xrow.xbit4.q)=0 v(xcore.xrow6.xrow.xbit5.q)=0 v(xcore.xrow6.xrow.xbit6.q)=0 v(xcore.xrow6.xrow.xbit7.q)=0
++ v(xcore.xrow6.xrow.xbit8.q)=0 v(xcore.xrow6.xrow.xbit9.q)=0 v(xcore.xrow6.xrow.xbit10.q)=0 v(xcore.xrow6.xrow.xbit11.q)=0
++ v(xcore.xrow6.xrow.xbit12.q)=0 v(xcore.xrow6.xrow.xbit13.q)=0 v(xcore.xrow6.xrow.xbit14.q)=0 v(xcore.xrow6.xrow.xbit15.q)=0
+.ic v(xcore.xrow7.xrow.xbit0.q)=0 v(xcore.xrow7.xrow.xbit1.q)=0 v(xcore.xrow7.xrow.xbit2.q)=0 v(xcore.xrow7.xrow.xbit3.q)=0
++ v(xcore.xrow7.xrow.xbit4.q)=0 v(xcore.xrow7.xrow.xbit5.q)=0 v(xcore.xrow7.xrow.xbit6.q)=0 v(xcore.xrow7.xrow.xbit7.q)=0
++ v(xcore.xrow7.xrow.xbit8.q)=0 v(xcore.xrow7.xrow.xbit9.q)=0 v(xcore.xrow7.xrow.xbit10.q)=0 v(xcore.xrow7.xrow.xbit11.q)=0
++ v(xcore.xrow7.xrow.xbit12.q)=0 v(xcore.xrow7.xrow.xbit13.q)=0 v(xcore.xrow7.xrow.xbit14.q)=0 v(xcore.xrow7.xrow.xbit15.q)=0
+.ic v(xcore.xrow8.xrow.xbit0.q)=0 v(xcore.xrow8.xrow.xbit1.q)=0 v(xcore.xrow8.xrow.xbit2.q)=0 v(xcore.xrow8.xrow.xbit3.q)=0
++ v(xcore.xrow8.xrow.xbit4.q)=0 v(xcore.xrow8.xrow.xbit5.q)=0 v(xcore.xrow8.xrow.xbit6.q)=0 v(xcore.xrow8.xrow.xbit7.q)=0
++ v(xcore.xrow8.xrow.xbit8.q)=0 v(xcore.xrow8.xrow.xbit9.q)=0 v(xcore.xrow8.xrow.xbit10.q)=0 v(xcore.xrow8.xrow.xbit11.q)=0
++ v(xcore.xrow8.xrow.xbit12.q)=0 v(xcore.xrow8.xrow.xbit13.q)=0 v(xcore.xrow8.xrow.xbit14.q)=0 v(xcore.xrow8.xrow.xbit15.q)=0
+.ic v(xcore.xrow9.xrow.xbit0.q)=0 v(xcore.xrow9.xrow.xbit1.q)=0 v(xcore.xrow9.xrow.xbit2.q)=0 v(xcore.xrow9.xrow.xbit3.q)=0
++ v(xcore.xrow9.xrow.xbit4.q)=0 v(xcore.xrow9.xrow.xbit5.q)=0 v(xcore.xrow9.xrow.xbit6.q)=0 v(xcore.xrow9.xrow.xbit7.q)=0
++ v(xcore.xrow9.xrow.xbit8.q)=0 v(xcore.xrow9.xrow.xbit9.q)=0 v(xcore.xrow9.xrow.xbit10.q)=0 v(xcore.xrow9.xrow.xbit11.q)=0
++ v(xcore.xrow9.xrow.xbit12.q)=0 v(xcore.xrow9.xrow.xbit13.q)=0 v(xcore.xrow9.xrow.xbit14.q)=0 v(xcore.xrow9.xrow.xbit15.q)=0
+.ic v(xcore.xrow10.xrow.xbit0.q)=0 v(xcore.xrow10.xrow.xbit1.q)=0 v(xcore.xrow10.xrow.xbit2.q)=0 v(xcore.xrow10.xrow.xbit3.q)=0
++ v(xcore.xrow10.xrow.xbit4.q)=0 v(xcore.xrow10.xrow.xbit5.q)=0 v(xcore.xrow10.xrow.xbit6.q)=0 v(xcore.xrow10.xrow.xbit7.q)=0
++ v(xcore.xrow10.xrow.xbit8.q)=0 v(xcore.xrow10.xrow.xbit9.q)=0 v(xcore.xrow10.xrow.xbit10.q)=0 v(xcore.xrow10.xrow.xbit11.q)=0
++ v(xcore.xrow10.xrow.xbit12.q)=0 v(xcore.xrow10.xrow.xbit13.q)=0 v(xcore.xrow10.xrow.xbit14.q)=0 v(xcore.xrow10.xrow.xbit15.q)=0
+.ic v(xcore.xrow11.xrow.xbit0.q)=0 v(xcore.xrow11.xrow.xbit1.q)=0 v(xcore.xrow11.xrow.xbit2.q)=0 v(xcore.xrow11.xrow.xbit3.q)=0
++ v(xcore.xrow11.xrow.xbit4.q)=0 v(xcore.xrow11.xrow.xbit5.q)=0 v(xcore.xrow11.xrow.xbit6.q)=0 v(xcore.xrow11.xrow.xbit7.q)=0
++ v(xcore.xrow11.xrow.xbit8.q)=0 v(xcore.xrow11.xrow.xbit9.q)=0 v(xcore.xrow11.xrow.xbit10.q)=0 v(xcore.xrow11.xrow.xbit11.q)=0
++ v(xcore.xrow11.xrow.xbit12.q)=0 v(xcore.xrow11.xrow.xbit13.q)=0 v(xcore.xrow11.xrow.xbit14.q)=0 v(xcore.xrow11.xrow.xbit15.q)=0
+.ic v(xcore.xrow12.xrow.xbit0.q)=0 v(xcore.xrow12.xrow.xbit1.q)=0 v(xcore.xrow12.xrow.xbit2.q)=0 v(xcore.xrow12.xrow.xbit3.q)=0
++ v(xcore.xrow12.xrow.xbit4.q)=0 v(xcore.xrow12.xrow.xbit5.q)=0 v(xcore.xrow12.xrow.xbit6.q)=0 v(xcore.xrow12.xrow.xbit7.q)=0
++ v(xcore.xrow12.xrow.xbit8.q)=0 v(xcore.xrow12.xrow.xbit9.q)=0 v(xcore.xrow12.xrow.xbit10.q)=0 v(xcore.xrow12.xrow.xbit11.q)=0
++ v(xcore.xrow12.xrow.xbit12.q)=0 v(xcore.xrow12.xrow.xbit13.q)=0 v(xcore.xrow12.xrow.xbit14.q)=0 v(xcore.xrow12.xrow.xbit15.q)=0
+.ic v(xcore.xrow13.xrow.xbit0.q)=0 v(xcore.xrow13.xrow.xbit1.q)=0 v(xcore.xrow13.xrow.xbit2.q)=0 v(xcore.xrow13.xrow.xbit3.q)=0
++ v(xcore.xrow13.xrow.xbit4.q)=0 v(xcore.xrow13.xrow.xbit5.q)=0 v(xcore.xrow13.xrow.xbit6.q)=0 v(xcore.xrow13.xrow.xbit7.q)=0
++ v(xcore.xrow13.xrow.xbit8.q)=0 v(xcore.xrow13.xrow.xbit9.q)=0 v(xcore.xrow13.xrow.xbit10.q)=0 v(xcore.xrow13.xrow.xbit11.q)=0
++ v(xcore.xrow13.xrow.xbit12.q)=0 v(xcore.xrow13.xrow.xbit13.q)=0 v(xcore.xrow13.xrow.xbit14.q)=0 v(xcore.xrow13.xrow.xbit15.q)=0
+.ic v(xcore.xrow14.xrow.xbit0.q)=0 v(xcore.xrow14.xrow.xbit1.q)=0 v(xcore.xrow14.xrow.xbit2.q)=0 v(xcore.xrow14.xrow.xbit3.q)=0
++ v(xcore.xrow14.xrow.xbit4.q)=0 v(xcore.xrow14.xrow.xbit5.q)=0 v(xcore.xrow14.xrow.xbit6.q)=0 v(xcore.xrow14.xrow.xbit7.q)=0
++ v(xcore.xrow14.xrow.xbit8.q)=0 v(xcore.xrow14.xrow.xbit9.q)=0 v(xcore.xrow14.xrow.xbit10.q)=0 v(xcore.xrow14.xrow.xbit11.q)=0
++ v(xcore.xrow14.xrow.xbit12.q)=0 v(xcore.xrow14.xrow.xbit13.q)=0 v(xcore.xrow14.xrow.xbit14.q)=0 v(xcore.xrow14.xrow.xbit15.q)=0
+.ic v(xcore.xrow15.xrow.xbit0.q)=0 v(xcore.xrow15.xrow.xbit1.q)=0 v(xcore.xrow15.xrow.xbit2.q)=0 v(xcore.xrow15.xrow.xbit3.q)=0
++ v(xcore.xrow15.xrow.xbit4.q)=0 v(xcore.xrow15.xrow.xbit5.q)=0 v(xcore.xrow15.xrow.xbit6.q)=0 v(xcore.xrow15.xrow.xbit7.q)=0
++ v(xcore.xrow15.xrow.xbit8.q)=0 v(xcore.xrow15.xrow.xbit9.q)=0 v(xcore.xrow15.xrow.xbit10.q)=0 v(xcore.xrow15.xrow.xbit11.q)=0
++ v(xcore.xrow15.xrow.xbit12.q)=0 v(xcore.xrow15.xrow.xbit13.q)=0 v(xcore.xrow15.xrow.xbit14.q)=0 v(xcore.xrow15.xrow.xbit15.q)=0
 
 * route and flip-flop pin on every core output
 cq0 q0 0 5f
