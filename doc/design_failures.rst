@@ -155,3 +155,8 @@ Planted charger fault no longer reached the simulated row
 ---------------------------------------------------------
 
 The planted fault that held the ML charger on patched spice/ml_sense.spice. Once the word row was drawn, every search bench simulates the row extracted from its layout, so a patch to the schematic alone changes nothing that search_row simulates and only breaks the row's LVS. It was replaced by a slip in a block that stays schematic: tests/faults/thresholds_swapped.patch swaps VHIT and VMISS in the port order of charge_reference, and search_row at tt on a patched copy made 3 wrong decisions of 4. charge_current itself is open on the drawn row, so no fault can point at it until it is met.
+
+CI over its time with sixteen extracted rows
+--------------------------------------------
+
+With the drawn row extracted in all sixteen rows of macro_test, a clean-clone ``make test`` took 138 minutes on eight cores, and CI stopped it at its 120 minutes. Each macro_test run took 2,859 to 4,216 s, and the seven runs needed two waves of five, the number of 4.5 GB slots the Makefile allowed. Three causes were measured on the first 24 cycles at tt (ngspice's ``rusage all``, three runs at once, signoff's start-up file): the extracted row's 1,567 capacitors and split fingers cost 336 CPU-s of transient against 198 with sixteen schematic rows, mostly in device loads and the matrix factor; 512 ``.ic`` nodes cost about 500 CPU-s in the operating point, because ngspice clears the matrix row of each such node by walking its node list in every iteration; and five slots left the 200 and 250 MHz runs for a second wave. macro_test now has the drawn row as row 0 and schematic rows 1 to 15, as the search benches have one drawn row among schematic loads (222 CPU-s for the same 24 cycles); only q is set by ``.ic`` (the operating point about 105 CPU-s); and the Makefile sizes a slot at 3.9 GB, from the largest resident sizes measured (3.69 GB for macro_test, 4.03 GB for the core with sixteen drawn rows), which gives six slots on a 24 GB machine. search_energy keeps all sixteen rows drawn, because its figure is the whole array's energy.

@@ -59,7 +59,7 @@ Findings of the first review
      - Benches, faults and extraction came to about 250 CPU-minutes, over the CI aim.
      - minor
      - macro_test is budgeted at 20 CPU-minutes with a 60-minute guard, and planted faults point at search_row, never at macro_test or search_mc.
-     - README.md records every bench's CPU time from the CI run. The guard is 90 minutes since the row is simulated extracted, which took one macro_test run at tt to 55 minutes.
+     - README.md records every bench's CPU time from the CI run. The guard is 90 minutes since the row is simulated extracted: with all sixteen rows drawn one macro_test run at tt took 55 minutes, and with the drawn row as row 0 among schematic rows the runs take 35 to 50 minutes (clean-clone ``make test`` of commit 5523379).
    * - R10
      - A sequencer that stops early and one still running both show PASS low, and a short pattern could raise PASS early.
      - minor

@@ -178,10 +178,23 @@ Worst-corner search delay
 
 The all-match decision at ss_cold takes 2.69 ns in search_row against the plan's 2.3 ns, and up to 3.42 ns under mismatch in search_mc, 0.18 ns inside the 3.6 ns deadline.
 
+Extracted over schematic search delay
+-------------------------------------
+
+The word row's plan aims at an extracted search delay within 1.3 times the schematic one at every corner. search_row's delay_ns (the slowest of its four cases, the all-match search at every corner) on the drawn row, extracted, against the last schematic run: 1.53 against 1.10 ns at tt (1.39), 3.25 against 2.69 at ss_cold (1.21), 0.99 against 0.67 at ff_hot (1.48), 2.45 against 2.07 at fs_cold (1.18) and 1.93 against 1.37 at sf_hot (1.41) (``signoff sim signoff/keamatch.toml search_row --corner CORNER``, repeated by the clean-clone ``make test`` runs). The aim is missed at tt, ff_hot and sf_hot. The one attempt so far is the reordered sense amplifier with the wider enable gate (doc/design_failures.rst, Sense amplifier slow with its wiring), which brought the comparator outputs' wire from 5 to 8 fF down to about 2 fF. What remains is the time from ML crossing VHIT to MATCH: the hit comparator, the decision node and the MATCH inverter each drive 2 to 6 fF of wire that the schematic sizes did not count, and ML itself carries 27 fF against the 19.7 fF estimate.
+
 CPU time
 --------
 
-The plan budgets a whole CI run at 200 CPU-minutes. With the row extracted, the clean-clone ``make test`` run of commit ad75c9e took about 575 CPU-minutes (138 minutes on eight cores, exit 0): macro_test 2,859 to 4,216 s a run, search_mc 38 to 55 s a sample, search_energy 1,520 s (README, Run times). No CPU attempt was made on the drawn row. The figures below are from the schematic run of commit 0730fab, which took about 375 CPU-minutes (93 minutes on eight cores), with each bench over its share:
+The plan budgets a whole CI run at 200 CPU-minutes. The clean-clone ``make test`` run of commit 5523379 took about 433 CPU-minutes (96 minutes on eight cores, exit 0): macro_test 2,072 to 2,984 s a run (12.1 to 14.3 CPU-s per simulated cycle at 125 MHz, transient only), search_mc 31 to 48 s a sample, search_energy 1,635 s (README, Run times). The budget is not met.
+
+Attempts on the drawn row (doc/design_failures.rst, CI over its time with sixteen extracted rows; doc/simulation.rst for the 24-cycle figures):
+
+1. All sixteen rows of macro_test drawn and extracted, ``.ic`` on both storage nodes of every cell, five slots of 4.5 GB (clean-clone run of commit ad75c9e): about 575 CPU-minutes and 138 minutes on eight cores, over CI's 120. macro_test 13.8 to 18.5 CPU-s per simulated cycle.
+2. The drawn row as row 0 of macro_test with schematic rows 1 to 15, as the search benches hold one drawn row among schematic loads: 9.3 against 14.0 CPU-s per cycle over the first 24 cycles at tt, but the operating point grew from about 200 to about 500 CPU-s.
+3. ``.ic`` on q alone (ngspice clears the matrix row of each ``.ic`` node by walking its node list in every iteration of the operating point): the operating point about 105 CPU-s. With six slots of 3.9 GB, from the resident sizes measured, this is the run of commit 5523379 above. Merging the extracted row's parallel fingers (4% of the transient) and leaving out its capacitors under 0.01 fF (7%, which would leave out extracted capacitance) were measured and not used.
+
+The figures below are from the schematic run of commit 0730fab, which took about 375 CPU-minutes (93 minutes on eight cores), with each bench over its share:
 
 .. list-table::
    :header-rows: 1

@@ -19,7 +19,7 @@ Every bench runs ngspice 45 with KLU and Gear integration, one thread a run. A s
      - reltol 1e-4, no device bypass, 100 ps largest step
      - See below.
    * - macro_test
-     - reltol 5e-3, device bypass, 400 ps largest step, every storage node starting at 0
+     - reltol 5e-3, device bypass, 400 ps largest step, every storage node starting at 0 (``.ic`` on q only), the drawn row as row 0 among schematic rows
      - See below.
 
 search_energy tolerance
@@ -75,7 +75,7 @@ macro_test tolerance
 
 On the first-cut core it did not agree: every operation gave the same outputs and the same errors, but the first search after idle (which failed on that core) settled at 1.445 ns against 2.648 ns, other searches moved by up to 0.4 ns, and the capture margin was 1.968 against 1.579 ns. Reltol 1e-3 with bypass came closer (1.987 ns and 1.624 ns) at 18.3 CPU-s a cycle.
 
-On the rebuilt core (``make tolerance BENCH=macro_test``, tt) the figures agree: no error in either run, 36 operations in both, and a capture margin of 2.8583 ns against 2.8564 ns. Every operation gave the same outputs. The settling times do not agree within 20 ps: the first search after idle settles at 1.3430 ns against 1.3955 ns, and the largest change in a read is 0.7121 ns against 0.6672 ns. The reference took 46.3 CPU-s a cycle against 10.0, so a whole run at reltol 1e-4 would not fit the bench's 60 minutes. The setting is kept, and the comparison is listed as unmet in signoff/pending.
+On the rebuilt core (``make tolerance BENCH=macro_test``, tt) the figures agree: no error in either run, 36 operations in both, and a capture margin of 2.8583 ns against 2.8564 ns. Every operation gave the same outputs. The settling times do not agree within 20 ps: the first search after idle settles at 1.3430 ns against 1.3955 ns, and the largest change in a read is 0.7121 ns against 0.6672 ns. The reference took 46.3 CPU-s a cycle against 10.0, so a whole run at reltol 1e-4 would not fit the bench's 60 minutes. The setting is kept, and the comparison is listed as unmet in signoff/pending. This comparison ran on the schematic core; it has not been run again since row 0 became the drawn row.
 
 CPU per simulated cycle of macro_test at tt and 125 MHz, transient only:
 
@@ -100,3 +100,14 @@ CPU per simulated cycle of macro_test at tt and 125 MHz, transient only:
    * - Rebuilt core, reltol 5e-3, bypass (40 cycles, ``make tolerance``)
      - 10.0
      - 5.47
+   * - Rebuilt core, sixteen drawn rows extracted (24 cycles, three runs at once)
+     - 14.0
+     - 5.13
+   * - Rebuilt core, sixteen schematic rows (24 cycles, three runs at once)
+     - 8.3
+     - 5.11
+   * - Rebuilt core, drawn row 0 extracted and rows 1 to 15 schematic (24 cycles, three runs at once)
+     - 9.3
+     - 5.11
+
+The last three rows are copies of the tt deck of the clean-clone run of commit ad75c9e, cut to 24 cycles, run by hand with signoff's start-up file and ``rusage all``. Over those 24 cycles the extracted row cost 216.6 CPU-s of device loads and 68.5 of matrix factor against 133.3 and 33.3 with schematic rows, and 145.1 and 43.3 with one drawn row. The same copies' operating points took about 200 CPU-s (sixteen drawn rows) and 460 to 510 CPU-s (schematic rows) with ``.ic`` on q and qb of all 256 cells, and about 105 CPU-s with ``.ic`` on q alone (one drawn row). Without signoff's start-up file (no ``ngbehavior=hsa``) the netlist took about 15 minutes to read and the transient ran faster, so those runs were used only to compare variants among themselves: merging the extracted row's parallel fingers into one device each (259 to 219 devices) cut the transient by 4%, and leaving out the 312 capacitors under 0.01 fF by 7%; neither is used, because the first only shortens a run that the drawn row already makes short, and the second would leave out extracted capacitance.

@@ -22,7 +22,7 @@ The technique follows "A Self-Disabled Sensing Technique for Content-Addressable
 | cam_cell | spice/cam_cell.spice | 6T storage, minimum-width lvt pass devices forming G = Q xor key, lvt match device MS from ML to SML, read port |
 | ml_sense | spice/ml_sense.spice | Self-disabled sense amplifier: charger mirrored from BIAS, miss comparator (SML against VMISS), hit comparator (ML against VHIT), two rails with lockout; the decision switches off the charger and both comparators and pulls ML and SML low |
 | charge_reference | spice/charge_reference.spice | Always-on replica compare path that sets BIAS, with a pull-down on its compare node, and the shared VHIT and VMISS divider of kit poly resistors; decoupled, nothing sampled or held |
-| cam_row, word_row | spice/cam_row.spice, spice/word_row.spice, layout/cam_row.py | Sixteen cells and the sense amplifier, drawn by layout/cam_row.py and simulated extracted in every bench of signoff/keamatch.toml; word_row is the row as the core places it |
+| cam_row, word_row | spice/cam_row.spice, spice/word_row.spice, layout/cam_row.py | Sixteen cells and the sense amplifier, drawn by layout/cam_row.py and simulated extracted in every bench of signoff/keamatch.toml; word_row is the row as the core places it. spice/cam_row_schematic.spice (written by spice/make_core.py) is the same schematic under another name, and spice/word_row_schematic.spice places it, for the fifteen rows of macro_test beside the drawn one |
 | sl_driver | spice/sl_driver.spice | Break-before-make search-line driver |
 | write_driver | spice/write_driver.spice | Bit-line driver, both lines high when idle |
 | row_decoder | spice/row_decoder.spice | Static 4-to-16 decoder, WL and RWL gated by the evaluate phase |
@@ -72,7 +72,7 @@ doc/figures/row_layout.py draws both pictures from build/gds/cam_row.gds (`$PYTH
 
 ## Results
 
-The word row is drawn (layout/cam_row.py, below), and every search bench of signoff/keamatch.toml simulates it extracted by Magic, capacitance only. The extracted search_row figures come from `signoff sim signoff/keamatch.toml search_row --corner CORNER` and search_mc from `signoff sim signoff/keamatch.toml search_mc --corner CORNER` on the committed layout; the clean-clone `make test` run named under Run times repeats them. Figures marked schematic are from the last clean-clone run before the row was drawn, with estimated wire loads in place of the layout.
+The word row is drawn (layout/cam_row.py, below), and every search bench of signoff/keamatch.toml simulates it extracted by Magic, capacitance only: search_row and search_mc one drawn row among schematic loads, macro_test the drawn row as row 0 with rows 1 to 15 schematic, and search_energy all sixteen rows drawn. The extracted search_row figures come from `signoff sim signoff/keamatch.toml search_row --corner CORNER` and search_mc from `signoff sim signoff/keamatch.toml search_mc --corner CORNER` on the committed layout; the clean-clone `make test` run named under Run times repeats them. Figures marked schematic are from the last clean-clone run before the row was drawn, with estimated wire loads in place of the layout.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_cold | sf_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -83,10 +83,12 @@ The word row is drawn (layout/cam_row.py, below), and every search bench of sign
 | Wrong decisions (search_row), extracted | 0 | 0 | 0 | 0 | 0 | 0 | met extracted |
 | Wrong decisions in 30 mismatch samples (search_mc), extracted | 0 | 0 | 8 (late, in 6 samples) | 0 | 0 | 0 | missed at ss_cold, listed in signoff/pending |
 | Slowest decision in 30 mismatch samples (search_mc), ns, extracted | none | 1.64 | 3.86 | 1.03 | 2.84 | 2.08 | measured |
-| Macro test errors at 125 MHz (macro_test), extracted | 0 | 0 | 0 | 0 | 0 | 0 | met extracted |
-| Macro test errors at 200 MHz and 250 MHz (macro_test, tt), extracted; capture margin 0.80 and 0.30 ns (1.26 and 0.83 schematic) | 0 | 0 / 0 | | | | | 200 MHz met extracted; 250 MHz (stretch) printed |
-| Smallest capture margin at 125 MHz (macro_test), ns, extracted (schematic in brackets) | none | 2.34 (2.83) | 0.56 (1.13) | 2.93 (3.23) | 1.24 (1.61) | 2.02 (2.53) | measured |
+| Macro test errors at 125 MHz (macro_test), drawn row 0 extracted | 0 | 0 | 0 | 0 | 0 | 0 | met extracted |
+| Macro test errors at 200 MHz and 250 MHz (macro_test, tt), drawn row 0 extracted; capture margin 0.68 and 0.28 ns (1.26 and 0.83 schematic) | 0 | 0 / 0 | | | | | 200 MHz met extracted; 250 MHz (stretch) printed |
+| Smallest capture margin at 125 MHz (macro_test), ns, drawn row 0 extracted (schematic in brackets) | none | 2.21 (2.83) | 0.45 (1.13) | 2.91 (3.23) | 1.16 (1.61) | 1.98 (2.53) | measured |
 | Search energy (search_energy), fJ per bit per search, extracted | 16 | 35.22 (22.30 schematic) | | | | | missed, listed in signoff/pending |
+
+The macro_test figures come from the clean-clone `make test` run of commit 5523379 (named under Run times), with the drawn row as row 0 among fifteen schematic rows. In every macro_test run the smallest capture margin is set by row 0's MATCH in an all-match search, which finishes last (4.07 ns after CLK falls at ss_cold, 2.06 ns at tt, read from the runs' raw files with keamatch.macro_check's crossing search). The run of commit ad75c9e, with all sixteen rows drawn, gave 0 errors with margins of 2.34 (tt), 0.56 (ss_cold), 2.93 (ff_hot), 1.24 (fs_cold) and 2.02 (sf_hot) ns at 125 MHz, and 0.80 and 0.30 ns at 200 and 250 MHz: beside schematic rows the drawn row's all-match searches end about 0.1 to 0.25 ns later. The cause was not traced; the shared references, which fifteen faster rows now kick earlier in each search, are one candidate.
 
 search_row also prints, for each case, G and the replica's compare node at SEARCH rise, the SML peak and its height above VMISS, ML minus SML at the decision, the race margin (VHIT minus ML when MATCHB rises) with a = dML/dSML at the miss crossing, and the all-match SML rise until MATCH rises. Extracted (the same runs as above) and, in brackets, schematic:
 
@@ -113,20 +115,20 @@ The planted circuit fault tests/faults/thresholds_swapped.patch swaps VHIT and V
 
 ### Run times
 
-Each bench run is one single-threaded ngspice process. The times below are the seconds from start to end of each run (one core each, so about its CPU time) in one `make test` on a clean clone (commit ad75c9e, `CI=true bash .ci/run` with an empty HOME, exit 0 in 8,259 s), five runs at a time on eight cores, with the row extracted.
+Each bench run is one single-threaded ngspice process. The times below are the seconds from start to end of each run (one core each, so about its CPU time) in one `make test` on a clean clone (commit 5523379, `CI=true bash .ci/run` with an empty HOME, exit 0 in 5,740 s), six runs at a time on eight cores (the Makefile's slots of 3.9 GB on 24 GB), with the drawn row extracted.
 
 | Bench | Runs | Seconds a run | Seconds in all |
 |---|---|---|---|
-| search_row | 5 corners | 121 to 136 | 636 |
-| search_mc | 150 samples | 38 to 55, median 45 | 6,708 |
-| macro_test at 125 MHz | 5 corners | 3,462 (ff_hot), 3,618 (tt), 3,693 (sf_hot), 4,004 (ss_cold), 4,216 (fs_cold) | 18,993 |
-| macro_test at 200 MHz | tt | 3,066 | 3,066 |
-| macro_test at 250 MHz (stretch) | tt | 2,859 | 2,859 |
-| search_energy (reltol 1e-4, no bypass; transient 1,231 CPU-s) | tt | 1,520 | 1,520 |
-| planted circuit fault (search_row on a patched copy) | 5 corners | about 130 | 135 wall for the five |
+| search_row | 5 corners | 115 to 132 | 617 |
+| search_mc | 150 samples | 31 to 48, median 39 | 5,858 |
+| macro_test at 125 MHz | 5 corners | 2,338 (ff_hot), 2,402 (tt), 2,408 (sf_hot), 2,717 (ss_cold), 2,984 (fs_cold) | 12,849 |
+| macro_test at 200 MHz | tt | 2,257 | 2,257 |
+| macro_test at 250 MHz (stretch) | tt | 2,072 | 2,072 |
+| search_energy (reltol 1e-4, no bypass; transient 1,299 CPU-s; all sixteen rows drawn) | tt | 1,635 | 1,635 |
+| planted circuit fault (search_row on a patched copy) | 5 corners | about 125 | 158 wall for the five |
 | signoff/cam_row.toml (DRC, LVS, extraction, block_cam_row at three corners, the layout fault) | 1 | | about 40 wall |
 
-Together that is about 34,500 CPU-s, or 575 CPU-minutes, against the plan's budget of 200, so the CPU budget is not met (doc/open_rows.rst). The transient of macro_test takes 17.2 (ss_cold) to 18.5 (sf_hot) CPU-s per simulated cycle (186 cycles) at 125 MHz, 15.0 at 200 MHz and 13.8 at 250 MHz, against the budget of 6; five whole-core runs at once share the memory bandwidth, and one run at tt alone took 55 minutes. On this eight-core machine the whole run took 138 minutes, more than CI's 120. The slowest macro run, fs_cold, took 70 of its 90 minutes. `make margins` is outside CI and not counted. The last run on the schematic (commit 0730fab) took about 375 CPU-minutes and 93 minutes.
+Together that is about 26,000 CPU-s, or 433 CPU-minutes, against the plan's budget of 200, so the CPU budget is not met (doc/open_rows.rst). The transient of macro_test takes 12.1 (ff_hot) to 14.3 (fs_cold) CPU-s per simulated cycle (186 cycles) at 125 MHz, 11.5 at 200 MHz and 10.3 at 250 MHz, against the budget of 6. On this eight-core machine the whole run took 96 minutes: search_mc ended 19 minutes in, the six macro runs of the first wave (125 MHz at five corners and 200 MHz) took 38 to 50 minutes, and the 250 MHz run and search_energy followed. The run of commit ad75c9e, with all sixteen rows of macro_test drawn, five slots of 4.5 GB and ``.ic`` on both storage nodes of every cell, took about 575 CPU-minutes and 138 minutes, more than CI's 120 (doc/design_failures.rst). `make margins` is outside CI and not counted. The last run on the schematic (commit 0730fab) took about 375 CPU-minutes and 93 minutes.
 
 ## Set-up
 
@@ -150,7 +152,7 @@ Other targets: `make layout` draws the word row into build/gds/cam_row.gds (ever
 | search_margin (outside CI) | The same row, drivers and loads from benches/search_setup.spice, searched with a one-bit mismatch after idle, all-match and two more one-bit mismatches, in bits set from the sample's seed (seed mod 16, seed + 5 and seed + 11 mod 16), drawn with mismatch by signoff | the search_row figures for each case, headroom_v (G minus the match device's threshold at the decision), mismatch_bit_a/b/c |
 | block_ml_sense (outside CI) | One ml_sense on charge_reference with ML ramped through VHIT in one search and SML through VMISS in the next, 22 mV/ns | offset_hit_mv, offset_miss_mv (trip point minus threshold), wrong_rails |
 | search_energy | keamatch_core_groups with 16 random stored words and 16 random keys (3 of them stored words) from seed 1, one supply source per energy group | energy_fj_per_bit, one figure per group, idle_fj_per_cycle, clk_to_search_ns |
-| macro_test | keamatch_core and keamatch_bist in d_cosim, the sequencer's clock through a 0.3 ns chain of kit clock buffers, every storage node starting at 0 | errors, operations, capture_margin_ns |
+| macro_test | keamatch_core and keamatch_bist in d_cosim, the sequencer's clock through a 0.3 ns chain of kit clock buffers, every storage node starting at 0; row 0 is the drawn row, extracted, and rows 1 to 15 are schematic | errors, operations, capture_margin_ns |
 | block_cam_row (signoff/cam_row.toml) | The drawn row alone, extracted, with ideal search-line sources, the schematic charge_reference and the search_row cases | delay_ns, wrong_decisions, charge_current_ua |
 | block_charge_reference | charge_reference with sixteen sense amplifiers switching on its outputs | levels, static_current_ua, kick of each node |
 | disturb | One cell storing 1 and one storing 0 on a real sl_driver, the key toggled 100 times | storage_margin_v, storage_bump_v |
