@@ -7,7 +7,7 @@ BUILD := build
 
 # parallel signoff runs are limited by memory as well as cores: ngspice's largest resident size was
 # 3.69 GB for macro_test (one drawn row) and 4.03 GB for the whole core with sixteen drawn rows
-# (search_energy), so at most one of those beside five of these fits in 3.9 GB a slot
+# (search_energy); a slot of 3.9 GB lets five macro_test runs and one such whole-core run share 24 GB
 JOBS ?= $(shell cores=$$(nproc); slots=$$(awk '/MemTotal/ {print int($$2 / 3900000)}' /proc/meminfo); \
 	[ $$slots -lt 1 ] && slots=1; [ $$slots -lt $$cores ] && echo $$slots || echo $$cores)
 

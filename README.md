@@ -22,7 +22,7 @@ The technique follows "A Self-Disabled Sensing Technique for Content-Addressable
 | cam_cell | spice/cam_cell.spice | 6T storage, minimum-width lvt pass devices forming G = Q xor key, lvt match device MS from ML to SML, read port |
 | ml_sense | spice/ml_sense.spice | Self-disabled sense amplifier: charger mirrored from BIAS, miss comparator (SML against VMISS), hit comparator (ML against VHIT), two rails with lockout; the decision switches off the charger and both comparators and pulls ML and SML low |
 | charge_reference | spice/charge_reference.spice | Always-on replica compare path that sets BIAS, with a pull-down on its compare node, and the shared VHIT and VMISS divider of kit poly resistors; decoupled, nothing sampled or held |
-| cam_row, word_row | spice/cam_row.spice, spice/word_row.spice, layout/cam_row.py | Sixteen cells and the sense amplifier, drawn by layout/cam_row.py and simulated extracted in every bench of signoff/keamatch.toml; word_row is the row as the core places it. spice/cam_row_schematic.spice (written by spice/make_core.py) is the same schematic under another name, and spice/word_row_schematic.spice places it, for the fifteen rows of macro_test beside the drawn one |
+| cam_row, word_row | spice/cam_row.spice, spice/word_row.spice, layout/cam_row.py | Sixteen cells and the sense amplifier, drawn by layout/cam_row.py and simulated extracted in every bench of signoff/keamatch.toml; word_row is the row as the core places it. spice/cam_row_schematic.spice and spice/word_row_schematic.spice, written by spice/make_core.py from those two files, are the same schematics under other names, for the fifteen rows of macro_test beside the drawn one |
 | sl_driver | spice/sl_driver.spice | Break-before-make search-line driver |
 | write_driver | spice/write_driver.spice | Bit-line driver, both lines high when idle |
 | row_decoder | spice/row_decoder.spice | Static 4-to-16 decoder, WL and RWL gated by the evaluate phase |
