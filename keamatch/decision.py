@@ -1,7 +1,8 @@
 """Match-line decisions of a search bench, read from its wrdata table.
 
-A decision is right when the right rail crosses VDD/2 within the deadline after SEARCH crosses VDD/2,
-and the other rail stays below 0.3 VDD until SEARCH falls. The cases are the last SEARCH pulses of the
+A decision is right when the right rail crosses VDD/2 within the deadline after SEARCH crosses VDD/2
+and stays above VDD/2 until SEARCH falls, and the other rail stays below 0.3 VDD until then. A rail that
+rises and falls back before SEARCH falls is a decision undone, so it counts as wrong. The cases are the last SEARCH pulses of the
 run, in the order given; earlier pulses only warm the row up.
 
 The charge current is the magnitude of the sense amplifier's supply current 1 ns after the decision.
@@ -96,6 +97,12 @@ def peak(time, wave, start, stop):
     return max(float(numpy.max(wave[inside], initial=-math.inf)), at(time, wave, start), at(time, wave, stop))
 
 
+def trough(time, wave, start, stop):
+    """Lowest value after start, up to and including stop."""
+    inside = (time > start) & (time <= stop)
+    return min(float(numpy.min(wave[inside], initial=math.inf)), at(time, wave, stop))
+
+
 def slope_ratio(time, upper, lower, moment):
     """dUPPER/dLOWER at a moment, from central differences over SLOPE_WINDOW_S."""
     before, after = moment - SLOPE_WINDOW_S, moment + SLOPE_WINDOW_S
@@ -173,6 +180,8 @@ def judge(table, cases, deadline_s, compare_nodes=False, nodes=None, thresholds=
             case.why = f"{other} reached {other_peak:.3f} V"
         elif ups[0] - rise > deadline_s:
             case.why = f"{right} crossed VDD/2 {1e9 * (ups[0] - rise):.3f} ns after SEARCH, past the deadline"
+        elif (low := trough(time, table[right], ups[0], fall)) < vdd / 2:
+            case.why = f"{right} fell back to {low:.3f} V before SEARCH fell"
         else:
             case.right, case.delay_s = True, ups[0] - rise
             sample = ups[0] + CHARGE_SAMPLE_S

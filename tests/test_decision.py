@@ -165,6 +165,26 @@ def test_right_then_wrong_is_wrong():
     assert [case.right for case in results] == [True, False, True]
 
 
+def test_rail_that_falls_back_is_wrong():
+    table = waveforms((1.0e-9, None, 0), (None, 1.5e-9, 0), (None, 2.0e-9, 0))
+    rise = 3 * (RESET + EVALUATE) + RESET
+    table["matchb"] -= numpy.where(table["time"] >= rise + 3.0e-9, ramp(table["time"], rise + 3.0e-9, VDD), 0)
+    table["matchb"] = numpy.clip(table["matchb"], 0, None)
+    results = decision.judge(table, CASES, 3.6e-9)
+    assert [case.right for case in results] == [True, True, False]
+    assert "fell back" in results[2].why
+
+
+def test_rail_that_dips_to_just_above_half_is_right():
+    table = waveforms((1.0e-9, None, 0), (None, 1.5e-9, 0), (None, 2.0e-9, 0))
+    rise = 3 * (RESET + EVALUATE) + RESET
+    dip = (table["time"] >= rise + 3.0e-9) & (table["time"] < rise + 3.2e-9)
+    table["matchb"][dip] = 0.52 * VDD
+    assert [case.right for case in decision.judge(table, CASES, 3.6e-9)] == [True, True, True]
+    table["matchb"][dip] = 0.48 * VDD
+    assert [case.right for case in decision.judge(table, CASES, 3.6e-9)] == [True, True, False]
+
+
 def test_neither_rail_is_wrong():
     results = decision.judge(waveforms((1e-9, None, 0), (None, None, 0), (None, 1e-9, 0)), CASES, 3.6e-9)
     assert [case.right for case in results] == [True, False, True]
