@@ -5,11 +5,9 @@ KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 
 BUILD := build
 
-# parallel signoff runs are limited by memory as well as cores: ngspice's largest resident size was
-# 3.69 GB for macro_test (one drawn row) and 4.03 GB for the whole core with sixteen drawn rows
-# (search_energy); a slot of 3.9 GB lets five macro_test runs and one such whole-core run share 24 GB
-JOBS ?= $(shell cores=$$(nproc); slots=$$(awk '/MemTotal/ {print int($$2 / 3900000)}' /proc/meminfo); \
-	[ $$slots -lt 1 ] && slots=1; [ $$slots -lt $$cores ] && echo $$slots || echo $$cores)
+# three signoff runs at once: whole-core runs contend for memory bandwidth, so a clean-clone .ci/run took
+# 79 minutes and 216 CPU-minutes with three, against 96 minutes and 433 CPU-minutes with six (doc/simulation.rst)
+JOBS ?= 3
 
 .PHONY: all rtl core stimulus layout logic-test unit-test test macro-tt tolerance disturb crossings key-lead margins clean
 

@@ -160,3 +160,28 @@ CI over its time with sixteen extracted rows
 --------------------------------------------
 
 With the drawn row extracted in all sixteen rows of macro_test, a clean-clone ``make test`` took 138 minutes on eight cores, and CI stopped it at its 120 minutes. Each macro_test run took 2,859 to 4,216 s, and the seven runs needed two waves of five, the number of 4.5 GB slots the Makefile allowed. Three causes were measured on the first 24 cycles at tt (ngspice's ``rusage all``, three runs at once, signoff's start-up file): the extracted row's 1,567 capacitors and split fingers cost 336 CPU-s of transient against 198 with sixteen schematic rows, mostly in device loads and the matrix factor; 512 ``.ic`` nodes cost about 500 CPU-s in the operating point, because ngspice clears the matrix row of each such node by walking its node list in every iteration; and five slots left the 200 and 250 MHz runs for a second wave. macro_test now has the drawn row as row 0 and schematic rows 1 to 15, as the search benches have one drawn row among schematic loads (222 CPU-s for the same 24 cycles); only q is set by ``.ic`` (the operating point about 105 CPU-s); and the Makefile sizes a slot at 3.9 GB, from the largest resident sizes measured (3.69 GB for macro_test, 4.03 GB for the core with sixteen drawn rows), which gives six slots on a 24 GB machine. search_energy keeps all sixteen rows drawn, because its figure is the whole array's energy.
+
+Trigger comparators too slow on a flat bias
+-------------------------------------------
+
+In the second revision's schematic prototype, comparators of ML against VT and SML against VS on tails of about 3 uA took 0.4 to 0.85 ns from the crossing until their outputs reached 0.5 V, and the armed stage another 0.4 ns, so a search at tt took 2.5 ns. The tails now mirror a 12 times larger device, the charger's supply-side switch is 2.5 um instead of 1.26 um (it had limited the charge current), and the armed stage's inverter and hold devices are wider. The search at tt then took 1.5 to 1.7 ns.
+
+A tail switch on the supply side kicked the flat bias
+-----------------------------------------------------
+
+With the trigger comparators' switches moved to the supply side of their tail devices, the tail sources swung by about 1 V at every SEARCH rise and kicked the shared flat bias through their gate-source capacitance, so the comparators barely conducted at any corner. The switches went back to the drain side.
+
+Long tail devices kept drawing current after the decision
+--------------------------------------------------------
+
+With 12 x 1 um tail devices behind drain-side switches, the sense amplifier still drew 2.4 to 2.9 uA 1 ns after the decision at tt. The tails' drains recharge slowly through their own triode channels, which hold about 50 fF of gate. Tails of 5 x 0.15 um, mirrored from a 0.42 x 0.15 um diode, brought it to 1.1 to 1.9 uA over the corners.
+
+Latch inputs in the charging path never steered
+-----------------------------------------------
+
+A latch fired from its foot, with its p-channel inputs fed through the cross-coupled p-channel devices, decided an all-match search as a miss. Both outputs start at VDD, so the cross-coupled devices are off and the inputs carry no current until the outputs have fallen, by which time the n-channel pair had already decided on the unequal loads of the outputs. The prototype uses a latch clocked at its p-channel source instead, with the row's copy of VMISS to balance the kick on SML.
+
+Short lvt devices have a high threshold
+---------------------------------------
+
+A trigger of n-channel lvt devices of 0.15 um length at the gate of ML drew 26 nA at 0.45 V and 0.69 uA at 0.6 V at tt, because the kit's lvt devices lose their low threshold at the shortest length. A current comparator of such devices against a load set at VT was far too slow, so the prototype compared through p-channel pairs and then through the charge timer.

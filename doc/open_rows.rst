@@ -163,6 +163,33 @@ The crossing run (doc/outside_ci.rst) gives 0.013 to 0.055 V at fs_hot (fs at 1.
 
 The 300-sample run (``make margins``, doc/outside_ci.rst) now measures the cell, charger and reference spread jointly. With the hit comparator's trip spread added, the race margin is 3.3, 3.0, 3.9, 2.8 and 2.1 sigma at tt, ss_cold, ff_hot, fs_cold and sf_hot, against 6. Those runs used a 40 ps largest step, which reads the race margin about 12 mV high at tt and 34 mV high at ff_hot; taking that off gives about 2.0 to 3.0 sigma (an estimate, not a run). The margin's spread, 24 to 40 mV one sigma, is two to four times a comparator's offset, and it moves together across the three mismatch cases of a sample, so it lies in what the row shares. The BIAS diode of charge_reference (1.5 x 0.35 um, 15 mV one sigma from the kit's mismatch model) alone accounts for about 31 mV of it at sf_hot (doc/outside_ci.rst). A 6-sigma race needs either a larger mean at the same speed (a higher VHIT already made the all-match decision at ss_cold late, attempt 2) or a smaller shared spread, for example a BIAS diode and chargers of matched larger unit devices (sixteen times the diode's area brings its part to about 8 mV), within the static-current and kick budgets, or a hit comparator that compares ML with SML plus an offset, as the plan allows, so that a common shift of the charge current moves both inputs. Neither was tried in this step.
 
+Second revision of the sense amplifier
+--------------------------------------
+
+The plan's second revision decides by a level: a latch compares SML with VMISS when a trigger fires, nothing that sets the decision's speed is biased from the replica, and the decision switches the charger off on its supply side. It has not been drawn yet, so the drawn row still carries the first revision and every figure of the tables above is the first revision's. Two schematic prototypes were built and run in search_row at all five corners, each with the extracted ML and SML wiring (27 and 23 fF) added to the row under test. Neither landed, because the row must be redrawn before its layout matches the new schematic.
+
+Both prototypes share the latch and the armed stage. The latch is a clocked p-channel latch (lvt inputs of 1 x 0.5 um) that compares SML with a copy of VMISS made in each row through a 14 um res_high_po and a 30 fF p-channel capacitor, so that its firing kicks both inputs alike. It is clocked by an armed stage that only SEARCH low clears, so pulling ML low after the decision cannot undo it, and it draws current only while it resolves. The charger mirrors BIAS at ten times the diode behind a p-channel switch on its supply side.
+
+.. list-table:: Second-revision prototypes, search_row on the schematic with the extracted ML and SML wiring
+   :header-rows: 1
+
+   * - Prototype
+     - Delay, all-match / one-bit miss, ns
+     - Charge current 1 ns after the decision, uA
+     - Sense amplifier with its charger, fJ per search at tt
+   * - Trigger comparators (ML against VT, SML against VS) with tails of about 15 uA on a flat bias from a poly resistor
+     - 1.52 / 1.70 (tt), 2.48 / 2.78 (ss_cold), 0.96 / 1.05 (ff_hot), 2.26 / 2.14 (fs_cold), 1.71 / 1.95 (sf_hot)
+     - 1.0 to 1.9
+     - 282 to 305
+   * - Charge timer: one charger finger into a small node that pulls the armed stage down once the charger has delivered a set charge
+     - 1.23 / 1.24 (tt), 2.75 / 2.70 (ss_cold), 0.76 / 0.78 (ff_hot), 1.85 / 1.85 (fs_cold), 1.56 / 1.57 (sf_hot)
+     - 0.81 to 1.48
+     - 214 to 221
+
+The first revision takes about 214 fJ per search at tt on the schematic (10.25 fJ per bit for the sense amplifiers and 3.13 for the charger, search_energy with extracted wiring), so neither prototype yet saves energy. In the timer prototype at tt the charger takes about 90 fJ, of which about 40 fJ recharge the node between the supply-side switch and the 15 x 0.35 um charger, the latch 47 fJ, the armed stage 37 fJ, the enable 28 fJ and the rails 27 fJ (integrated drain currents of each supply-side device). The level margins are wide: in a one-bit mismatch SML is 0.12 to 0.24 V above the VMISS copy when the latch fires, and in an all-match search 0.12 to 0.17 V below it. search_mc on the timer prototype at ss_cold (30 samples, schematic) made every rail right but decided late in one sample (3.76 to 3.90 ns against 3.6), because the timer's trip rests on the threshold of one minimum n-channel device.
+
+The timer needs no trigger reference, so VT, VS and the flat bias drop out of charge_reference. What remains before it can be drawn is the energy: a charger of short devices (about 6 x 0.15 um, with a matching diode) so that the supply-side switch recharges far less gate, minimum latch and armed-stage devices, and a trip device of larger area for the timing spread.
+
 Reference kick
 --------------
 

@@ -111,3 +111,8 @@ CPU per simulated cycle of macro_test at tt and 125 MHz, transient only:
      - 5.11
 
 The last three rows are copies of the tt deck of the clean-clone run of commit ad75c9e, cut to 24 cycles, run by hand with signoff's start-up file and ``rusage all``. Over those 24 cycles the extracted row cost 216.6 CPU-s of device loads and 68.5 of matrix factor against 133.3 and 33.3 with schematic rows, and 145.1 and 43.3 with one drawn row. The same copies' operating points took about 200 CPU-s (sixteen drawn rows) and 460 to 510 CPU-s (schematic rows) with ``.ic`` on q and qb of all 256 cells, and about 105 CPU-s with ``.ic`` on q alone (one drawn row). Without signoff's start-up file (no ``ngbehavior=hsa``) the netlist took about 15 minutes to read and the transient ran faster, so those runs were used only to compare variants among themselves: merging the extracted row's parallel fingers into one device each (259 to 219 devices) cut the transient by 4%, and leaving out the 312 capacitors under 0.01 fF by 7%; neither is used, because the first only shortens a run that the drawn row already makes short, and the second would leave out extracted capacitance.
+
+Parallel runs
+-------------
+
+Whole-core runs contend for memory bandwidth, so more runs at once do not shorten CI. A clean-clone ``.ci/run`` of the drawn-row project with six signoff runs at once took 96 minutes and 433 CPU-minutes (2,072 to 2,984 s a macro_test run), and the same with three at once 79 minutes and 216 CPU-minutes (930 to 1,155 s of transient a macro_test run). The Makefile therefore runs three at once (``JOBS``). Four at once has not been measured.
