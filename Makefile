@@ -11,7 +11,7 @@ BUILD := build
 JOBS ?= $(shell cores=$$(nproc); slots=$$(awk '/MemTotal/ {print int($$2 / 3900000)}' /proc/meminfo); \
 	[ $$slots -lt 1 ] && slots=1; [ $$slots -lt $$cores ] && echo $$slots || echo $$cores)
 
-.PHONY: all rtl core stimulus layout logic-test unit-test test macro-tt tolerance disturb crossings key-lead margins clean
+.PHONY: all rtl core wire-load stimulus layout logic-test unit-test test macro-tt tolerance disturb crossings key-lead margins clean
 
 all: rtl core stimulus layout
 
@@ -51,7 +51,8 @@ $(BUILD)/gds/cam_row.gds: layout/cam_row.py
 core:
 	$(PYTHON) spice/make_core.py
 
-# the energy bench probes the charger's fingers by their names in the extracted row
+# the drawn energy bench probes the charger's fingers by their names in the extracted row, and the
+# wire load of the schematic rows is summed from it
 EXTRACTED_ROW := $(BUILD)/extracted/cam_row.spice
 
 $(EXTRACTED_ROW): $(BUILD)/gds/cam_row.gds spice/cam_row.spice spice/cam_cell.spice spice/ml_sense.spice
@@ -60,9 +61,14 @@ $(EXTRACTED_ROW): $(BUILD)/gds/cam_row.gds spice/cam_row.spice spice/cam_cell.sp
 stimulus: $(EXTRACTED_ROW)
 	$(PYTHON) benches/make_energy_stimulus.py
 
+# every schematic row carries the drawn row's extracted wiring
+wire-load: $(EXTRACTED_ROW)
+	$(PYTHON) spice/make_wire_load.py
+
 # the whole check: unit tests, logic test, then every signoff configuration
 test: rtl layout $(EXTRACTED_ROW) $(PACKAGES)
 	$(PYTHON) spice/make_core.py --check
+	$(PYTHON) spice/make_wire_load.py --check
 	$(PYTHON) benches/make_energy_stimulus.py --check
 	$(MAKE) --no-print-directory unit-test logic-test
 	status=0; for config in signoff/*.toml; do \
