@@ -35,47 +35,49 @@ Xslb13 VSS SLB13 gslb13 VSS sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.55 ad=1.827 as
 Xslb14 VSS SLB14 gslb14 VSS sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.55 ad=1.827 as=1.827 pd=13.18 ps=13.18
 Xslb15 VSS SLB15 gslb15 VSS sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.55 ad=1.827 as=1.827 pd=13.18 ps=13.18
 
-* wire of the 15 other rows, 69 um a line
-Csl0 SL0 VSS 13.8f
-Csl1 SL1 VSS 13.8f
-Csl2 SL2 VSS 13.8f
-Csl3 SL3 VSS 13.8f
-Csl4 SL4 VSS 13.8f
-Csl5 SL5 VSS 13.8f
-Csl6 SL6 VSS 13.8f
-Csl7 SL7 VSS 13.8f
-Csl8 SL8 VSS 13.8f
-Csl9 SL9 VSS 13.8f
-Csl10 SL10 VSS 13.8f
-Csl11 SL11 VSS 13.8f
-Csl12 SL12 VSS 13.8f
-Csl13 SL13 VSS 13.8f
-Csl14 SL14 VSS 13.8f
-Csl15 SL15 VSS 13.8f
-Cslb0 SLB0 VSS 13.8f
-Cslb1 SLB1 VSS 13.8f
-Cslb2 SLB2 VSS 13.8f
-Cslb3 SLB3 VSS 13.8f
-Cslb4 SLB4 VSS 13.8f
-Cslb5 SLB5 VSS 13.8f
-Cslb6 SLB6 VSS 13.8f
-Cslb7 SLB7 VSS 13.8f
-Cslb8 SLB8 VSS 13.8f
-Cslb9 SLB9 VSS 13.8f
-Cslb10 SLB10 VSS 13.8f
-Cslb11 SLB11 VSS 13.8f
-Cslb12 SLB12 VSS 13.8f
-Cslb13 SLB13 VSS 13.8f
-Cslb14 SLB14 VSS 13.8f
-Cslb15 SLB15 VSS 13.8f
+* wire of the 15 other rows, each line's capacitance in the drawn row (spice/wire_load.spice,
+* from spice/make_wire_load.py) times 15
+Csl0 SL0 VSS 24.43f
+Csl1 SL1 VSS 24.41f
+Csl2 SL2 VSS 24.41f
+Csl3 SL3 VSS 24.41f
+Csl4 SL4 VSS 24.41f
+Csl5 SL5 VSS 24.41f
+Csl6 SL6 VSS 24.41f
+Csl7 SL7 VSS 24.41f
+Csl8 SL8 VSS 24.41f
+Csl9 SL9 VSS 24.41f
+Csl10 SL10 VSS 24.41f
+Csl11 SL11 VSS 24.41f
+Csl12 SL12 VSS 24.41f
+Csl13 SL13 VSS 24.41f
+Csl14 SL14 VSS 24.41f
+Csl15 SL15 VSS 24.41f
+Cslb0 SLB0 VSS 28.23f
+Cslb1 SLB1 VSS 28.23f
+Cslb2 SLB2 VSS 28.21f
+Cslb3 SLB3 VSS 28.21f
+Cslb4 SLB4 VSS 28.21f
+Cslb5 SLB5 VSS 28.21f
+Cslb6 SLB6 VSS 28.21f
+Cslb7 SLB7 VSS 28.21f
+Cslb8 SLB8 VSS 28.21f
+Cslb9 SLB9 VSS 28.21f
+Cslb10 SLB10 VSS 28.21f
+Cslb11 SLB11 VSS 28.21f
+Cslb12 SLB12 VSS 28.21f
+Cslb13 SLB13 VSS 28.21f
+Cslb14 SLB14 VSS 28.21f
+Cslb15 SLB15 VSS 28.21f
 
 .ends row_load
 
 .subckt sense_load SEARCH BIAS VHIT VMISS MATCH MATCHB K VDD VSS
 
-* match lines of another row, about its wire and cells
-Xcml ml VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-Xcsml sml VSS sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+* match lines of another row, the drawn row's extracted wiring (spice/wire_load.spice, from spice/make_wire_load.py)
+Cml ml VSS 26.12f
+Csml sml VSS 21.99f
+Cml_sml ml sml 0.8301f
 
 * K high stands for a many-bit mismatch, K low for a match row
 Xms ml K sml VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.55 ad=0.4872 as=0.4872 pd=3.94 ps=3.94

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -38,3 +39,17 @@ def test_net_without_capacitance_fails(tmp_path):
     netlist.write_text(netlist.read_text().replace("Cw2 SEARCH VSS 1e-15\n", ""))
     with pytest.raises(ValueError, match="SEARCH"):
         make_wire_load.text(netlist)
+
+
+def test_row_load_takes_fifteen_rows_of_the_extracted_search_lines():
+    spice = Path(__file__).parent.parent / "spice"
+    wire = dict(re.findall(r"(?m)^C\w+ (\w+) VSS ([\d.e+-]+)f$", (spice / "wire_load.spice").read_text()))
+    load = (spice / "row_load.spice").read_text()
+    for line in ("SL", "SLB"):
+        for bit in range(make_wire_load.BITS):
+            net = f"{line}{bit}"
+            value = float(re.search(rf"(?m)^C{net.lower()} {net} VSS ([\d.e+-]+)f$", load)[1])
+            assert value == pytest.approx(15 * float(wire[net]), rel=1e-3)
+    for net in ("ML", "SML"):
+        value = float(re.search(rf"(?m)^C{net.lower()} {net.lower()} VSS ([\d.e+-]+)f$", load)[1])
+        assert value == pytest.approx(float(wire[net]), rel=1e-3)
