@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any circuit was designed (R1 to R10) and again after the first cut had run at every corner (R11 to R23). The benches and the user port were also reviewed against the plan (S1 and S2). Every finding changed the plan, a circuit or a bench, and no limit of the specification was eased for any of them. The last column names the run that shows each finding closed, or the step that will bring that run.
+The plan was reviewed before any circuit was designed (R1 to R10), again after the first cut had run at every corner (R11 to R23), and a third time after the word row was drawn and extracted (R24 to R36). The benches and the user port were also reviewed against the plan (S1 and S2). Every finding changed the plan, a circuit or a bench, and no limit of the specification was eased for any of them. The last column names the run that shows each finding closed, or the step that will bring that run.
 
 Findings of the first review
 ----------------------------
@@ -143,6 +143,84 @@ Findings after the first cut ran
      - serious
      - macro_test is budgeted at 6 CPU-s per simulated cycle through bypass, defined starting states and fewer devices.
      - README.md lists the CPU time of the seven macro runs, the faults and the whole CI run. The 6 CPU-s per cycle budget is not met (doc/open_rows.rst).
+
+Findings after the row was drawn
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R24
+     - macro_test's rows 1 to 15 and search_row's row_load carried none or only part of the drawn row's wiring (ML 27 fF, SML 23 fF, WL 24 fF, RBL 10 of 27 fF), so reads, writes and search-line edges ran faster than on silicon.
+     - minor
+     - Every schematic row carries row_wire, the drawn row's wiring summed from its extraction by spice/make_wire_load.py, and row_load takes the extracted figures.
+     - macro_test and search_row at every corner (``signoff run signoff/keamatch.toml``). ``make test`` checks spice/wire_load.spice against the extraction.
+   * - R25
+     - The comparator tails mirror the replica's BIAS, so the decision is slowest at ss_cold, where the deadline binds (8 late decisions in search_mc), and the tails take most of the search energy at tt.
+     - serious
+     - Nothing that sets the decision's speed is biased from the replica, and a latch draws current only while it resolves.
+     - Not closed. The drawn row still carries the first revision. Two schematic prototypes of the second revision are in doc/open_rows.rst (Second revision of the sense amplifier).
+   * - R26
+     - On the drawn row the race margin is -0.174 to +0.042 V, so one-bit mismatches are decided by which comparator is faster.
+     - serious
+     - Every decision rests on a level: a latch fired by a trigger compares SML with VMISS, or the hit comparator compares ML with SML plus an offset.
+     - Not closed on the drawn row. The prototypes' level margins are in doc/open_rows.rst.
+   * - R27
+     - The sense amplifier is 51 um long with about 80 fF on its own nets, and its enable rises slowly after the decision (3.55 uA at ss_cold 1 ns later).
+     - serious
+     - A sense amplifier of about 20 um with its switching nets budgeted, and the charger switched off on its supply side.
+     - Not closed. search_row's charge current at every corner once the row is redrawn.
+   * - R28
+     - search_energy ran only drawn rows, the latches were clocked in every phase and the keys changed 7.3 bits a search.
+     - serious
+     - search_energy runs sixteen schematic rows with row_wire, search_energy_drawn the same stimulus on drawn rows; each latch is clocked only in the operations it captures; keys change 8 bits a search on average; both count wrong decisions.
+     - search_energy and search_energy_drawn at tt (``signoff run signoff/keamatch.toml``); tests/test_energy_stimulus.py checks the key changes.
+   * - R29
+     - macro_test's tolerance comparison ran on the schematic core and left 52 ps and 45 ps differences against reltol 1e-4.
+     - minor
+     - The comparison is repeated on the core with the drawn row.
+     - Not rerun yet; listed in signoff/pending (macro_test_tolerance).
+   * - R30
+     - The 300-sample margin run names schematic devices, so it cannot run on the drawn row.
+     - serious
+     - The margin run measures the drawn row from its nets.
+     - Not closed; listed in signoff/pending (margin_run_extracted).
+   * - R31
+     - A trigger on ML alone would bring nearly every row's lines to VT.
+     - serious
+     - Many-bit rows stop at a lower level VS.
+     - Not closed on the drawn row. The charge-timer prototype stops a many-bit row near half the all-match level (doc/open_rows.rst).
+   * - R32
+     - A latch's kick on a floating SML reads an all-match row as a miss.
+     - serious
+     - Both latch inputs see the same source impedance, and the kick counts in the all-match margin.
+     - Not closed on the drawn row. Both prototypes compare SML with a per-row copy of VMISS on a matched capacitance.
+   * - R33
+     - Way (b) let a slow miss rail run past the point where MS stops conducting.
+     - serious
+     - That claim is removed, and the miss rail's deadline sizes its comparator.
+     - Not closed; applies only if way (b) is built.
+   * - R34
+     - The sense amplifier's own wire allowances alone cost 42 fJ a row.
+     - serious
+     - Each switching net is budgeted as switched capacitance, with the sense amplifier at 50 fJ a row.
+     - Not closed; the prototypes take 214 to 305 fJ a search with their charger (doc/open_rows.rst).
+   * - R35
+     - An all-match decision that pulls ML below the trigger level could reset a latch clocked by it and drop MATCH before the output latch closes.
+     - serious
+     - The trigger sets a stage that only SEARCH low clears, and a decision is right only when the right rail stays above VDD/2 until the end of the evaluate phase.
+     - keamatch/decision.py judges every search bench by that rule, with known-answer tests of a rail that falls back (tests/test_decision.py). Both prototypes hold their armed stage until SEARCH falls.
+   * - R36
+     - block_cam_row drove SEARCH and the search lines from ideal sources and loaded the rails with 2 fF.
+     - minor
+     - The bench drives SEARCH through a kit buffer and the search lines through sl_driver, and loads each rail with out_latch.
+     - block_cam_row in signoff/cam_row.toml at its three corners.
 
 Findings on the benches and the user port
 -----------------------------------------
