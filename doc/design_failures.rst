@@ -185,3 +185,18 @@ Short lvt devices have a high threshold
 ---------------------------------------
 
 A trigger of n-channel lvt devices of 0.15 um length at the gate of ML drew 26 nA at 0.45 V and 0.69 uA at 0.6 V at tt, because the kit's lvt devices lose their low threshold at the shortest length. A current comparator of such devices against a load set at VT was far too slow, so the prototype compared through p-channel pairs and then through the charge timer.
+
+Minimum latch devices read all-match rows as misses
+---------------------------------------------------
+
+With the latch's cross-coupled pairs, its clocked source and the armed stage's hold devices at minimum width, the timer prototype of the second revision took the same time at ss_cold and 15 fJ less a search at tt, but search_mc on the schematic at ss_cold read the all-match row as a miss in 4 of 30 samples. The offset of the minimum pairs outweighs the 0.11 V between the VMISS copy and SML there. The pairs went back to twice the minimum, which made no wrong rail in 30 samples.
+
+Timer slowed by its node's wiring
+---------------------------------
+
+The first drawn row with the charge timer decided at 3.1 ns at tt and not at all at ss_cold, against 1.2 and 2.7 ns on the schematic. The timer integrates a mirror of the charge current on its node, which held about 2 fF of devices, and the drawn node added 4.8 fF of wire, so the timer fired after more than three times the charge, with ML near 1.6 V. The node now carries a capacitor of its own (a 0.5 x 1 um p-channel device, about 4 fF), the timer finger is four times wider to keep the charge it fires at, and the trip, reset and capacitor devices are drawn beside the timer finger, which brought the node's wire to 1.3 fF.
+
+All-match rows read as misses on the drawn row
+----------------------------------------------
+
+With the timer fixed, the drawn second-revision row still read every all-match search as a miss. The latch's outputs carry 5 to 6 fF of wire and resolve in about 0.8 ns, while the charger keeps raising ML and SML creeps up through 2.1 fF of coupling to ML, so the 0.1 V between SML and the VMISS copy at the firing has closed to 13 mV by the time the latch decides. The fix, not yet made, is to stop the charger when the latch fires and to shorten the latch's outputs (doc/open_rows.rst, Second revision of the sense amplifier).

@@ -168,29 +168,37 @@ The 300-sample run (``make margins``, doc/outside_ci.rst) now measures the cell,
 Second revision of the sense amplifier
 --------------------------------------
 
-The plan's second revision decides by a level: a latch compares SML with VMISS when a trigger fires, nothing that sets the decision's speed is biased from the replica, and the decision switches the charger off on its supply side. It has not been drawn yet, so the drawn row still carries the first revision and every figure of the tables above is the first revision's. Two schematic prototypes were built and run in search_row at all five corners, each with the extracted ML and SML wiring (27 and 23 fF) added to the row under test. Neither landed, because the row must be redrawn before its layout matches the new schematic.
+The plan's second revision decides by a level: a latch compares SML with VMISS when a trigger fires, nothing that sets the decision's speed is biased from the replica, and the decision switches the charger off on its supply side. It is not on the drawn row yet, so the drawn row still carries the first revision and every figure of the tables above is the first revision's. Three schematic prototypes were run in search_row at all five corners with the extracted ML and SML wiring (27 and 23 fF) added to the row under test, and the last one was drawn and run extracted.
 
-Both prototypes share the latch and the armed stage. The latch is a clocked p-channel latch (lvt inputs of 1 x 0.5 um) that compares SML with a copy of VMISS made in each row through a 14 um res_high_po and a 30 fF p-channel capacitor, so that its firing kicks both inputs alike. It is clocked by an armed stage that only SEARCH low clears, so pulling ML low after the decision cannot undo it, and it draws current only while it resolves. The charger mirrors BIAS at ten times the diode behind a p-channel switch on its supply side.
+Every prototype uses the same latch and armed stage. The latch is a clocked p-channel latch (lvt inputs of 1 x 0.5 um) that compares SML with a copy of VMISS made in each row through a 14 um res_high_po and a 30 fF p-channel capacitor, so that its firing kicks both inputs alike. It is clocked by an armed stage that only SEARCH low clears, so pulling ML low after the decision cannot undo it, and it draws current only while it resolves. The charger mirrors BIAS at ten times the diode behind a p-channel switch on its supply side.
 
-.. list-table:: Second-revision prototypes, search_row on the schematic with the extracted ML and SML wiring
+.. list-table:: Second-revision prototypes, search_row with the extracted ML and SML wiring
    :header-rows: 1
 
    * - Prototype
      - Delay, all-match / one-bit miss, ns
      - Charge current 1 ns after the decision, uA
      - Sense amplifier with its charger, fJ per search at tt
-   * - Trigger comparators (ML against VT, SML against VS) with tails of about 15 uA on a flat bias from a poly resistor
+   * - Trigger comparators (ML against VT, SML against VS) with tails of about 15 uA on a flat bias from a poly resistor, schematic
      - 1.52 / 1.70 (tt), 2.48 / 2.78 (ss_cold), 0.96 / 1.05 (ff_hot), 2.26 / 2.14 (fs_cold), 1.71 / 1.95 (sf_hot)
      - 1.0 to 1.9
      - 282 to 305
-   * - Charge timer: one charger finger into a small node that pulls the armed stage down once the charger has delivered a set charge
+   * - Charge timer: one charger finger into a small node that pulls the armed stage down once the charger has delivered a set charge, schematic
      - 1.23 / 1.24 (tt), 2.75 / 2.70 (ss_cold), 0.76 / 0.78 (ff_hot), 1.85 / 1.85 (fs_cold), 1.56 / 1.57 (sf_hot)
      - 0.81 to 1.48
      - 214 to 221
+   * - Charge timer with a 4 fF capacitor of its own on the timer node and a four times wider timer finger, schematic
+     - 1.25 / 1.26 (tt), 2.29 / 2.28 (ss_cold), 0.83 / 0.83 (ff_hot), 1.99 / 1.98 (fs_cold), 1.48 / 1.50 (sf_hot)
+     - 0.87 to 1.55
+     - 223 to 230
+   * - The same, drawn (34.1 um long) and extracted
+     - wrong / 1.81 to 1.85 (tt), wrong / 3.50 to 3.59 (ss_cold), wrong / 1.17 to 1.18 (ff_hot), wrong / 2.77 to 2.81 (fs_cold), wrong / 2.16 to 2.22 (sf_hot)
+     - 1.2 to 8.2
+     - not run
 
-The first revision takes about 214 fJ per search at tt on the schematic (10.25 fJ per bit for the sense amplifiers and 3.13 for the charger, search_energy with extracted wiring), so neither prototype yet saves energy. In the timer prototype at tt the charger takes about 90 fJ, of which about 40 fJ recharge the node between the supply-side switch and the 15 x 0.35 um charger, the latch 47 fJ, the armed stage 37 fJ, the enable 28 fJ and the rails 27 fJ (integrated drain currents of each supply-side device). The level margins are wide: in a one-bit mismatch SML is 0.12 to 0.24 V above the VMISS copy when the latch fires, and in an all-match search 0.12 to 0.17 V below it. search_mc on the timer prototype at ss_cold (30 samples, schematic) made every rail right but decided late in one sample (3.76 to 3.90 ns against 3.6), because the timer's trip rests on the threshold of one minimum n-channel device.
+The first revision takes about 214 fJ per search at tt on the schematic (10.25 fJ per bit for the sense amplifiers and 3.13 for the charger in search_energy with the extracted wiring before the latch clocks were split), so no prototype yet saves energy. In the timer prototype at tt the charger takes about 90 fJ, of which about 40 fJ recharge the node between the supply-side switch and the 15 x 0.35 um charger, the latch 47 fJ, the armed stage 37 fJ, the enable 28 fJ and the rails 27 fJ (integrated drain currents of each supply-side device). On the schematic the level margins are wide: in a one-bit mismatch SML is 0.15 to 0.24 V above the VMISS copy when the latch fires, and in an all-match search 0.12 to 0.17 V below it. search_mc on the schematic of the last prototype (30 samples, ``signoff sim`` on a copy with the schematic row) made no wrong or late decision at ss_cold (slowest 2.87 ns) or fs_cold (slowest 2.42 ns). With the latch's pairs at minimum width, 4 of 30 samples at ss_cold read the all-match row as a miss (doc/design_failures.rst).
 
-The timer needs no trigger reference, so VT, VS and the flat bias drop out of charge_reference. What remains before it can be drawn is the energy: a charger of short devices (about 6 x 0.15 um, with a matching diode) so that the supply-side switch recharges far less gate, minimum latch and armed-stage devices, and a trip device of larger area for the timing spread.
+Drawn and extracted, the last prototype decides every one-bit mismatch right but reads the all-match row as a miss at every corner (``signoff sim signoff/keamatch.toml search_row --corner CORNER`` on the drawn row). At tt the latch fires 1.2 ns after SEARCH with SML 0.10 V below the VMISS copy, the kick lifts SML by 0.09 V and the copy by 0.07 V, and the latch, whose outputs carry 5 to 6 fF of wire, takes 0.8 ns to resolve. Meanwhile the charger keeps raising ML to 1.7 V, SML follows it through 2.1 fF of coupling, and the copy settles back through its resistor, so the gap closes to 13 mV and the latch falls the wrong way. The charge current reaches 8.2 uA at ss_cold, where the decision comes 3.5 ns after SEARCH; what draws it was not traced. The next attempt switches the charger and the timer off when the latch fires (a second supply-side switch gated by the armed stage), so that ML and SML stand still while the latch resolves, and shortens the latch's output nodes.
 
 Reference kick
 --------------
