@@ -110,7 +110,7 @@ On the extracted row ML is already above VHIT when MATCHB rises in most one-bit 
 
 charge_reference (block_charge_reference) draws 6.0 uA at tt, 9.6 uA at ff_hot, 2.9 uA at ss_cold and fs_cold and 4.9 uA at sf_hot, against the plan's 8 and 15 uA. When sixteen sense amplifiers switch, BIAS kicks by 11.8 mV at tt and 23.1 mV at ff_hot (budget 20 mV).
 
-Search energy at tt by group, from `signoff sim signoff/keamatch.toml search_energy --corner tt` and the same for search_energy_drawn on this revision (match and read latches clocked only in their own operations, keys 8.0 bits apart on average), one supply source a group, at reltol 1e-4 without bypass since its tolerance comparison (doc/simulation.rst). The search_energy run took 651 CPU-s of transient (about 1,100 s in all) and search_energy_drawn 1,011 CPU-s (1,241 s in all).
+Search energy at tt by group, from `signoff sim signoff/keamatch.toml search_energy --corner tt` and the same for search_energy_drawn on this revision (match and read latches clocked only in their own operations, keys 8.0 bits apart on average), one supply source a group, at reltol 1e-4 without bypass since its tolerance comparison (doc/simulation.rst). The schematic run printed no group total because its charger measures then came after the figures that use them; its charger and sense amplifier figures below are worked from the same run's printed charger measures, and the deck now orders them right.
 
 | Group, fJ per bit per search | Budget | search_energy (schematic rows with row_wire) | search_energy_drawn (drawn rows) | Drawn, before this revision |
 |---|---|---|---|---|
