@@ -48,9 +48,7 @@ In block_cam_row at ss_cold the all-match search takes 0.12 ns from SEARCH to th
 Search energy
 -------------
 
-search_energy now runs sixteen schematic rows, each with the drawn row's extracted wiring, and gives 26.27 fJ per bit per search at tt; search_energy_drawn runs the same stimulus on sixteen drawn rows and gives 35.52 (``signoff sim signoff/keamatch.toml search_energy --corner tt`` and the same for search_energy_drawn). Both have the match and read latches clocked only in their own operations and keys 8.0 bits apart on average, and README.md gives every group of both. The sense amplifiers take 10.19 schematic and 17.04 drawn against the 3.1 budgeted, and remain the largest gap.
-
-Before that revision, on the drawn row, extracted, search_energy at tt in the clean-clone ``make test`` run gave 35.22 fJ per bit per search: search lines 5.47, cells 1.17, charger 5.16, sense amplifiers 17.05, charge_reference 0.33, clock and phase gating 2.62, output latches 3.42. The schematic figures below were 22.30 in all. The row's wiring (ML 27 fF, SML 23 fF, about 80 fF on the sense amplifier's own nodes) accounts for most of the rise. No energy attempt was made on the drawn row.
+On the drawn row, extracted, search_energy at tt in the clean-clone ``make test`` run gives 35.22 fJ per bit per search: search lines 5.47, cells 1.17, charger 5.16, sense amplifiers 17.05, charge_reference 0.33, clock and phase gating 2.62, output latches 3.42. The schematic figures below were 22.30 in all. The row's wiring (ML 27 fF, SML 23 fF, about 80 fF on the sense amplifier's own nodes) accounts for most of the rise. No energy attempt was made on the drawn row.
 
 search_energy at tt in the clean-clone ``make test`` run (commit 0730fab, reltol 1e-4 without bypass) gives 22.30 fJ per bit per search against the specification's 16 fJ; the table below is from the run before, at reltol 1e-3 with bypass (doc/simulation.rst gives both). The bench has one supply source per group, and the ML charger is separated by integrating the drain current of each row's charger device.
 

@@ -73,7 +73,7 @@ doc/figures/row_layout.py draws both pictures from build/gds/cam_row.gds (`$PYTH
 
 ## Results
 
-The word row is drawn (layout/cam_row.py, below), and every search bench of signoff/keamatch.toml simulates it extracted by Magic, capacitance only: search_row and search_mc one drawn row among schematic loads, macro_test the drawn row as row 0 with rows 1 to 15 schematic, search_energy_drawn all sixteen rows drawn, and search_energy, the specification's energy row, all sixteen rows schematic with the extracted wiring of row_wire. The extracted search_row figures come from `signoff sim signoff/keamatch.toml search_row --corner CORNER` and search_mc from `signoff sim signoff/keamatch.toml search_mc --corner CORNER` on the committed layout; the clean-clone `make test` run named under Run times repeats them. Figures marked schematic are from the last clean-clone run before the row was drawn, with estimated wire loads in place of the layout.
+The word row is drawn (layout/cam_row.py, below), and every search bench of signoff/keamatch.toml simulates it extracted by Magic, capacitance only: search_row and search_mc one drawn row among schematic loads, macro_test the drawn row as row 0 with rows 1 to 15 schematic, and search_energy all sixteen rows drawn. The extracted search_row figures come from `signoff sim signoff/keamatch.toml search_row --corner CORNER` and search_mc from `signoff sim signoff/keamatch.toml search_mc --corner CORNER` on the committed layout; the clean-clone `make test` run named under Run times repeats them. Figures marked schematic are from the last clean-clone run before the row was drawn, with estimated wire loads in place of the layout.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_cold | sf_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -87,11 +87,9 @@ The word row is drawn (layout/cam_row.py, below), and every search bench of sign
 | Macro test errors at 125 MHz (macro_test), drawn row 0 extracted | 0 | 0 | 0 | 0 | 0 | 0 | met extracted |
 | Macro test errors at 200 MHz and 250 MHz (macro_test, tt), drawn row 0 extracted; capture margin 0.68 and 0.28 ns (1.26 and 0.83 schematic) | 0 | 0 / 0 | | | | | 200 MHz met extracted; 250 MHz (stretch) printed |
 | Smallest capture margin at 125 MHz (macro_test), ns, drawn row 0 extracted (schematic in brackets) | none | 2.21 (2.83) | 0.45 (1.13) | 2.91 (3.23) | 1.16 (1.61) | 1.98 (2.53) | measured |
-| Search energy (search_energy), fJ per bit per search, sixteen schematic rows with their extracted wiring | 16 | 26.27 | | | | | missed, listed in signoff/pending |
-| Search energy (search_energy_drawn), fJ per bit per search, sixteen drawn rows, extracted | 16 | 35.52 | | | | | missed, listed in signoff/pending |
-| Wrong decisions in the 16 searches of each energy bench (256 row results) | 0 | 0 / 0 | | | | | met |
+| Search energy (search_energy), fJ per bit per search, extracted | 16 | 35.22 (22.30 schematic) | | | | | missed, listed in signoff/pending |
 
-The macro_test figures come from the clean-clone `make test` run of commit 5523379 (named under Run times), with the drawn row as row 0 among fifteen schematic rows. In every macro_test run the smallest capture margin is set by row 0's MATCH in an all-match search, which finishes last (4.07 ns after CLK falls at ss_cold, 2.06 ns at tt, read from the runs' raw files with keamatch.macro_check's crossing search). The run of commit ad75c9e, with all sixteen rows drawn, gave 0 errors with margins of 2.34 (tt), 0.56 (ss_cold), 2.93 (ff_hot), 1.24 (fs_cold) and 2.02 (sf_hot) ns at 125 MHz, and 0.80 and 0.30 ns at 200 and 250 MHz: beside schematic rows the drawn row's all-match searches end about 0.1 to 0.25 ns later. The cause was not traced; the shared references, which fifteen faster rows now kick earlier in each search, are one candidate. These macro_test figures predate the wire loads of the schematic rows and the separate match and read latch clocks, and macro_test has not been run again since.
+The macro_test figures come from the clean-clone `make test` run of commit 5523379 (named under Run times), with the drawn row as row 0 among fifteen schematic rows. In every macro_test run the smallest capture margin is set by row 0's MATCH in an all-match search, which finishes last (4.07 ns after CLK falls at ss_cold, 2.06 ns at tt, read from the runs' raw files with keamatch.macro_check's crossing search). The run of commit ad75c9e, with all sixteen rows drawn, gave 0 errors with margins of 2.34 (tt), 0.56 (ss_cold), 2.93 (ff_hot), 1.24 (fs_cold) and 2.02 (sf_hot) ns at 125 MHz, and 0.80 and 0.30 ns at 200 and 250 MHz: beside schematic rows the drawn row's all-match searches end about 0.1 to 0.25 ns later. The cause was not traced; the shared references, which fifteen faster rows now kick earlier in each search, are one candidate.
 
 search_row also prints, for each case, G and the replica's compare node at SEARCH rise, the SML peak and its height above VMISS, ML minus SML at the decision, the race margin (VHIT minus ML when MATCHB rises) with a = dML/dSML at the miss crossing, and the all-match SML rise until MATCH rises. Extracted (the same runs as above) and, in brackets, schematic:
 
@@ -110,20 +108,7 @@ On the extracted row ML is already above VHIT when MATCHB rises in most one-bit 
 
 charge_reference (block_charge_reference) draws 6.0 uA at tt, 9.6 uA at ff_hot, 2.9 uA at ss_cold and fs_cold and 4.9 uA at sf_hot, against the plan's 8 and 15 uA. When sixteen sense amplifiers switch, BIAS kicks by 11.8 mV at tt and 23.1 mV at ff_hot (budget 20 mV).
 
-Search energy at tt by group, from `signoff sim signoff/keamatch.toml search_energy --corner tt` and the same for search_energy_drawn on this revision (match and read latches clocked only in their own operations, keys 8.0 bits apart on average), one supply source a group, at reltol 1e-4 without bypass since its tolerance comparison (doc/simulation.rst). The schematic run printed no group total because its charger measures then came after the figures that use them; its charger and sense amplifier figures below are worked from the same run's printed charger measures, and the deck now orders them right.
-
-| Group, fJ per bit per search | Budget | search_energy (schematic rows with row_wire) | search_energy_drawn (drawn rows) | Drawn, before this revision |
-|---|---|---|---|---|
-| Search-line drivers and lines | 4.8 | 5.86 | 6.00 | 5.47 |
-| Cells and compare nodes | 1.2 | 1.15 | 1.28 | 1.17 |
-| ML charger with ML and SML | 2.4 | 3.10 | 5.16 | 5.16 |
-| Sense amplifiers without the charger | 3.1 | 10.19 | 17.04 | 17.05 |
-| charge_reference | 0.35 | 0.33 | 0.34 | 0.33 |
-| Clock, SEARCH with its wiring, decoder and read precharge | 1.6 | 2.57 | 2.61 | 2.62 |
-| Output latches and their clocks | 1.8 | 3.07 | 3.09 | 3.42 |
-| Total (limit 16) | 15.25 | 26.27 | 35.52 | 35.22 |
-
-Both runs made no wrong decision in their 256 row results. The charger's share comes from the drain current of each schematic row's charger device (xsense.xchg) in search_energy and from the six fingers found by name in the extracted row in search_energy_drawn. The search lines take more than before because the keys now change 8.0 bits a search instead of 7.3. The drawn row's own wiring (about 80 fF on the sense amplifier's nodes, which row_wire does not carry) is what separates the two sense amplifier figures. With CLK running and no search the core now spends 121.5 fJ a cycle (341.3 with one clock for all 48 latches), and CLK fall to SEARCH is 0.25 ns at tt (budget 0.4 ns).
+Search energy at tt by group (search_energy in the clean-clone `make test` run, one supply source a group, the row extracted), in fJ per bit per search against the plan's budget, with the schematic figures in brackets: search-line drivers and lines 5.47 (4.12; budget 5.0), cells and compare nodes 1.17 (1.06; 1.4), ML charger with ML and SML 5.16 (2.89; 2.0), sense amplifiers without the charger 17.05 (8.81; 2.3), charge_reference 0.33 (0.34; 0.45), clock, SEARCH gating, decoder and read precharge 2.62 (1.71; 1.6), output latches and their clock 3.42 (3.38; 2.0), total 35.22 (22.30; 14.8, limit 16), at reltol 1e-4 without bypass since its tolerance comparison (doc/simulation.rst). The charger's share comes from the drain currents of its six fingers, found by name in the extracted row. The drawn row's wiring doubles the sense amplifier's share: ML and SML carry 27 and 23 fF, and the sense amplifier's own nodes about 80 fF. With CLK running and no search the core spends 341.3 fJ a cycle. CLK fall to SEARCH is 0.25 ns at tt (0.32 ns at ss_cold in an earlier schematic run; budget 0.4 ns).
 
 The key-change disturb bench (`make disturb`) gives a largest storage-node bump of 0.061 V at tt, 0.048 V at fs_cold, 0.059 V at sf_hot and 0.071 V at ff_hot (budget 0.3 V). doc/outside_ci.rst records it with the crossing runs.
 
@@ -140,7 +125,7 @@ Each bench run is one single-threaded ngspice process. The times below are the s
 | macro_test at 125 MHz | 5 corners | 2,338 (ff_hot), 2,402 (tt), 2,408 (sf_hot), 2,717 (ss_cold), 2,984 (fs_cold) | 12,849 |
 | macro_test at 200 MHz | tt | 2,257 | 2,257 |
 | macro_test at 250 MHz (stretch) | tt | 2,072 | 2,072 |
-| search_energy (reltol 1e-4, no bypass; transient 1,299 CPU-s; all sixteen rows drawn, before search_energy_drawn was split off) | tt | 1,635 | 1,635 |
+| search_energy (reltol 1e-4, no bypass; transient 1,299 CPU-s; all sixteen rows drawn) | tt | 1,635 | 1,635 |
 | planted circuit fault (search_row on a patched copy) | 5 corners | about 125 | 158 wall for the five |
 | signoff/cam_row.toml (DRC, LVS, extraction, block_cam_row at three corners, the layout fault) | 1 | | about 40 wall |
 
