@@ -1,7 +1,6 @@
 search energy of the whole array by supply group, sixteen drawn rows, extracted
-* the rows' charger measures come first, so that the group figures of the deck can use them
-.include search_energy_drawn_rows.spice
 .include search_energy_deck.spice
+.include search_energy_drawn_rows.spice
 
 * writes and reads stay off
 Xcore clk 0 0 se 0 0 0 0
