@@ -90,6 +90,13 @@ Xlb15 matchb15 0 0 vbench vbench nb15 sky130_fd_sc_hd__buf_1
 
 .save i(vsl) i(vcell) i(vsense) i(vreference) i(vclock) i(vlatch) v(clk) v(se) v(xcore.search0) v(xcore.search15)
 .save v(match0) v(matchb0) v(match1) v(matchb1) v(match2) v(matchb2) v(match3) v(matchb3) v(match4) v(matchb4) v(match5) v(matchb5) v(match6) v(matchb6) v(match7) v(matchb7) v(match8) v(matchb8) v(match9) v(matchb9) v(match10) v(matchb10) v(match11) v(matchb11) v(match12) v(matchb12) v(match13) v(matchb13) v(match14) v(matchb14) v(match15) v(matchb15)
+* make tolerance BENCH=search_energy at tt against reltol 1e-4 without bypass: reltol 1e-3 with bypass moved
+* CLK-to-SEARCH by 3.6% and the idle energy by 1.1%, 3e-4 with bypass CLK-to-SEARCH by 1.0% and the reference group
+* by 1.1%, and 1e-4 with bypass the reference group by 1.3% for 4% less CPU, so the bench runs at the reference
+.param relative_tolerance=1e-4 device_bypass=0
+.option klu method=gear reltol={relative_tolerance} bypass={device_bypass}
+.tran 20p {last_search} 0 100p
+
 * charge of each group over the searches, in fJ per bit per search
 .meas tran sl_charge integ i(vsl) from={first_search} to={last_search}
 .meas tran cell_charge integ i(vcell) from={first_search} to={last_search}
@@ -119,3 +126,11 @@ Xlb15 matchb15 0 0 vbench vbench nb15 sky130_fd_sc_hd__buf_1
 .meas tran t_search_first trig v(clk) val={vdd/2} fall=3 targ v(xcore.search0) val={vdd/2} rise=1
 .meas tran t_search_last trig v(clk) val={vdd/2} fall=3 targ v(xcore.search15) val={vdd/2} rise=1
 .meas tran clk_to_search_ns param='1e9*max(t_search_first,t_search_last)'
+
+* the transient's cost, for the tolerance comparison and the CPU table
+.control
+run
+rusage trantime traniter tranpoints
+* quit ends the run here; in batch mode ngspice would otherwise run the .tran line a second time for the .meas lines
+quit
+.endc

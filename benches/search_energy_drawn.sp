@@ -11,18 +11,4 @@ Xcore clk 0 0 se 0 0 0 0
 + matchb0 matchb1 matchb2 matchb3 matchb4 matchb5 matchb6 matchb7 matchb8 matchb9 matchb10 matchb11 matchb12 matchb13 matchb14 matchb15
 + vsl vcell vsense vreference vclock vlatch 0 keamatch_core_groups_drawn
 
-* make tolerance BENCH=search_energy at tt against reltol 1e-4 without bypass: reltol 1e-3 with bypass moved
-* CLK-to-SEARCH by 3.6% and the idle energy by 1.1%, 3e-4 with bypass CLK-to-SEARCH by 1.0% and the reference group
-* by 1.1%, and 1e-4 with bypass the reference group by 1.3% for 4% less CPU, so the bench runs at the reference
-.param relative_tolerance=1e-4 device_bypass=0
-.option klu method=gear reltol={relative_tolerance} bypass={device_bypass}
-.tran 20p {last_search} 0 100p
-
-* the transient's cost, for the tolerance comparison and the CPU table
-.control
-run
-rusage trantime traniter tranpoints
-* quit ends the run here; in batch mode ngspice would otherwise run the .tran line a second time for the .meas lines
-quit
-.endc
 .end
