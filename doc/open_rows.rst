@@ -194,7 +194,7 @@ Every prototype uses the same latch and armed stage. The latch is a clocked p-ch
      - 1.2 to 8.2
      - not run
 
-The first revision takes about 214 fJ per search at tt on the schematic (10.25 fJ per bit for the sense amplifiers and 3.13 for the charger in search_energy with the extracted wiring before the latch clocks were split), so no prototype yet saves energy. In the timer prototype at tt the charger takes about 90 fJ, of which about 40 fJ recharge the node between the supply-side switch and the 15 x 0.35 um charger, the latch 47 fJ, the armed stage 37 fJ, the enable 28 fJ and the rails 27 fJ (integrated drain currents of each supply-side device). On the schematic the level margins are wide: in a one-bit mismatch SML is 0.15 to 0.24 V above the VMISS copy when the latch fires, and in an all-match search 0.12 to 0.17 V below it. search_mc on the schematic of the last prototype (30 samples, ``signoff sim`` on a copy with the schematic row) made no wrong or late decision at ss_cold (slowest 2.87 ns) or fs_cold (slowest 2.42 ns). With the latch's pairs at minimum width, 4 of 30 samples at ss_cold read the all-match row as a miss (doc/design_failures.rst).
+The first revision takes about 214 fJ per search at tt on the schematic (10.25 fJ per bit for the sense amplifiers and 3.13 for the charger in a copy of search_energy with sixteen schematic rows carrying the extracted wiring), so no prototype yet saves energy. In the timer prototype at tt the charger takes about 90 fJ, of which about 40 fJ recharge the node between the supply-side switch and the 15 x 0.35 um charger, the latch 47 fJ, the armed stage 37 fJ, the enable 28 fJ and the rails 27 fJ (integrated drain currents of each supply-side device). On the schematic the level margins are wide: in a one-bit mismatch SML is 0.15 to 0.24 V above the VMISS copy when the latch fires, and in an all-match search 0.12 to 0.17 V below it. search_mc on the schematic of the last prototype (30 samples, ``signoff sim`` on a copy with the schematic row) made no wrong or late decision at ss_cold (slowest 2.87 ns) or fs_cold (slowest 2.42 ns). With the latch's pairs at minimum width, 4 of 30 samples at ss_cold read the all-match row as a miss (doc/design_failures.rst).
 
 Drawn and extracted, the last prototype decides every one-bit mismatch right but reads the all-match row as a miss at every corner (``signoff sim signoff/keamatch.toml search_row --corner CORNER`` on the drawn row). At tt the latch fires 1.2 ns after SEARCH with SML 0.10 V below the VMISS copy, the kick lifts SML by 0.09 V and the copy by 0.07 V, and the latch, whose outputs carry 5 to 6 fF of wire, takes 0.8 ns to resolve. Meanwhile the charger keeps raising ML to 1.7 V, SML follows it through 2.1 fF of coupling, and the copy settles back through its resistor, so the gap closes to 13 mV and the latch falls the wrong way. The charge current reaches 8.2 uA at ss_cold, where the decision comes 3.5 ns after SEARCH; what draws it was not traced. Two schematic runs with the drawn sense amplifier's wiring added as capacitors (5 to 6.6 fF on hit, miss, hitb, missb, enb and arm, 1.3 fF on the timer node and 2.1 fF from ML to SML) show where the time goes. With the wiring alone the all-match search is right but takes 1.92 ns at tt and 3.73 ns at ss_cold, against 1.25 and 2.29 ns without it. A second supply-side switch in series with the first, gated by the armed stage so that the charger stops when the latch fires, made it slower still (2.20 and 4.20 ns), because the two switches in series starve the charger. The next attempt therefore keeps one supply-side switch and gates it from the armed stage as well as from the enable, and draws the latch, its output inverters and the enable gate together so that their nodes carry 2 to 3 fF each.
 
