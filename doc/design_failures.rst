@@ -200,3 +200,8 @@ All-match rows read as misses on the drawn row
 ----------------------------------------------
 
 With the timer fixed, the drawn second-revision row still read every all-match search as a miss. The latch's outputs carry 5 to 6 fF of wire and resolve in about 0.8 ns, while the charger keeps raising ML and SML creeps up through 2.1 fF of coupling to ML, so the 0.1 V between SML and the VMISS copy at the firing has closed to 13 mV by the time the latch decides. The fix, not yet made, is to stop the charger when the latch fires and to shorten the latch's outputs (doc/open_rows.rst, Second revision of the sense amplifier).
+
+Operating point slower with the latch clocks split
+--------------------------------------------------
+
+Once each output latch was clocked only in its own operations, so that every latch is closed at macro_test's operating point (SE and RE low), the operating point converged only through gmin stepping: 194 iterations against 63, about 32 CPU-s more at tt. ``.ic`` or ``.nodeset`` on the 48 latch nodes did not avoid the stepping and took longer, so which node stalls the plain Newton iteration is not known. It is accepted, because it adds about 3% to a run (doc/simulation.rst).
