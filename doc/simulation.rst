@@ -216,7 +216,7 @@ The whole 186-cycle runs at tt (``--at period_ns=8``) ran one at a time while ot
      - 5.85
      - 16.5
 
-No change doubles the run. At the same load the three changes together leave the transient's CPU per cycle where it was (4.51 against 4.49). Over the whole run they add 7.3% Newton iterations and 0.9% time points, and each change alone adds 10 to 11% iterations, so the counts do not add up. They move with any change to the netlist, because the time-step control takes other steps and rejects other points (929 to 1,189). Most of the extra time points of row_wire fall in the search cycles, where the fifteen schematic match lines now carry 26 and 22 fF. row_wire is capacitors only, so it adds no node and no resistance that could make the circuit stiff. The split latch clocks do cost one thing. With them, and so with every latch closed at the operating point (SE and RE low), the operating point needs gmin stepping (194 iterations against 63, about 32 CPU-s more at tt and 11 CPU-s more at ss_cold, where both cores need it). ``.ic`` or ``.nodeset`` on the 48 latch nodes did not avoid the stepping and made the operating point longer (248 and 194 CPU-s for 193 and 196 iterations, under a load average of about 40), so neither is used. The doubling was not reproduced at the same load. Load alone moves a run by that much: the same deck ran at 4.5 to 6.3 CPU-s per cycle here as the load changed, the rebuilt core's 40-cycle piece took 10.0 CPU-s per cycle in ``make tolerance`` (above), and six runs at once took about twice as long as three (below).
+No change doubles the run. At the same load the three changes together leave the transient's CPU per cycle where it was (4.51 against 4.49). Over the whole run they add 7.3% Newton iterations and 0.9% time points, while each change alone adds 10 to 11% iterations, so the counts do not add up as separate costs would. The time-step control takes other steps and rejects other points (929 to 1,189) with each netlist. A whole run with the periphery change alone, meant to show that spread for a change of a few wire capacitors, was stopped twice when the machine ran out of memory, and was not run again. Most of the extra time points of row_wire fall in the search cycles, where the fifteen schematic match lines now carry 26 and 22 fF. row_wire is capacitors only, so it adds no node and no resistance that could make the circuit stiff. The split latch clocks do cost one thing. With them, and so with every latch closed at the operating point (SE and RE low), the operating point needs gmin stepping (194 iterations against 63, about 32 CPU-s more at tt and 11 CPU-s more at ss_cold, where both cores need it). ``.ic`` or ``.nodeset`` on the 48 latch nodes did not avoid the stepping and made the operating point longer (248 and 194 CPU-s for 193 and 196 iterations, under a load average of about 40), so neither is used. The doubling was not reproduced at the same load. Load alone moves a run by that much: the same deck ran at 4.5 to 6.3 CPU-s per cycle here as the load changed, the rebuilt core's 40-cycle piece took 10.0 CPU-s per cycle in ``make tolerance`` (above), and six runs at once took about twice as long as three (below).
 
 The committed core repeats the runs with all three changes iteration for iteration. ``signoff sim signoff/keamatch.toml macro_test --corner tt --at cycles=40 --at period_ns=8`` with ``python3 -m keamatch.macro_check RAW --vdd 1.8 --piece`` on its raw file gives 0 errors in 36 operations and a capture margin of 2.4813 ns (2.4787 ns before the changes). The whole run at tt (``--at period_ns=8``) gives 0 errors in 180 operations and 2.3038 ns (2.2101 ns before) in 1,011 CPU-s of transient, and at ss_cold 0 errors and 0.5458 ns, with 77,699 iterations, 10,969 time points and 1,206 CPU-s of transient.
 
