@@ -5,9 +5,9 @@ KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 
 BUILD := build
 
-# three signoff runs at once: whole-core runs contend for memory bandwidth, so a clean-clone .ci/run took
-# 79 minutes and 216 CPU-minutes with three, against 96 minutes and 433 CPU-minutes with six (doc/simulation.rst)
-JOBS ?= 3
+# four signoff runs at once: a whole-core run holds 3.8 GB, and its transient took as long with three or four
+# at once as alone but more than twice as long with six (doc/simulation.rst)
+JOBS ?= 4
 
 .PHONY: all rtl core wire-load stimulus layout logic-test unit-test test macro-tt tolerance disturb crossings key-lead margins clean
 

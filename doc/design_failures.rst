@@ -200,3 +200,8 @@ All-match rows read as misses on the drawn row
 ----------------------------------------------
 
 With the timer fixed, the drawn second-revision row still read every all-match search as a miss. The latch's outputs carry 5 to 6 fF of wire and resolve in about 0.8 ns, while the charger keeps raising ML and SML creeps up through 2.1 fF of coupling to ML, so the 0.1 V between SML and the VMISS copy at the firing has closed to 13 mV by the time the latch decides. The fix, not yet made, is to stop the charger when the latch fires and to shorten the latch's outputs (doc/open_rows.rst, Second revision of the sense amplifier).
+
+CI over its time with three runs at once
+----------------------------------------
+
+The CI run of commit a74fd6f, with three signoff runs at once, did not end within its 120 minutes, and a clean-clone run of the same commit still had the 250 MHz macro_test run and search_energy running 110 minutes in. With three slots the eight long runs (macro_test at five corners at 125 MHz, at 200 and at 250 MHz, and search_energy), which start after the 155 short search runs, need three waves of 17 to 27 minutes each. Four macro_test runs at once took no more CPU each than three (doc/simulation.rst, Parallel runs), so the Makefile now runs four at once and the long runs take two waves.

@@ -115,4 +115,22 @@ The last three rows are copies of the tt deck of the clean-clone run of commit a
 Parallel runs
 -------------
 
-Whole-core runs contend for memory bandwidth, so more runs at once do not shorten CI. A clean-clone ``.ci/run`` of the drawn-row project with six signoff runs at once took 96 minutes and 433 CPU-minutes (2,072 to 2,984 s a macro_test run), and the same with three at once 79 minutes and 216 CPU-minutes (930 to 1,155 s of transient a macro_test run). The Makefile therefore runs three at once (``JOBS``). Four at once has not been measured.
+Whole-core runs contend for memory, so more runs at once do not always shorten CI. Each macro_test run holds about 3.8 GB. The transient of one macro_test run at 125 MHz took:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs at once
+     - Transient, CPU-s a run
+     - Run that measured it
+   * - three
+     - 930 to 1,155
+     - clean-clone ``.ci/run`` of the drawn-row project, 79 minutes and 216 CPU-minutes in all
+   * - four
+     - 941 (tt), 1,018 (ss_cold), 948 (ff_hot), 1,120 (fs_cold)
+     - four ``signoff sim signoff/keamatch.toml macro_test --corner CORNER --at period_ns=8`` started together, 17 to 22 minutes each, beside two small search_row runs
+   * - six
+     - 2,072 to 2,984
+     - clean-clone ``.ci/run`` of commit 5523379, 96 minutes and 433 CPU-minutes in all
+
+Four runs cost no more each than three, and six more than twice as much, so the Makefile runs four at once (``JOBS``). In the clean-clone run of commit 5523379 the macro_test runs started after the last search_mc sample, and search_energy and the 250 MHz run after the first macro_test runs had ended, so the eight long runs (macro_test five times at 125 MHz, at 200 and at 250 MHz, and search_energy) take two waves with four slots against three with three.

@@ -161,7 +161,7 @@ Other targets: `make layout` draws the word row into build/gds/cam_row.gds (ever
 
 The search benches hand their waveforms to `keamatch/decision.py`. A decision is right only when the right rail crosses VDD/2 within 3.6 ns of SEARCH (the 4.0 ns latch closing at 125 MHz less the 0.4 ns CLK-to-SEARCH budget), stays above VDD/2 until SEARCH falls, and the other rail stays below 0.3 VDD until then; a rail that rises and falls back is a decision undone and counts as wrong. The charge current is the magnitude of the sense amplifier's supply current 1 ns after the decision, and the bench refuses to measure when SEARCH has fallen by then. `keamatch/macro_check.py` decodes every operation from the core's pins, checks the outputs against a reference memory at the sequencer's capturing edge, compares the operations with the 180-operation pattern, and checks PASS at cycles 180 and 181 after reset release.
 
-The whole core holds about 5,300 devices, and each whole-core run holds about 3.7 to 4 GB. `make test` runs three signoff jobs at once, because whole-core runs contend for memory bandwidth (doc/simulation.rst, Parallel runs). doc/simulation.rst gives each bench's simulator settings and their comparison with reltol 1e-4 runs.
+The whole core holds about 5,300 devices, and each whole-core run holds about 3.7 to 4 GB. `make test` runs four signoff jobs at once, because more whole-core runs at once contend for memory (doc/simulation.rst, Parallel runs). doc/simulation.rst gives each bench's simulator settings and their comparison with reltol 1e-4 runs.
 
 ## Documents
 
