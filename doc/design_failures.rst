@@ -205,3 +205,22 @@ CI over its time with three runs at once
 ----------------------------------------
 
 The CI run of commit a74fd6f, with three signoff runs at once, did not end within its 120 minutes, and a clean-clone run of the same commit still had the 250 MHz macro_test run and search_energy running 110 minutes in. With three slots the eight long runs (macro_test at five corners at 125 MHz, at 200 and at 250 MHz, and search_energy), which start after the 155 short search runs, need three waves of 17 to 27 minutes each. Four macro_test runs at once took no more CPU each than three (doc/simulation.rst, Parallel runs), so the Makefile now runs four at once and the long runs take two waves.
+
+Second-revision drawing: rule and LVS slips
+-------------------------------------------
+
+The second drawing of the second-revision sense amplifier (layout/cam_row.py, kept in the history beside the first revision, doc/open_rows.rst) met these failures through ``signoff run signoff/cam_row.toml`` before it was DRC and LVS clean:
+
+- Dummies beside the latch's input pair with source and drain on the pair's drains were counted by LVS as extra lvt devices. The dummies are islands with source, drain and gate all on VDD.
+- Magic extracts a res_high_po only where psdm and npc both cover its body, so the VMISS copy's resistor was first missing from the netlist. One npc box covers the whole resistor.
+- A resistor bent in four legs extracted at 12.79 um against 14, because Magic reads each turn about 0.42 um short, and LVS refuses a bent resistor shorter than the schematic. Five legs, with the turn height computed from the length, extract at 14.12 um.
+- LVS reported 28 poly contacts open for want of npc although both DRC decks passed. Every gate pad now has npc, with one band over the pad row, cut back over the foot's taller diffusion.
+- The copy capacitor's via stack came within 1.2 um of the MIM plate (capm.2b). A narrow met3 pad on one side clears it and still meets via3.5 and the minimum area.
+- An uncontacted node between a standard and an lvt device needs 0.415 um to the lvtn edge (lvtn.3b); the gap is 0.6 um.
+- LVS found the MIM capacitor's VSS ties on the VMISS strap once the resistor gained a leg, a met1 run shorting the enable to the trigger, and the second stage's pull-downs drawn as standard devices where the schematic has lvt.
+- An enable bus on met3 beside ML coupled 1.5 fF into ML. It runs on met4.
+
+Second-revision latch decided by its wiring at ff_hot
+-----------------------------------------------------
+
+With the second-revision sense amplifier drawn, block_cam_row read both one-bit mismatches as matches at ff_hot while its two first-stage nodes (da and db) were balanced but db's extra wire coupled into missb. With the MATCHB inverter mirrored across the second stage, da crossing it on one track and db kept clear, the row decided right at tt, ss_cold and ff_hot, but da is 0.3 fF heavier than db and the ff_hot decision flips on about 0.5 fF between them. The cause is in the circuit. On the drawn row, with ML and SML at 26 and 22 fF, the timer fires at ff_hot with SML only 0.21 V above the VMISS copy (0.70 V on the schematic without wiring), and the second stage's foot turns on while da and db are still within about 0.3 V of each other. It is not fixed: the foot should engage only after da and db have separated, and the timer's trip should be set with the drawn line loads (doc/open_rows.rst).
