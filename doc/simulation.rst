@@ -112,6 +112,114 @@ CPU per simulated cycle of macro_test at tt and 125 MHz, transient only:
 
 The last three rows are copies of the tt deck of the clean-clone run of commit ad75c9e, cut to 24 cycles, run by hand with signoff's start-up file and ``rusage all``. Over those 24 cycles the extracted row cost 216.6 CPU-s of device loads and 68.5 of matrix factor against 133.3 and 33.3 with schematic rows, and 145.1 and 43.3 with one drawn row. The same copies' operating points took about 200 CPU-s (sixteen drawn rows) and 460 to 510 CPU-s (schematic rows) with ``.ic`` on q and qb of all 256 cells, and about 105 CPU-s with ``.ic`` on q alone (one drawn row). Without signoff's start-up file (no ``ngbehavior=hsa``) the netlist took about 15 minutes to read and the transient ran faster, so those runs were used only to compare variants among themselves: merging the extracted row's parallel fingers into one device each (259 to 219 devices) cut the transient by 4%, and leaving out the 312 capacitors under 0.01 fF by 7%; neither is used, because the first only shortens a run that the drawn row already makes short, and the second would leave out extracted capacitance.
 
+Wire loads and latch clocks
+---------------------------
+
+Rows 1 to 15 of macro_test carry row_wire, the match and read latches are clocked only in their own operations, and the periphery wires are estimated on the drawn cell and sense amplifier. A first clean-clone run with these changes took about 33 CPU-minutes a macro_test corner against about 17, so each change was measured alone. The runs below are copies of macro_test.sp (with ``rusage all``) on cores written by spice/make_core.py with one, two or none of the three changes taken out, run by ``signoff sim CONFIG BENCH --corner tt --at cycles=40 --at period_ns=8``. The two runs of each pair ran at the same time, so they saw the same load.
+
+.. list-table:: macro_test at tt, first 40 cycles at 8 ns
+   :header-rows: 1
+
+   * - Core
+     - Transient CPU-s
+     - CPU-s per cycle
+     - Newton iterations
+     - Time points
+     - Iterations per point
+     - Operating point, CPU-s (iterations)
+   * - Before the changes (pair 1)
+     - 179.5
+     - 4.49
+     - 12,214
+     - 2,336
+     - 5.23
+     - 30.5 (63)
+   * - All three changes (pair 1)
+     - 180.3
+     - 4.51
+     - 12,092
+     - 2,283
+     - 5.30
+     - 62.4 (194, gmin stepping)
+   * - row_wire on rows 1 to 15 only (pair 2)
+     - 189.7
+     - 4.74
+     - 12,997
+     - 2,371
+     - 5.48
+     - 34.4 (63)
+   * - Split latch clocks only (pair 2)
+     - 180.5
+     - 4.51
+     - 12,478
+     - 2,331
+     - 5.35
+     - 73.0 (194, gmin stepping)
+   * - Periphery wires only (pair 3)
+     - 194.0
+     - 4.85
+     - 12,224
+     - 2,342
+     - 5.22
+     - 20.8 (63)
+   * - Before the changes (pair 3)
+     - 193.3
+     - 4.83
+     - 12,214
+     - 2,336
+     - 5.23
+     - 23.1 (63)
+
+The whole 186-cycle runs at tt (``--at period_ns=8``) ran one at a time while other work on the machine raised its load average from about 4 (first run) to between 14 and 73 (the others):
+
+.. list-table:: macro_test at tt, 186 cycles at 8 ns
+   :header-rows: 1
+
+   * - Core
+     - Transient CPU-s
+     - CPU-s per cycle
+     - Newton iterations
+     - Time points
+     - Rejected points
+     - Iterations per point
+     - CPU-ms per iteration
+   * - Before the changes
+     - 945.7
+     - 5.08
+     - 60,904
+     - 11,087
+     - 929
+     - 5.49
+     - 15.5
+   * - row_wire on rows 1 to 15 only
+     - 1,165.5
+     - 6.27
+     - 67,229
+     - 11,530
+     - 1,103
+     - 5.83
+     - 17.3
+   * - Split latch clocks only
+     - 1,048.3
+     - 5.64
+     - 67,749
+     - 11,272
+     - 1,189
+     - 6.01
+     - 15.5
+   * - All three changes
+     - 1,078.3
+     - 5.80
+     - 65,372
+     - 11,182
+     - 950
+     - 5.85
+     - 16.5
+
+No change doubles the run. At the same load the three changes together leave the transient's CPU per cycle where it was (4.51 against 4.49). Over the whole run they add 7.3% Newton iterations and 0.9% time points, and each change alone adds 10 to 11% iterations, so the counts do not add up. They move with any change to the netlist, because the time-step control takes other steps and rejects other points (929 to 1,189). Most of the extra time points of row_wire fall in the search cycles, where the fifteen schematic match lines now carry 26 and 22 fF. row_wire is capacitors only, so it adds no node and no resistance that could make the circuit stiff. The split latch clocks do cost one thing. With them, and so with every latch closed at the operating point (SE and RE low), the operating point needs gmin stepping (194 iterations against 63, about 32 CPU-s more at tt and 11 CPU-s more at ss_cold, where both cores need it). ``.ic`` or ``.nodeset`` on the 48 latch nodes did not avoid the stepping and made the operating point longer (248 and 194 CPU-s for 193 and 196 iterations, under a load average of about 40), so neither is used. The doubling was not reproduced at the same load. Load alone moves a run by that much: the same deck ran at 4.5 to 6.3 CPU-s per cycle here as the load changed, the rebuilt core's 40-cycle piece took 10.0 CPU-s per cycle in ``make tolerance`` (above), and six runs at once took about twice as long as three (below).
+
+The committed core repeats the runs with all three changes iteration for iteration. ``signoff sim signoff/keamatch.toml macro_test --corner tt --at cycles=40 --at period_ns=8`` with ``python3 -m keamatch.macro_check RAW --vdd 1.8 --piece`` on its raw file gives 0 errors in 36 operations and a capture margin of 2.4813 ns (2.4787 ns before the changes). The whole run at tt (``--at period_ns=8``) gives 0 errors in 180 operations and 2.3038 ns (2.2101 ns before) in 1,011 CPU-s of transient, and at ss_cold 0 errors and 0.5458 ns, with 77,699 iterations, 10,969 time points and 1,206 CPU-s of transient.
+
 Parallel runs
 -------------
 
