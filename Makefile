@@ -9,7 +9,7 @@ BUILD := build
 # at once as alone but more than twice as long with six (doc/simulation.rst)
 JOBS ?= 4
 
-.PHONY: all rtl core wire-load stimulus layout logic-test unit-test test macro-tt tolerance disturb crossings key-lead margins energy-drawn clean
+.PHONY: all rtl core wire-load stimulus layout logic-test unit-test test macro-tt tolerance disturb crossings key-lead margins clean
 
 all: rtl core stimulus layout
 
@@ -84,10 +84,6 @@ BENCH ?= macro_test
 CORNER ?= tt
 tolerance: rtl layout $(PACKAGES)
 	$(PYTHON) -m keamatch.tolerance $(BENCH) --corner $(CORNER)
-
-# outside CI: search_energy's stimulus on sixteen drawn rows, extracted
-energy-drawn: layout $(EXTRACTED_ROW) $(PACKAGES)
-	signoff sim benches/energy_drawn/energy_drawn.toml search_energy_drawn --corner tt
 
 # outside CI: the key-change disturb bench at tt and the three corners that stress it
 disturb: layout

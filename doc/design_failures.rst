@@ -225,7 +225,7 @@ Second-revision latch decided by its wiring at ff_hot
 
 With the second-revision sense amplifier drawn, block_cam_row read both one-bit mismatches as matches at ff_hot while its two first-stage nodes (da and db) were balanced but db's extra wire coupled into missb. With the MATCHB inverter mirrored across the second stage, da crossing it on one track and db kept clear, the row decided right at tt, ss_cold and ff_hot, but da is 0.3 fF heavier than db and the ff_hot decision flips on about 0.5 fF between them. The cause is in the circuit. On the drawn row, with ML and SML at 26 and 22 fF, the timer fires at ff_hot with SML only 0.21 V above the VMISS copy (0.70 V on the schematic without wiring), and the second stage's foot turns on while da and db are still within about 0.3 V of each other. It is not fixed: the foot should engage only after da and db have separated, and the timer's trip should be set with the drawn line loads (doc/open_rows.rst).
 
-Operating point slower with the latch clocks split
---------------------------------------------------
+Test pattern errors at ff_hot with the wire loads
+-------------------------------------------------
 
-Once each output latch was clocked only in its own operations, so that every latch is closed at macro_test's operating point (SE and RE low), the operating point converged only through gmin stepping: 194 iterations against 63, about 32 CPU-s more at tt. ``.ic`` or ``.nodeset`` on the 48 latch nodes did not avoid the stepping and took longer, so which node stalls the plain Newton iteration is not known. It is accepted, because it adds about 3% to a run (doc/simulation.rst).
+With row_wire on rows 1 to 15 of macro_test and the match and read latches clocked only in their own operations, a clean-clone ``make test`` run gave 0 errors at 125 MHz at tt, ss_cold and fs_cold (capture margins 2.30, 0.55 and 1.25 ns) and 3 errors in 180 operations at ff_hot (capture margin 2.86 ns). The run was stopped before sf_hot and the 200 and 250 MHz runs ended. The failing operations were not read out and the cause is not known. The change was taken out of the tree again; its CPU figures are in doc/simulation.rst.

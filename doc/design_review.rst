@@ -160,7 +160,7 @@ Findings after the row was drawn
      - macro_test's rows 1 to 15 and search_row's row_load carried none or only part of the drawn row's wiring (ML 27 fF, SML 23 fF, WL 24 fF, RBL 10 of 27 fF), so reads, writes and search-line edges ran faster than on silicon.
      - minor
      - Every schematic row carries row_wire, the drawn row's wiring summed from its extraction by spice/make_wire_load.py, and row_load takes the extracted figures.
-     - macro_test with row_wire on rows 1 to 15 at tt and ss_cold (``signoff sim signoff/keamatch.toml macro_test --corner CORNER --at period_ns=8``), the other corners and periods in ``signoff run signoff/keamatch.toml``; search_row at every corner. ``make test`` checks spice/wire_load.spice against the extraction.
+     - search_row at every corner with row_load's extracted figures; ``make test`` checks spice/wire_load.spice against the extraction. Not closed for macro_test: with row_wire on rows 1 to 15 each run took about twice as long and CI went past its time (signoff/pending, wire_load_core).
    * - R25
      - The comparator tails mirror the replica's BIAS, so the decision is slowest at ss_cold, where the deadline binds (8 late decisions in search_mc), and the tails take most of the search energy at tt.
      - serious
@@ -179,8 +179,8 @@ Findings after the row was drawn
    * - R28
      - search_energy ran only drawn rows, the latches were clocked in every phase and the keys changed 7.3 bits a search.
      - serious
-     - search_energy runs sixteen schematic rows with row_wire, search_energy_drawn the same stimulus on drawn rows outside CI; each latch is clocked only in the operations it captures; keys change 8 bits a search on average; both count wrong decisions.
-     - search_energy at tt (``signoff sim signoff/keamatch.toml search_energy --corner tt``), with its wrong decisions judged by spec:search_energy_decisions; search_energy_drawn by ``make energy-drawn``; tests/test_energy_stimulus.py checks the key changes.
+     - search_energy runs sixteen schematic rows with row_wire, search_energy_drawn the same stimulus on drawn rows; each latch is clocked only in the operations it captures; keys change 8 bits a search on average; both count wrong decisions.
+     - Not closed. Both benches and the latch clocks were built and run at tt (26.27 and 35.52 fJ per bit per search), but they went out with the core's wire loads (signoff/pending, wire_load_core).
    * - R29
      - macro_test's tolerance comparison ran on the schematic core and left 52 ps and 45 ps differences against reltol 1e-4.
      - minor

@@ -48,9 +48,7 @@ In block_cam_row at ss_cold the all-match search takes 0.12 ns from SEARCH to th
 Search energy
 -------------
 
-search_energy now runs sixteen schematic rows, each with the drawn row's extracted wiring (row_wire), with the match and read latches clocked only in their own operations and keys 8.0 bits apart on average. ``signoff sim signoff/keamatch.toml search_energy --corner tt`` gives 26.27 fJ per bit per search with no wrong decision in its 256 row results: search lines 5.86, cells 1.15, charger 3.10, sense amplifiers 10.19, charge_reference 0.33, clock with SEARCH and its wiring 2.57, output latches and their clocks 3.07. The run took about 730 CPU-s, 426 of them in the transient. The same stimulus on sixteen drawn rows (search_energy_drawn, ``make energy-drawn``, outside CI) gave 35.52 at commit 7387539, with the sense amplifiers at 17.04. The sense amplifiers remain the largest gap against the 3.1 budgeted.
-
-Before that, on the drawn row, extracted, search_energy at tt in the clean-clone ``make test`` run gave 35.22 fJ per bit per search: search lines 5.47, cells 1.17, charger 5.16, sense amplifiers 17.05, charge_reference 0.33, clock and phase gating 2.62, output latches 3.42. The schematic figures below were 22.30 in all. The row's wiring (ML 27 fF, SML 23 fF, about 80 fF on the sense amplifier's own nodes) accounts for most of the rise. No energy attempt was made on the drawn row.
+On the drawn row, extracted, search_energy at tt in the clean-clone ``make test`` run gives 35.22 fJ per bit per search: search lines 5.47, cells 1.17, charger 5.16, sense amplifiers 17.05, charge_reference 0.33, clock and phase gating 2.62, output latches 3.42. The schematic figures below were 22.30 in all. The row's wiring (ML 27 fF, SML 23 fF, about 80 fF on the sense amplifier's own nodes) accounts for most of the rise. No energy attempt was made on the drawn row.
 
 search_energy at tt in the clean-clone ``make test`` run (commit 0730fab, reltol 1e-4 without bypass) gives 22.30 fJ per bit per search against the specification's 16 fJ; the table below is from the run before, at reltol 1e-3 with bypass (doc/simulation.rst gives both). The bench has one supply source per group, and the ML charger is separated by integrating the drain current of each row's charger device.
 
@@ -85,7 +83,7 @@ search_energy at tt in the clean-clone ``make test`` run (commit 0730fab, reltol
      - 14.8
      - 22.18
 
-The key sequence of that bench changed 7.3 bits a search instead of 8 on average, so its search-line figure was about 9% below what random keys give. With CLK running and no search the core spent 337.5 fJ a cycle then (980 fJ on the first cut, 121.5 fJ now that each latch is clocked only in its own operations).
+The key sequence of the bench changes 7.3 bits a search instead of 8 on average, so the search-line figure is about 9% below what random keys give. With CLK running and no search the core spends 337.5 fJ a cycle (980 fJ on the first cut).
 
 The sense amplifier spends about 140 to 165 fJ per row per search without its charger (budget 37) and 48 to 63 fJ in the charger (budget about 32). Its two comparators need tails of 8 and 16 um to decide at ss_cold within the deadline, and they conduct for the whole decision time.
 
@@ -254,8 +252,6 @@ Attempts on the drawn row (doc/design_failures.rst, CI over its time with sixtee
 1. All sixteen rows of macro_test drawn and extracted, ``.ic`` on both storage nodes of every cell, five slots of 4.5 GB (clean-clone run of commit ad75c9e): about 575 CPU-minutes and 138 minutes on eight cores, over CI's 120. macro_test 13.8 to 18.5 CPU-s per simulated cycle.
 2. The drawn row as row 0 of macro_test with schematic rows 1 to 15, as the search benches hold one drawn row among schematic loads: 9.3 against 14.0 CPU-s per cycle over the first 24 cycles at tt, but the operating point grew from about 200 to about 500 CPU-s.
 3. ``.ic`` on q alone (ngspice clears the matrix row of each ``.ic`` node by walking its node list in every iteration of the operating point): the operating point about 105 CPU-s. With six slots of 3.9 GB, from the resident sizes measured, this is the run of commit 5523379 above. Merging the extracted row's parallel fingers (4% of the transient) and leaving out its capacitors under 0.01 fF (7%, which would leave out extracted capacitance) were measured and not used.
-
-Rows 1 to 15 of macro_test now carry row_wire, and the match and read latches are clocked only in their own operations (doc/simulation.rst, Wire loads and latch clocks). Over the first 40 cycles at tt, run two at a time at the same load, the transient takes 4.51 CPU-s per cycle against 4.49 before. Over a whole run at tt it takes 65,372 Newton iterations against 60,904 (7.3% more) and 11,182 time points against 11,087, and the operating point goes through gmin stepping (about 32 CPU-s more at tt). ``signoff sim signoff/keamatch.toml macro_test --corner tt --at period_ns=8`` took 1,011 CPU-s of transient (5.44 CPU-s per cycle) and the same at ss_cold 1,206 CPU-s (6.48 CPU-s per cycle, 77,699 iterations), one at a time under a load average of 4 to 78 from other work. An earlier run with the same changes took about 33 CPU-minutes a corner against about 17, but that doubling was not reproduced at the same load.
 
 The figures below are from the schematic run of commit 0730fab, which took about 375 CPU-minutes (93 minutes on eight cores), with each bench over its share:
 

@@ -115,7 +115,7 @@ The last three rows are copies of the tt deck of the clean-clone run of commit a
 Wire loads and latch clocks
 ---------------------------
 
-Rows 1 to 15 of macro_test carry row_wire, the match and read latches are clocked only in their own operations, and the periphery wires are estimated on the drawn cell and sense amplifier. A first clean-clone run with these changes took about 33 CPU-minutes a macro_test corner against about 17, so each change was measured alone. The runs below are copies of macro_test.sp (with ``rusage all``) on cores written by spice/make_core.py with one, two or none of the three changes taken out, run by ``signoff sim CONFIG BENCH --corner tt --at cycles=40 --at period_ns=8``. The two runs of each pair ran at the same time, so they saw the same load.
+These measurements are of a core in which rows 1 to 15 of macro_test carry row_wire, the match and read latches are clocked only in their own operations, and the periphery wires are estimated on the drawn cell and sense amplifier. That core is not in the tree: in a clean-clone ``make test`` run it made 0 errors at 125 MHz at tt, ss_cold and fs_cold but 3 at ff_hot (signoff/pending, wire_load_core). A first clean-clone run with these changes took about 33 CPU-minutes a macro_test corner against about 17, so each change was measured alone. The runs below are copies of macro_test.sp (with ``rusage all``) on cores written by spice/make_core.py with one, two or none of the three changes taken out, run by ``signoff sim CONFIG BENCH --corner tt --at cycles=40 --at period_ns=8``. The two runs of each pair ran at the same time, so they saw the same load.
 
 .. list-table:: macro_test at tt, first 40 cycles at 8 ns
    :header-rows: 1

@@ -239,8 +239,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m keamatch.macro_check")
     parser.add_argument("raw", nargs="?", help=f"raw file (default: {RAW_NAME} in $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, help="supply in volts (default: $SIGNOFF_VDD)")
-    parser.add_argument("--piece", action="store_true",
-                        help="the run stops before the pattern ends: check the operations it holds, without the PASS strobes")
     arguments = parser.parse_args(argv)
     try:
         path = arguments.raw
@@ -253,7 +251,7 @@ def main(argv=None):
             if "SIGNOFF_VDD" not in os.environ:
                 raise CheckError("give --vdd or set SIGNOFF_VDD")
             vdd = float(os.environ["SIGNOFF_VDD"])
-        result = check(read_raw(path), vdd, whole=not arguments.piece)
+        result = check(read_raw(path), vdd)
     except CheckError as error:
         print(f"macro_check failed: {error}", file=sys.stderr)
         return 1

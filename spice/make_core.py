@@ -1,21 +1,18 @@
 """Writes spice/keamatch_core.spice (sixteen word rows, the periphery and the phase gating), and
 spice/cam_row_schematic.spice and spice/word_row_schematic.spice (the schematic cam_row and the
-word_row that places it, under names of their own; word_row_schematic also brings ML and SML out).
+word_row that places it, under names of their own).
 
-The body is written three times: keamatch_core has every supply group on VDD, and keamatch_core_groups
-and keamatch_core_groups_drawn give each energy group its own supply port for the search energy benches.
-Instance names and paths are the same in all three.
+The body is written twice: keamatch_core has every supply group on VDD, and keamatch_core_groups
+gives each energy group its own supply port for the search_energy bench. Instance names and paths
+are the same in both.
 
 signoff puts the extracted layout in place of every cam_row. In keamatch_core (macro_test) only
 row 0 is the drawn row; rows 1 to 15 are word_row_schematic, the same row on cam_row_schematic,
 so the macro test runs one extracted row among schematic rows as the search benches do, at about
-two thirds of the CPU time of sixteen extracted rows. keamatch_core_groups (search_energy, the
-specification's energy row) has sixteen schematic rows and keamatch_core_groups_drawn
-(search_energy_drawn) sixteen drawn rows. Every schematic row carries row_wire, the drawn row's
-extracted wiring, which spice/make_wire_load.py writes.
+two thirds of the CPU time of sixteen extracted rows. keamatch_core_groups (search_energy) has
+sixteen drawn rows, because its figure is the whole array's energy.
 """
 
-import ast
 import re
 import sys
 from pathlib import Path
@@ -31,26 +28,11 @@ TWINS = {Path(__file__).with_name(f"{name}_schematic.spice"): Path(__file__).wit
 # clock with SEARCH gating, decoder, read precharge and write drivers, output latches with their clock
 GROUPS = ("VSL", "VCELL", "VSA", "VREF", "VCLK", "VLATCH")
 
-
-def drawn_size(*names, script=Path(__file__).parent.parent / "layout" / "cam_row.py"):
-    """Constants of the layout script, read without running it."""
-    values = {}
-    for node in ast.parse(script.read_text()).body:
-        if isinstance(node, ast.Assign) and len(node.targets) == 1 and getattr(node.targets[0], "id", None) in names:
-            values[node.targets[0].id] = ast.literal_eval(node.value)
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise SystemExit(f"{script} defines no {', '.join(missing)}")
-    return [values[name] for name in names]
-
-
-# periphery wire estimates at 0.2 fF per um on the drawn cell and row
-# the sense amplifier's width is the drawn one, which the layout script computes from its devices
+# wire estimates at 0.2 fF per um; cell 5.4 um by 4.6 um, sense amplifier 24 um wide
 WIRE_FF_PER_UM = 0.2
-CELL_WIDTH_UM, ROW_HEIGHT_UM = drawn_size("CELL_WIDTH", "ROW_HEIGHT")
-ARRAY_WIDTH_UM = BITS * CELL_WIDTH_UM
-ARRAY_HEIGHT_UM = WORDS * ROW_HEIGHT_UM
-SENSE_WIDTH_UM = 51.09
+ARRAY_WIDTH_UM = BITS * 5.4
+ARRAY_HEIGHT_UM = WORDS * 4.6
+SENSE_WIDTH_UM = 24.0
 
 
 def bus(name, count=BITS):
@@ -74,13 +56,6 @@ def nand(name, output, first, second, nwidth, pwidth, supply):
             mos(f"{name}pb", output, second, supply, "pfet", pwidth, supply),
             mos(f"{name}na", output, first, f"{name}_stack", "nfet", nwidth, supply),
             mos(f"{name}nb", f"{name}_stack", second, "VSS", "nfet", nwidth, supply)]
-
-
-def nor(name, output, first, second, nwidth, pwidth, supply):
-    return [mos(f"{name}pa", f"{name}_stack", first, supply, "pfet", pwidth, supply),
-            mos(f"{name}pb", output, second, f"{name}_stack", "pfet", pwidth, supply),
-            mos(f"{name}na", output, first, "VSS", "nfet", nwidth, supply),
-            mos(f"{name}nb", output, second, "VSS", "nfet", nwidth, supply)]
 
 
 def wire(name, node, length_um):
@@ -111,16 +86,11 @@ def body(supply, drawn_rows):
     lines += inverter("Mprebuf", "preb", "preb_n", 2, 4, clock)
     lines.append(wire("preb", "preb", ARRAY_WIDTH_UM))
 
-    lines += ["", "* latch clocks, low only in the evaluate phase of an operation whose outputs the latch captures",
-              "* nor of clk and the inverted enable, then one inverter, so the latches still close two gate delays",
-              "* after clk rises, before the reset of the rails and bit lines reaches them; the enables change",
-              "* only while clk is high, when both clocks are high whatever the enables do"]
-    for kind, enable, nwidth, pwidth, length_um in (("match", "SE", 1.26, 2.52, ARRAY_HEIGHT_UM),
-                                                    ("read", "RE", 0.84, 1.68, ARRAY_WIDTH_UM + SENSE_WIDTH_UM)):
-        lines += inverter(f"M{kind}en", f"{kind}_enb", enable, 0.42, 0.84, latch)
-        lines += nor(f"M{kind}ck1", f"{kind}_latch_open", "CLK", f"{kind}_enb", 0.42, 1.68, latch)
-        lines += inverter(f"M{kind}ck2", f"{kind}_latch_clk", f"{kind}_latch_open", nwidth, pwidth, latch)
-        lines.append(wire(f"{kind}_latch_clk", f"{kind}_latch_clk", length_um))
+    lines += ["", "* one clock for all 48 output latches, along the columns and up the row ends",
+              "* two stages, so the latches close well before the reset of the rails and bit lines reaches them"]
+    lines += inverter("Mlck1", "latch_clkb", "CLK", 0.42, 0.84, latch)
+    lines += inverter("Mlck2", "latch_clk", "latch_clkb", 1.26, 2.52, latch)
+    lines.append(wire("latch_clk", "latch_clk", ARRAY_WIDTH_UM + SENSE_WIDTH_UM + ARRAY_HEIGHT_UM))
 
     lines += ["", "* shared references for every row", f"Xreference bias vhit vmiss {reference} VSS charge_reference"]
 
@@ -129,19 +99,16 @@ def body(supply, drawn_rows):
         lines.append(f"Xsearch{bit} K{bit} sl{bit} slb{bit} {sl} VSS sl_driver")
         lines.append(f"Xwrite{bit} D{bit} wen bl{bit} blb{bit} {clock} VSS write_driver")
         lines.append(f"Xread{bit} rbl{bit} preb q_raw{bit} {clock} VSS rbl_sense")
-        lines.append(f"Xqlatch{bit} q_raw{bit} read_latch_clk Q{bit} {latch} VSS out_latch")
+        lines.append(f"Xqlatch{bit} q_raw{bit} latch_clk Q{bit} {latch} VSS out_latch")
 
     lines += ["", "* rows", f"Xdecoder {bus('A', 4)} WE RE CLK {bus('wl', WORDS)} {bus('rwl', WORDS)} {clock} VSS row_decoder"]
     columns = " ".join([bus("bl"), bus("blb"), bus("sl"), bus("slb"), bus("rbl")])
     for row in range(WORDS):
-        row_nets = f"wl{row} rwl{row} {columns} search{row} bias vhit vmiss match_raw{row} matchb_raw{row}"
-        if row in drawn_rows:
-            lines.append(f"Xrow{row} {row_nets} {sense} {cell} VSS word_row")
-        else:
-            lines.append(f"Xrow{row} {row_nets} ml{row} sml{row} {sense} {cell} VSS word_row_schematic")
-            lines.append(f"Xrow{row}_wire wl{row} rwl{row} {columns} search{row} ml{row} sml{row} VSS row_wire")
-        lines.append(f"Xmlatch{row} match_raw{row} match_latch_clk MATCH{row} {latch} VSS out_latch")
-        lines.append(f"Xmblatch{row} matchb_raw{row} match_latch_clk MATCHB{row} {latch} VSS out_latch")
+        lines.append(f"Xrow{row} wl{row} rwl{row} {columns} search{row} bias vhit vmiss "
+                     f"match_raw{row} matchb_raw{row} {sense} {cell} VSS "
+                     + ("word_row" if row in drawn_rows else "word_row_schematic"))
+        lines.append(f"Xmlatch{row} match_raw{row} latch_clk MATCH{row} {latch} VSS out_latch")
+        lines.append(f"Xmblatch{row} matchb_raw{row} latch_clk MATCHB{row} {latch} VSS out_latch")
     return lines
 
 
@@ -150,18 +117,16 @@ def text():
     lines = ["* generated by spice/make_core.py (make core); edit the generator, not this file",
              ".include word_row.spice", ".include word_row_schematic.spice", ".include charge_reference.spice",
              ".include sl_driver.spice", ".include write_driver.spice", ".include row_decoder.spice",
-             ".include rbl_sense.spice", ".include out_latch.spice", ".include wire_load.spice", ""]
+             ".include rbl_sense.spice", ".include out_latch.spice", ""]
 
     lines += [".subckt keamatch_core " + " ".join(signals + ["VDD VSS"]), ""]
     lines += body({group: "VDD" for group in GROUPS}, drawn_rows=(0,))
     lines += ["", ".ends keamatch_core", ""]
 
-    for name, drawn_rows, about in (("keamatch_core_groups", (), "sixteen schematic rows with their wiring"),
-                                    ("keamatch_core_groups_drawn", range(WORDS), "sixteen drawn rows")):
-        lines += [f"* the same core with one supply port for each energy group, {about}", ""]
-        lines += [f".subckt {name} " + " ".join(signals + list(GROUPS) + ["VSS"]), ""]
-        lines += body({group: group for group in GROUPS}, drawn_rows=drawn_rows)
-        lines += ["", f".ends {name}", ""]
+    lines += ["* the same core with one supply port for each energy group", ""]
+    lines += [".subckt keamatch_core_groups " + " ".join(signals + list(GROUPS) + ["VSS"]), ""]
+    lines += body({group: group for group in GROUPS}, drawn_rows=range(WORDS))
+    lines += ["", ".ends keamatch_core_groups", ""]
     return "\n".join(lines)
 
 
@@ -171,15 +136,8 @@ def schematic_twin(source):
     text = source.read_text()
     if not re.search(r"(?m)^\.subckt (cam_row|word_row)\b", text):
         raise SystemExit(f"{source} defines neither cam_row nor word_row")
-    renamed = re.sub(r"\b(cam_row|word_row)\b", r"\1_schematic", text)
-    if source.stem == "word_row":
-        # ML and SML come out, so that the core can hang the row's extracted wiring on them
-        renamed, count = re.subn(r"(?m)^(\.subckt word_row_schematic .* MATCH MATCHB) (VDDSA VDD VSS)$",
-                                 r"\1 ml sml \2", renamed)
-        if count != 1:
-            raise SystemExit(f"{source}: the word_row line does not end in MATCH MATCHB VDDSA VDD VSS")
     return (f"* generated by spice/make_core.py (make core) from {source.name}; edit that file, not this one\n"
-            + renamed)
+            + re.sub(r"\b(cam_row|word_row)\b", r"\1_schematic", text))
 
 
 if __name__ == "__main__":

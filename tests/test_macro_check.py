@@ -245,12 +245,3 @@ def test_piece_of_run():
     assert result.operations == 36
     assert [record.outputs for record in result.records[32:34]] == [(0xAAAA, 0x5555), (0x5555, 0xAAAA)]
     assert result.records[16].outputs == (0x5555,)
-
-
-def test_main_checks_a_piece_only_when_asked(tmp_path, capsys):
-    piece = run(cycles=40)
-    write_raw(tmp_path / "run.raw", piece["time"], {name: piece[name] for name in macro_check.SIGNALS})
-    assert main([str(tmp_path / "run.raw"), "--vdd", "1.8"]) == 1
-    assert main([str(tmp_path / "run.raw"), "--vdd", "1.8", "--piece"]) == 0
-    printed = capsys.readouterr().out
-    assert "errors = 0" in printed and "operations = 36" in printed

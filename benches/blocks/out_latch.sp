@@ -1,18 +1,14 @@
-out_latch block bench: one MATCH latch on its clock driver with the other 31 match latches and the clock wire
+out_latch block bench: one latch on the shared clock driver with the other 47 latches and the clock wire
 .include ../../spice/out_latch.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* match latch clock as make_core.py writes it, open while clk is low in a search, with 16 fF of wire over 80 um
-.subckt latch_clock CLK EN LATCH_CLK VDD VSS
-Xmenp enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xmenn enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmck1pa stack CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-Xmck1pb open enb stack VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-Xmck1na open CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmck1nb open enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xmck2p LATCH_CLK open VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-Xmck2n LATCH_CLK open VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-Cwire LATCH_CLK VSS 16f
+* shared latch clock driver as written by make_core.py, with 37 fF of wire over 184 um
+.subckt latch_clock CLK LATCH_CLK VDD VSS
+Xm1p clk_first CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xm1n clk_first CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xm2p LATCH_CLK clk_first VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+Xm2n LATCH_CLK clk_first VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Cwire LATCH_CLK VSS 37f
 .ends latch_clock
 
 Vvdd vdd 0 {vdd}
@@ -26,8 +22,7 @@ Vdata din 0 pwl(0 0 1n 0 1.1n {vdd} 4.15n {vdd} 4.25n 0 10n 0 10.1n {vdd} 10.5n 
 Xbuf_clk clkin 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 Xbuf_d din 0 0 vdd vdd d sky130_fd_sc_hd__buf_2
 
-* SE high, so the clock follows clk as in a run of searches
-Xclock clk vdd latch_clk vclock 0 latch_clock
+Xclock clk latch_clk vclock 0 latch_clock
 Xdut d latch_clk q vlatch 0 out_latch
 
 * the other latches, half of them holding a one
@@ -47,6 +42,13 @@ Xlow12 0 latch_clk ql12 vothers 0 out_latch
 Xlow13 0 latch_clk ql13 vothers 0 out_latch
 Xlow14 0 latch_clk ql14 vothers 0 out_latch
 Xlow15 0 latch_clk ql15 vothers 0 out_latch
+Xlow16 0 latch_clk ql16 vothers 0 out_latch
+Xlow17 0 latch_clk ql17 vothers 0 out_latch
+Xlow18 0 latch_clk ql18 vothers 0 out_latch
+Xlow19 0 latch_clk ql19 vothers 0 out_latch
+Xlow20 0 latch_clk ql20 vothers 0 out_latch
+Xlow21 0 latch_clk ql21 vothers 0 out_latch
+Xlow22 0 latch_clk ql22 vothers 0 out_latch
 Xhigh0 vothers latch_clk qh0 vothers 0 out_latch
 Xhigh1 vothers latch_clk qh1 vothers 0 out_latch
 Xhigh2 vothers latch_clk qh2 vothers 0 out_latch
@@ -62,6 +64,15 @@ Xhigh11 vothers latch_clk qh11 vothers 0 out_latch
 Xhigh12 vothers latch_clk qh12 vothers 0 out_latch
 Xhigh13 vothers latch_clk qh13 vothers 0 out_latch
 Xhigh14 vothers latch_clk qh14 vothers 0 out_latch
+Xhigh15 vothers latch_clk qh15 vothers 0 out_latch
+Xhigh16 vothers latch_clk qh16 vothers 0 out_latch
+Xhigh17 vothers latch_clk qh17 vothers 0 out_latch
+Xhigh18 vothers latch_clk qh18 vothers 0 out_latch
+Xhigh19 vothers latch_clk qh19 vothers 0 out_latch
+Xhigh20 vothers latch_clk qh20 vothers 0 out_latch
+Xhigh21 vothers latch_clk qh21 vothers 0 out_latch
+Xhigh22 vothers latch_clk qh22 vothers 0 out_latch
+Xhigh23 vothers latch_clk qh23 vothers 0 out_latch
 
 * next stage: a kit buffer input and 10 fF
 Xnext q 0 0 vdd vdd qbuf sky130_fd_sc_hd__buf_2
@@ -89,7 +100,7 @@ Cnext qbuf 0 5f
 .meas tran latch_hold_bump_v param='max(vdd-q_hold1_min,q_hold0_max)'
 .meas tran latch_hold_ok param='latch_hold_bump_v < 0.2*vdd ? 1 : 0'
 
-* clock energy per search cycle (enable, driver, wire and 32 clocked devices) as a capacitance, and per bit of a search
+* clock energy per cycle (driver, wire and 48 pass gates) as a capacitance, and per bit of a search
 .meas tran q_clock integ i(Vclock) from=2n to=10n
 .meas tran latch_clock_load_ff param='-q_clock/vdd*1e15'
 .meas tran latch_clock_fj_per_bit param='-q_clock*vdd*1e15/256'
