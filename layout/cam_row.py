@@ -21,8 +21,10 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "rpm": (86, 20), "polyres": (66, 13),
     "lvtn": (125, 44), "boundary": (235, 4),
     "li.label": (67, 5), "met1.label": (68, 5), "met2.label": (69, 5), "met3.label": (70, 5),
+    "met4.label": (71, 5),
 }
 
 
@@ -314,21 +316,37 @@ def draw_row(layout):
 
 # sense amplifier
 
+# Drawn from the left edge with x growing towards the array and moved left of the well gap at the end.
+# From the left: the VMISS copy resistor under its capacitor, the charger, the trigger and enable, the latch,
+# the output inverters and the match line pull-downs next to the gap.
 SENSE_GRID = 0.005
-SENSE_NDIFF = 0.66
-SENSE_PDIFF = 2.29
-SENSE_WELL = 1.95
-SENSE_PGATE = 1.97
-SENSE_NGATE = 1.395
-SENSE_TAIL_BUS = 2.54
-SENSE_ENB_VIA = 1.92
-SENSE_ML_TRACK = (3.30, 3.60)
-SENSE_SML_TRACK = (2.40, 2.70)
-SENSE_XB, SENSE_XM, SENSE_F = 2.405, 1.36, 0.315
-SENSE_TRACKS = {"enb": (1.755, 2.085), "SML": SENSE_SML_TRACK, "ML": SENSE_ML_TRACK,
-                "ML over": (3.915, 4.245), "enb over": (3.915, 4.245),
-                "ht1": (4.55, 4.85), "ht1 bias": (0.955, 1.285),
-                "SML low": (0.15, 0.48)}
+SENSE_ML_TRACK = ML_TRACK
+SENSE_SML_TRACK = SML_TRACK
+
+# device sizes
+SWITCH_W = 1.0
+CHARGER_FINGERS, TIMER_FINGERS, CHARGE_FINGER_W, CHARGE_L = 5, 1, 3.0, 0.35
+TRIP_FINGERS, TRIP_L = 2, 0.5
+INPUT_W, INPUT_L = 1.0, 0.5
+TAIL_W = 1.68
+CROSS_P_W, PRECHARGE_W = 0.84, 0.42
+ENABLE_P_W = 0.84
+RAIL_P_W = 0.84
+N_W = 0.42
+P_W = 0.42
+COPY_RES_L = 14.0
+COPY_CAP = 3.8
+
+# rows: n-channel diffusion from NDIFF, p-channel diffusion from PDIFF, gate contacts in the band between
+NDIFF, PDIFF, WELL = 0.66, 2.29, 1.95
+# met1 tracks: n contacts, n gates, p gates, p contacts and spare tracks above them
+TRACK_N, TRACK_NG, TRACK_PG = 0.87, 1.395, 1.97
+TRACK_P1, TRACK_P2, TRACK_P3, TRACK_P4, TRACK_P5 = 2.55, 3.0, 3.45, 3.9, 4.35
+BUS_Y = (SML_TRACK[0] + SML_TRACK[1]) / 2
+ML_Y = (ML_TRACK[0] + ML_TRACK[1]) / 2
+SHIELD_Y = (SHIELD_TRACK[0] + SHIELD_TRACK[1]) / 2
+# met3 buses below SML and above ML
+TRG_BUS, SEARCH_BUS, ENB_BUS = 0.8, 1.45, 4.48
 
 
 def sense_snap(value):
@@ -344,45 +362,99 @@ def sense_square(cell, name, x, y, half_x, half_y=None):
     sense_box(cell, name, x - half_x, y - half_y, x + half_x, y + half_y)
 
 
-def sense_strip(cell, x, y, width, length, gates, lvt=False, spacing=0.055):
-    columns, centres = [], []
-    column = x + 0.125
-    for index in range(gates):
-        columns.append(column)
-        centres.append(column + 0.085 + spacing + length / 2)
-        column += 0.17 + 2 * spacing + length
-    columns.append(column)
-    right = column + 0.125
-    sense_box(cell, "diff", x, y, right, y + width)
-    for centre in centres:
-        sense_box(cell, "poly", centre - length / 2, y - 0.13, centre + length / 2, y + width + 0.13)
-    count = max(1, int((width - 0.2 + 0.17 + 1e-6) / 0.34))
-    span = count * 0.34 - 0.17
-    first = sense_snap(y + (width - span) / 2)
-    for column in columns:
-        for index in range(count):
-            sense_square(cell, "licon", column, first + 0.085 + index * 0.34, 0.085)
+def sense_strip(cell, x, y, gates, lvt=(), wide=(), open_columns=(), gaps=None):
+    # gates are (length, width); a wide column keeps 0.25 to the wider gate, or to both, for a width step or
+    # an lvt edge, and gaps gives a column's space between its two gates, whole or as (before, after)
+    gaps = gaps or {}
+
+    def half(index, side):
+        # side 0 faces the gate before the column, side 1 the gate after it
+        if index in gaps:
+            return gaps[index][side] if isinstance(gaps[index], tuple) else gaps[index] / 2
+        if index not in wide:
+            return 0.165
+        near = gates[index - 1 + side][1]
+        far = gates[index - side][1] if 0 <= index - side < len(gates) else near
+        return 0.25 if near >= far else 0.165
+
+    columns, centres = [x + 0.125], []
+    for index, (length, width) in enumerate(gates):
+        left = columns[-1] + half(index, 1)
+        centres.append(left + length / 2)
+        columns.append(left + length + half(index + 1, 0))
+    for index, (length, width) in enumerate(gates):
+        x1 = columns[index] - (0.125 if index == 0 else 0)
+        x2 = columns[index + 1] + (0.125 if index == len(gates) - 1 else 0)
+        sense_box(cell, "diff", x1, y, x2, y + width)
+        sense_box(cell, "poly", centres[index] - length / 2, y - 0.13, centres[index] + length / 2, y + width + 0.13)
+        if index in lvt:
+            sense_box(cell, "lvtn", centres[index] - length / 2 - 0.18, y - 0.18, centres[index] + length / 2 + 0.18,
+                      y + width + 0.18)
+    spans = []
+    for index, column in enumerate(columns):
+        widths = [gates[i][1] for i in (index - 1, index) if 0 <= i < len(gates)]
+        height = min(widths)
+        count = max(1, int((height - 0.2 + 0.17 + 1e-6) / 0.34))
+        span = count * 0.34 - 0.17
+        first = sense_snap(y + (height - span) / 2)
+        spans.append((first - 0.08, first + span + 0.08))
+        if index in open_columns:
+            continue
+        for row in range(count):
+            sense_square(cell, "licon", column, first + 0.085 + row * 0.34, 0.085)
         sense_box(cell, "li", column - 0.085, first - 0.08, column + 0.085, first + span + 0.08)
-    if lvt:
-        sense_box(cell, "lvtn", x - 0.18, y - 0.18, right + 0.18, y + width + 0.18)
-    return {"columns": columns, "gates": centres, "right": right, "low": first - 0.08, "high": first + span + 0.08}
+    return {"columns": columns, "gates": centres, "spans": spans, "y": y, "lengths": [g[0] for g in gates],
+            "widths": [g[1] for g in gates]}
 
 
-def sense_contact(cell, x, y, pad_x=0.135, pad_y=0.135, li_x=0.085, li_y=0.165):
+def sense_pad(cell, x, y, length=0.15):
     sense_square(cell, "licon", x, y, 0.085)
-    sense_square(cell, "poly", x, y, pad_x, pad_y)
-    sense_square(cell, "li", x, y, li_x, li_y)
+    sense_square(cell, "poly", x, y, max(length / 2, 0.135), 0.165)
+    sense_square(cell, "li", x, y, 0.085, 0.165)
+    sense_square(cell, "npc", x, y, 0.185)
 
 
-def sense_up(cell, x, y, level=1):
+def sense_gate(cell, strip, index, pin=True):
+    # n gates are contacted on the n gate track above their row, p gates on the p gate track below theirs
+    x, length = strip["gates"][index], strip["lengths"][index]
+    if strip["y"] < WELL:
+        y = TRACK_NG
+        sense_box(cell, "poly", x - length / 2, strip["y"] + strip["widths"][index], x + length / 2, y)
+    else:
+        y = TRACK_PG
+        sense_box(cell, "poly", x - length / 2, y, x + length / 2, strip["y"])
+    sense_pad(cell, x, y, length)
+    if pin:
+        sense_pin(cell, x, y)
+    return x
+
+
+def sense_pin(cell, x, y):
     sense_square(cell, "mcon", x, y, 0.085)
-    sense_square(cell, "li", x, y, 0.085)
     sense_square(cell, "met1", x, y, 0.13, 0.16)
-    if level >= 2:
-        sense_square(cell, "via", x, y, 0.075)
-        sense_square(cell, "met2", x, y, 0.13, 0.16)
-    if level >= 3:
-        sense_via2(cell, x, y)
+
+
+def sense_contact(cell, strip, index, y):
+    # a diffusion contact onto a track, its li stretched to the track
+    x = strip["columns"][index]
+    low, high = strip["spans"][index]
+    sense_box(cell, "li", x - 0.085, min(low, y - 0.085), x + 0.085, max(high, y + 0.085))
+    sense_pin(cell, x, y)
+    return x
+
+
+def sense_rail(cell, strip, index):
+    # a supply column to its rail on li
+    x = strip["columns"][index]
+    low, high = strip["spans"][index]
+    if strip["y"] < WELL:
+        sense_box(cell, "li", x - 0.085, 0.13, x + 0.085, high)
+    else:
+        sense_box(cell, "li", x - 0.085, low, x + 0.085, 4.6)
+
+
+def sense_run(cell, y, x1, x2):
+    sense_box(cell, "met1", min(x1, x2) - 0.13, y - 0.1, max(x1, x2) + 0.13, y + 0.1)
 
 
 def sense_via(cell, x, y):
@@ -391,166 +463,38 @@ def sense_via(cell, x, y):
     sense_square(cell, "met2", x, y, 0.13, 0.16)
 
 
+def sense_jump(cell, x, y1, y2):
+    sense_via(cell, x, y1)
+    sense_via(cell, x, y2)
+    sense_box(cell, "met2", x - 0.13, min(y1, y2), x + 0.13, max(y1, y2))
+    if abs(y2 - y1) < 0.5:
+        sense_box(cell, "met1", x - 0.13, min(y1, y2), x + 0.13, max(y1, y2))
+
+
 def sense_via2(cell, x, y):
     sense_square(cell, "via2", x, y, 0.1)
     sense_square(cell, "met2", x, y, 0.14, 0.185)
     sense_square(cell, "met3", x, y, 0.165)
 
 
-def sense_column(cell, strip, index, y1, y2):
-    x = strip["columns"][index]
-    sense_box(cell, "li", x - 0.085, y1, x + 0.085, y2)
+def sense_via3(cell, x, y, tall=False):
+    # the met3 pad needs 0.24 um2; tall keeps it narrow beside the capacitor, flat keeps it clear of the buses
+    sense_square(cell, "via3", x, y, 0.1)
+    if tall:
+        sense_box(cell, "met3", x - 0.16, y - 0.4, x + 0.19, y + 0.4)
+    else:
+        sense_square(cell, "met3", x, y, 0.3, 0.2)
+    sense_square(cell, "met4", x, y, 0.2)
 
 
-def sense_track(cell, net, x1, x2):
-    low, high = SENSE_TRACKS[net]
-    sense_box(cell, "met3", x1, low, x2, high)
-
-
-def sense_reset(cell):
-    # ML and SML pull-downs under the ML charge switch, all three gated by enb
-    pull = sense_strip(cell, -1.56, SENSE_NDIFF, 0.42, 0.15, 2)
-    charge = sense_strip(cell, -1.56, SENSE_PDIFF, 0.84, 0.15, 1)
-    gate = pull["gates"][0]
-    sense_box(cell, "poly", gate - 0.075, SENSE_NDIFF + 0.42, gate + 0.075, SENSE_PDIFF)
-    sense_box(cell, "poly", pull["gates"][0] - 0.075, 1.155, pull["gates"][1] + 0.075, 1.56)
-    middle = pull["columns"][1]
-    sense_contact(cell, middle, SENSE_NGATE, pad_x=0.165, pad_y=0.135)
-    sense_up(cell, middle, SENSE_NGATE, 2)
-    sense_box(cell, "met2", middle - 0.13, SENSE_NGATE, middle + 0.13, SENSE_ENB_VIA)
-    sense_via2(cell, middle, SENSE_ENB_VIA)
-    sense_column(cell, pull, 1, 0.13, 1.0)
-
-    ml = pull["columns"][0]
-    sense_up(cell, ml, 0.87, 2)
-    sense_up(cell, ml, 2.71, 2)
-    sense_box(cell, "met2", ml - 0.13, 0.71, ml + 0.13, 3.45)
-    sense_via2(cell, ml, 3.45)
-    sml = pull["columns"][2]
-    sense_up(cell, sml, 0.87, 2)
-    low = sum(SENSE_TRACKS["SML low"]) / 2
-    sense_box(cell, "met2", sml - 0.13, low, sml + 0.13, 2.55)
-    sense_via2(cell, sml, 2.55)
-    sense_via2(cell, sml, low)
-
-    source = charge["columns"][1]
-    sense_column(cell, charge, 1, charge["high"] - 0.1, 4.135)
-    sense_box(cell, "li", source - 0.085, 4.0, source + 0.085, 4.165)
-    sense_up(cell, source, 4.08)
-    return middle, source
-
-
-def sense_comparator(cell, centre, side, lvt, width, input_track):
-    # input pair A B B A, the inverting input B in the middle; the end drains are not on a rail,
-    # so the dummies sit on diffusion islands of their own
-    pair = sense_strip(cell, centre - 1.685, SENSE_PDIFF, width, 0.5, 4, lvt)
-    for x in (centre - 2.985, centre + 1.955):
-        dummy = sense_strip(cell, x, SENSE_PDIFF, width, 0.5, 1, lvt)
-        outer = dummy["columns"][0] if x < centre else dummy["columns"][1]
-        gate = dummy["gates"][0]
-        for column in dummy["columns"]:
-            sense_box(cell, "li", column - 0.085, dummy["high"] - 0.1, column + 0.085, 4.6)
-        sense_box(cell, "poly", gate - 0.25, 1.835, gate + 0.25, SENSE_PDIFF)
-        sense_contact(cell, gate, SENSE_PGATE, li_x=0.165, li_y=0.085)
-        sense_box(cell, "li", outer - 0.085, SENSE_PGATE - 0.085, gate, SENSE_PGATE + 0.085)
-        sense_box(cell, "li", outer - 0.085, SENSE_PGATE - 0.085, outer + 0.085, dummy["low"] + 0.1)
-
-    # A gates on met1, up to the input track
-    outer_gates = (pair["gates"][0], pair["gates"][3])
-    for gate in outer_gates:
-        sense_box(cell, "poly", gate - 0.25, 1.835, gate + 0.25, SENSE_PDIFF)
-        sense_contact(cell, gate, SENSE_PGATE)
-        sense_up(cell, gate, SENSE_PGATE)
-    sense_box(cell, "met1", outer_gates[0] - 0.13, SENSE_PGATE - 0.16, outer_gates[1] + 0.13, SENSE_PGATE + 0.16)
-    tap = outer_gates[1]
-    sense_via(cell, tap, SENSE_PGATE)
-    level = sum(input_track) / 2
-    sense_box(cell, "met2", tap - 0.13, SENSE_PGATE - 0.16, tap + 0.13, level)
-    sense_via2(cell, tap, level)
-
-    # B gates on a poly bar, met1 to the reference strap
-    sense_box(cell, "poly", centre - 0.64, 1.835, centre + 0.64, SENSE_PDIFF - 0.13)
-    reference = centre + side * 0.39
-    sense_contact(cell, reference, SENSE_PGATE)
-    sense_box(cell, "li", reference - 0.085, 1.415, reference + 0.085, SENSE_PGATE)
-    sense_up(cell, reference, 1.50)
-    strap = centre + side * 3.4
-    sense_box(cell, "met1", min(reference, strap) - 0.13, 1.34, max(reference, strap) + 0.13, 1.66)
-    sense_via(cell, strap, 1.50)
-
-    # loads A B B A under the pair, in 0.5 um fingers so they can be common-centroid as well
-    load = sense_strip(cell, centre - 2.685, SENSE_NDIFF, 0.5, 1.0, 4, True)
-    sense_box(cell, "poly", centre - 2.42, 1.28, centre + 2.42, 1.61)
-    for index in (1, 3):
-        sense_column(cell, load, index, 0.13, load["high"])
-    for index, sign in ((0, -1), (4, 1)):
-        sense_column(cell, load, index, load["high"] - 0.1, 1.64)
-        sense_contact(cell, centre + sign * 1.92, 1.475)
-        sense_box(cell, "li", centre + sign * 2.645, 1.31, centre + sign * 1.475, 1.64)
-        sense_box(cell, "li", centre + sign * 1.645, 1.31, centre + sign * 1.475, pair["low"] + 0.1)
-    sense_box(cell, "li", centre - 0.085, load["high"] - 0.1, centre + 0.085, pair["low"] + 0.1)
-    for x in (centre - 4.485, centre + 2.955):
-        dummy = sense_strip(cell, x, SENSE_NDIFF, 0.5, 1.0, 1, True)
-        outer = dummy["columns"][0] if x < centre else dummy["columns"][1]
-        gate = dummy["gates"][0]
-        for index in (0, 1):
-            sense_column(cell, dummy, index, 0.13, dummy["high"])
-        sense_box(cell, "poly", gate - 0.5, SENSE_NDIFF + 0.5, gate + 0.5, 1.61)
-        sense_contact(cell, gate, 1.475, pad_x=0.165, pad_y=0.135, li_x=0.165, li_y=0.085)
-        sense_box(cell, "li", min(outer, gate) - 0.085, 1.39, max(outer, gate) + 0.085, 1.56)
-        sense_column(cell, dummy, 0 if x < centre else 1, dummy["low"], 1.56)
-
-    # output to its track
-    sense_up(cell, centre, 0.91)
-
-    # tail switch
-    switch_x = centre - 4.3 if side > 0 else centre + 3.62
-    switch = sense_strip(cell, switch_x, SENSE_PDIFF, 0.42, 0.15, 1)
-    gate = switch["gates"][0]
-    sense_box(cell, "poly", gate - 0.075, 1.835, gate + 0.075, SENSE_PDIFF)
-    sense_contact(cell, gate, SENSE_PGATE, pad_x=0.165, pad_y=0.135)
-    sense_up(cell, gate, SENSE_PGATE, 2)
-    sense_via2(cell, gate, SENSE_ENB_VIA)
-    tail, feed = (switch["columns"][1], switch["columns"][0]) if side > 0 else (switch["columns"][0], switch["columns"][1])
-    for x in (tail, centre - 0.78, centre + 0.78):
-        sense_up(cell, x, SENSE_TAIL_BUS)
-    sense_box(cell, "met1", min(tail, centre - 0.78) - 0.13, SENSE_TAIL_BUS - 0.13,
-              max(tail, centre + 0.78) + 0.13, SENSE_TAIL_BUS + 0.13)
-    sense_up(cell, feed, SENSE_TAIL_BUS)
-    return {"strap": strap, "feed": feed, "input": tap, "switch": gate}
-
-
-def sense_bias(cell, x):
-    # BIAS mirror strip: units of two fingers around a drain, charger C, hit tail H, miss tail M,
-    # placed H C M H C H M C H so that each device has its centroid in the middle, one dummy at each end
-    order = "HCMHCHMCH"
-    strip = sense_strip(cell, x, SENSE_PDIFF, 2.0, 0.35, 2 * len(order) + 2, True)
-    columns, gates = strip["columns"], strip["gates"]
-    levels = {"M": 2.54, "H": 3.2, "C": 3.9}
-    drains = {"M": [], "H": [], "C": []}
-    for index, unit in enumerate(order):
-        drains[unit].append(columns[2 + 2 * index])
-    for index, column in enumerate(columns):
-        if index in (0, 1, len(columns) - 2, len(columns) - 1) or index % 2 == 1:
-            sense_box(cell, "li", column - 0.085, strip["high"] - 0.1, column + 0.085, 4.6)
-    for unit, xs in drains.items():
-        for column in xs:
-            sense_up(cell, column, levels[unit])
-    for index, gate in enumerate(gates):
-        sense_box(cell, "poly", gate - 0.175, 1.835, gate + 0.175, SENSE_PDIFF)
-        if index in (0, len(gates) - 1):
-            sense_contact(cell, gate, SENSE_PGATE, li_x=0.165, li_y=0.085)
-        else:
-            sense_contact(cell, gate, SENSE_PGATE)
-    sense_box(cell, "li", gates[1] - 0.165, SENSE_PGATE - 0.085, gates[-2] + 0.165, SENSE_PGATE + 0.085)
-    for gate, column in ((gates[0], columns[0]), (gates[-1], columns[-1])):
-        sense_box(cell, "li", min(gate, column) - 0.085, SENSE_PGATE - 0.085, max(gate, column) + 0.085,
-                  SENSE_PGATE + 0.085)
-        sense_box(cell, "li", column - 0.085, SENSE_PGATE - 0.085, column + 0.085, strip["low"] + 0.1)
-    bias = gates[9]
-    sense_up(cell, bias, SENSE_PGATE, 2)
-    supply = gates[11]
-    return strip, drains, levels, bias, supply
+def sense_drop(cell, x, y, bus_y, layer=3, tall=False):
+    # from a met1 pin up to a met3 bus, or through it to met4
+    sense_via(cell, x, y)
+    sense_box(cell, "met2", x - 0.13, min(y, bus_y) - 0.16, x + 0.13, max(y, bus_y) + 0.16)
+    sense_via2(cell, x, bus_y)
+    sense_box(cell, "met2", x - 0.14, min(y, bus_y), x + 0.14, max(y, bus_y))
+    if layer == 4:
+        sense_via3(cell, x, bus_y, tall)
 
 
 def sense_strap(cell, pins, name, x, half=0.15):
@@ -558,30 +502,23 @@ def sense_strap(cell, pins, name, x, half=0.15):
     pins[name] = ("met2", db.DBox(sense_snap(x - half), 0.0, sense_snap(x + half), ROW_HEIGHT))
 
 
-def sense_rails(cell, left):
-    sense_box(cell, "met1", left, VSS_RAIL[0], 0.0, VSS_RAIL[1])
-    sense_box(cell, "tap", left + 0.3, 0.135, -0.45, 0.39)
-    sense_box(cell, "li", left + 0.3, 0.13, -0.45, 0.39)
-    sense_box(cell, "met1", left, VDD_RAIL[0], -0.3, VDD_RAIL[1])
-    sense_box(cell, "tap", left + 0.3, 4.56, -0.5, 4.82)
-    sense_box(cell, "li", left + 0.3, 4.56, -0.5, 4.90)
-    x = left + 0.55
-    while x < -0.65:
-        sense_square(cell, "licon", x, 0.26, 0.085)
-        sense_square(cell, "licon", x, 4.69, 0.085)
-        sense_square(cell, "mcon", x + 0.25, 0.215, 0.085)
-        sense_square(cell, "mcon", x + 0.25, 4.785, 0.085)
+def sense_taps(cell, x1, x2, top):
+    # substrate or well ties under the VSS or the VDD rail
+    if top:
+        sense_box(cell, "tap", x1, 4.56, x2, 4.82)
+        sense_box(cell, "li", x1, 4.56, x2, 4.90)
+    else:
+        sense_box(cell, "tap", x1, 0.135, x2, 0.39)
+        sense_box(cell, "li", x1, 0.13, x2, 0.39)
+    x = x1 + 0.25
+    while x < x2 - 0.2:
+        sense_square(cell, "licon", x, 4.69 if top else 0.26, 0.085)
+        sense_square(cell, "mcon", x, 4.785 if top else 0.215, 0.085)
         x += 0.5
-    sense_box(cell, "nwell", left, SENSE_WELL, -0.3, ROW_HEIGHT)
-    sense_box(cell, "psdm", left, 0.0, 0.0, 0.525)
-    sense_box(cell, "nsdm", left, 0.525, 0.0, SENSE_WELL)
-    sense_box(cell, "psdm", left, SENSE_WELL, 0.0, 4.435)
-    sense_box(cell, "nsdm", left, 4.435, 0.0, ROW_HEIGHT)
-    sense_box(cell, "boundary", left, 0.0, 0.0, ROW_HEIGHT)
 
 
 def sense_merge(cell, name, gap):
-    # close the gaps between the per-contact shapes of one layer
+    # close the gaps between the per-device shapes of one layer
     index = layer(cell.layout(), name)
     grow = int(round(gap / 2 / cell.layout().dbu))
     region = db.Region(cell.shapes(index)).merged().sized(grow).sized(-grow)
@@ -589,325 +526,464 @@ def sense_merge(cell, name, gap):
     cell.shapes(index).insert(region)
 
 
-def sense_line(cell, x, y1, y2, half=0.075):
-    sense_box(cell, "poly", x - half, y1, x + half, y2)
+# copy resistor and capacitor
+
+RES_LEG_X = 0.2
+RES_LEGS = 5
+RES_PITCH = 0.56
+RES_BOTTOM, RES_TOP, RES_HEAD = 0.24, 4.76, 2.16
+# Magic extracts each turn about 0.42 um shorter than its centre line
+RES_TURN_LOSS = 0.42
 
 
-def sense_stack(cell, x, y, level, contact=True):
-    if contact:
-        sense_up(cell, x, y)
-    sense_via(cell, x, y)
-    sense_box(cell, "met2", x - 0.13, min(y, level) - 0.16, x + 0.13, max(y, level) + 0.16)
-    sense_via2(cell, x, level)
+def sense_resistor(cell):
+    # five legs, the copy's head on top of the first and the VMISS head below the last; the turns' height sets
+    # the length, which Magic reads 0.16 um longer than the body
+    dbu = cell.layout().dbu
+    legs = [RES_LEG_X + index * RES_PITCH for index in range(RES_LEGS)]
+    turns = RES_LEGS - 1
+    straight = COPY_RES_L - 0.16 - turns * (RES_PITCH - RES_TURN_LOSS)
+    span = (straight - (RES_TOP - RES_HEAD) + (RES_BOTTOM + RES_HEAD)) / turns
+    low = (ROW_HEIGHT - span) / 2 - 0.175
+    high = low + span + 0.35
+    body = db.Region()
+    for index, x in enumerate(legs):
+        bottom = RES_BOTTOM if index == turns else low
+        top = RES_TOP if index == 0 else high
+        body.insert(db.DBox(x, bottom, x + 0.35, top).to_itype(dbu))
+    for index in range(turns):
+        y = low if index % 2 == 0 else high - 0.35
+        body.insert(db.DBox(legs[index], y, legs[index + 1] + 0.35, y + 0.35).to_itype(dbu))
+    cell.shapes(layer(cell.layout(), "poly")).insert(body)
+    heads = db.Region()
+    for x, y1, y2 in ((legs[0], RES_TOP - RES_HEAD, RES_TOP), (legs[-1], RES_BOTTOM, RES_BOTTOM + RES_HEAD)):
+        heads.insert(db.DBox(x, y1, x + 0.35, y2).to_itype(dbu))
+        centre = x + 0.175
+        sense_box(cell, "licon", centre - 0.095, y1 + 0.08, centre + 0.095, y2 - 0.08)
+        sense_box(cell, "li", x, y1, x + 0.35, y2)
+    cell.shapes(layer(cell.layout(), "polyres")).insert(body - heads)
+    right = legs[-1] + 0.35
+    sense_box(cell, "npc", RES_LEG_X - 0.095, RES_BOTTOM - 0.095, right + 0.095, RES_TOP + 0.095)
+    sense_box(cell, "rpm", RES_LEG_X - 0.2, 0.0, right + 0.2, ROW_HEIGHT)
+    sense_box(cell, "psdm", RES_LEG_X - 0.2, 0.0, right + 0.2, ROW_HEIGHT)
+    return legs[0] + 0.175, legs[-1] + 0.175, right
 
 
-def sense_via_wide(cell, x, y):
-    sense_square(cell, "via", x, y, 0.075)
-    sense_square(cell, "met1", x, y, 0.16, 0.13)
-    sense_square(cell, "met2", x, y, 0.16, 0.13)
+def sense_capacitor(cell, x, ties):
+    # MIM copy capacitor, its met3 plate on VSS below it and its top on met4
+    low = (ROW_HEIGHT - COPY_CAP) / 2
+    sense_box(cell, "capm", x, low, x + COPY_CAP, low + COPY_CAP)
+    sense_box(cell, "met3", x - 0.14, 0.1, x + COPY_CAP + 0.14, low + COPY_CAP + 0.14)
+    sense_box(cell, "met4", x, low, x + COPY_CAP, low + COPY_CAP)
+    count = int((COPY_CAP - 0.28 - 0.2) / 0.6) + 1
+    start = x + (COPY_CAP - (count - 1) * 0.6) / 2
+    for column in range(count):
+        for row in range(count):
+            sense_square(cell, "via3", start + column * 0.6, low + (COPY_CAP - (count - 1) * 0.6) / 2 + row * 0.6, 0.1)
+    for tie in ties:
+        sense_square(cell, "via2", tie, 0.3, 0.1)
+        sense_box(cell, "met2", tie - 0.14, 0.01, tie + 0.14, 0.485)
+        sense_square(cell, "via", tie, 0.17, 0.075)
 
 
-def sense_set(cell, centre, direction, drain_level, lock_level):
-    # clear, set and lockout in the n-channel row beside the comparator output, which reaches them on met1;
-    # the rows of met1 are 0.645 for the risers, 1.03 for bs and 1.42 for the gate contacts
-    near = centre + direction * 4.885
-    x = near if direction > 0 else near - 0.86
-    clear = sense_strip(cell, x, SENSE_NDIFF, 0.42, 0.15, 1)
-    gate = clear["gates"][0]
-    drain, source = (clear["columns"][1], clear["columns"][0]) if direction > 0 else clear["columns"]
-    sense_box(cell, "li", source - 0.085, 0.13, source + 0.085, clear["high"])
-    sense_line(cell, gate, SENSE_NDIFF + 0.42, 1.56)
-    sense_contact(cell, gate, SENSE_NGATE, pad_x=0.165, pad_y=0.135)
-    stack = gate - direction * 0.5
-    sense_box(cell, "li", gate, SENSE_NGATE - 0.085, gate - direction * 0.6, SENSE_NGATE + 0.085)
-    sense_up(cell, stack, SENSE_NGATE, 2)
-    # enb steps here from its own track up over the decision logic
-    over = sum(SENSE_TRACKS["enb over"]) / 2
-    sense_box(cell, "met2", stack - 0.13, SENSE_NGATE, stack + 0.13, over)
-    sense_via2(cell, stack, SENSE_ENB_VIA)
-    sense_via2(cell, stack, over)
+# charger
 
-    # output to the clear drain and on to the set gates
-    sense_up(cell, drain, 0.91)
-    sense_box(cell, "met1", centre, 0.84, drain, 0.98)
-    sense_box(cell, "met1", drain - 0.07, 0.84, drain + 0.07, 1.4)
-
-    def pair(x, lvt):
-        strip = sense_strip(cell, x, SENSE_NDIFF, 0.42, 0.15, 2, lvt)
-        outer, middle, last = strip["columns"]
-        first_gate, second_gate = strip["gates"]
-        sense_box(cell, "poly", first_gate - 0.075, 1.2, second_gate + 0.075, 1.57)
-        sense_contact(cell, middle, 1.42, li_x=0.165, li_y=0.085)
-        sense_column(cell, strip, 1, strip["low"], 1.145)
-        sense_square(cell, "mcon", middle, 1.03, 0.085)
-        sense_square(cell, "mcon", middle, 1.42, 0.085)
-        for column in (outer, last):
-            sense_column(cell, strip, 0 if column == outer else 2, 0.56, strip["high"])
-            sense_square(cell, "mcon", column, 0.645, 0.085)
-            sense_via_wide(cell, column, 0.645)
-        return outer, middle, last
-
-    # set device, two fingers around bs
-    a = x + 1.13 if direction > 0 else x - 1.38
-    outer, set_middle, last = pair(a, True)
-    drains = (outer, last)
-    for column in (outer, last):
-        sense_box(cell, "met2", column - 0.13, 0.645, column + 0.13, drain_level)
-        sense_via2(cell, column, drain_level)
-    sense_box(cell, "met1", min(drain, set_middle) - 0.145, 1.305, max(drain, set_middle) + 0.145, 1.535)
-
-    # lockout, two fingers around bs, its outer columns on the foot
-    b = a + direction * 1.38
-    outer, lock_middle, last = pair(b, False)
-    for column in (outer, last):
-        sense_box(cell, "met2", column - 0.16, SENSE_F, column + 0.16, 0.645)
-        sense_via2(cell, column, SENSE_F)
-    sense_via_wide(cell, lock_middle, 1.42)
-    sense_box(cell, "met2", lock_middle - 0.13, 1.42, lock_middle + 0.13, lock_level)
-    sense_via2(cell, lock_middle, lock_level)
-    sense_box(cell, "met1", min(set_middle, lock_middle) - 0.145, 0.915, max(set_middle, lock_middle) + 0.145, 1.145)
-    return {SENSE_F: (outer, last), drain_level: drains, lock_level: (lock_middle,), "clear": stack}
+def sense_charger(cell, x):
+    # one full-height strip: ML cs ML cs ML cs tmr, the timer finger next to the trigger
+    bottom = 1.12
+    fingers = CHARGER_FINGERS + TIMER_FINGERS
+    strip = sense_strip(cell, x, bottom, [(CHARGE_L, CHARGE_FINGER_W)] * fingers, lvt=range(fingers))
+    gates, columns = strip["gates"], strip["columns"]
+    bias, bias_y = gates[3], 0.76
+    sense_box(cell, "poly", gates[0] - CHARGE_L / 2, bias_y - 0.165, gates[-1] + CHARGE_L / 2, bottom - 0.13)
+    sense_square(cell, "licon", bias, bias_y, 0.085)
+    sense_square(cell, "li", bias, bias_y, 0.085, 0.165)
+    sense_square(cell, "npc", bias, bias_y, 0.185)
+    sense_pin(cell, bias, bias_y)
+    sense_via(cell, bias, bias_y)
+    for index in range(0, fingers, 2):
+        sense_contact(cell, strip, index, ML_Y)
+    for index in range(1, fingers, 2):
+        sense_contact(cell, strip, index, TRACK_P2)
+    sense_contact(cell, strip, fingers, TRACK_NG)
+    right = columns[-1] + 0.125
+    sense_box(cell, "nwell", x - 0.18, 0.52, right + 0.18, ROW_HEIGHT)
+    sense_box(cell, "psdm", x - 0.28, 0.0, right + 0.18, 4.435)
+    sense_box(cell, "nsdm", x - 0.28, 4.435, right + 0.18, ROW_HEIGHT)
+    sense_taps(cell, x + 0.2, right, True)
+    sense_taps(cell, x, right, False)
+    return {"ml": columns[0], "cs": columns[1], "tmr": columns[-1], "bias": bias, "supply": gates[1],
+            "right": right}
 
 
-def sense_enable(cell, x, search, xm, xb):
-    # p-channel devices as pairs of 0.42 um fingers, the n-channel stack as two mirrored halves of
-    # 0.63 um fingers, on six gate lines SEARCH xm xb xb xm SEARCH
-    stack = sense_strip(cell, x, SENSE_NDIFF, 0.63, 0.15, 6)
-    sense_strip(cell, x, SENSE_PDIFF, 0.42, 0.15, 6)
-    columns, gates = stack["columns"], stack["gates"]
-    for gate in gates:
-        sense_line(cell, gate, SENSE_NDIFF + 0.63, SENSE_PDIFF)
-
-    # outer lines joined over the p-channel row, inner xm lines inside them, xb lines on a bar
-    for index, top in ((0, 3.56), (5, 3.56), (1, 3.2), (4, 3.2)):
-        sense_line(cell, gates[index], SENSE_PDIFF + 0.42, top)
-    sense_box(cell, "poly", gates[0] - 0.075, 3.41, gates[5] + 0.075, 3.56)
-    sense_box(cell, "poly", gates[1] - 0.075, 3.05, gates[4] + 0.075, 3.2)
-    sense_box(cell, "poly", gates[2] - 0.075, 1.465, gates[3] + 0.075, 1.735)
-
-    # gate contacts: SEARCH and xb above the n-channel row, xm below the p-channel row
-    sense_contact(cell, gates[0], 1.6, pad_y=0.165, li_x=0.165, li_y=0.085)
-    sense_up(cell, gates[0], 1.6)
-    sense_box(cell, "met1", search, SENSE_NGATE - 0.115, gates[0] + 0.13, SENSE_NGATE + 0.115)
-    sense_box(cell, "met1", gates[0] - 0.13, SENSE_NGATE - 0.115, gates[0] + 0.13, 1.76)
-    sense_contact(cell, columns[3], 1.6, li_x=0.165, li_y=0.085)
-    sense_stack(cell, columns[3], 1.6, xb)
-    sense_contact(cell, gates[4], SENSE_PGATE, pad_y=0.165, li_x=0.165, li_y=0.085)
-    sense_stack(cell, gates[4], SENSE_PGATE, xm)
-
-    # stack nodes en1 and en2 on met1 across the VSS column
-    for index in (1, 2, 4, 5):
-        sense_column(cell, stack, index, 0.715, 1.255)
-    sense_column(cell, stack, 3, 0.13, stack["high"])
-    for level, pair in ((0.8, (1, 5)), (1.17, (2, 4))):
-        for index in pair:
-            sense_square(cell, "mcon", columns[index], level, 0.085)
-        sense_box(cell, "met1", columns[pair[0]] - 0.145, level - 0.115, columns[pair[1]] + 0.145, level + 0.115)
-
-    # enb on both rows, VDD columns to the rail
-    for index in (0, 6):
-        sense_up(cell, columns[index], 0.8, 2)
-        sense_up(cell, columns[index], 2.5, 2)
-        sense_box(cell, "met2", columns[index] - 0.13, 0.8, columns[index] + 0.13, 2.5)
-    for index in (2, 4):
-        sense_up(cell, columns[index], 2.5)
-    sense_box(cell, "met1", columns[0], 2.37, columns[6], 2.63)
-    over = sum(SENSE_TRACKS["enb over"]) / 2
-    sense_box(cell, "met2", columns[0] - 0.13, 2.5, columns[0] + 0.13, over)
-    sense_via2(cell, columns[0], over)
-    for index in (1, 3, 5):
-        sense_box(cell, "li", columns[index] - 0.085, 2.6, columns[index] + 0.085, 4.6)
-    return {"enb": columns[0], "xm": gates[4], "xb": columns[3], "right": stack["right"]}
 
 
-def sense_keeper(cell, x, drain_side, level, gate):
-    keep = sense_strip(cell, x, SENSE_PDIFF, 0.42, 4.0, 1)
-    drain, supply = keep["columns"] if drain_side < 0 else keep["columns"][::-1]
-    if level > SENSE_PDIFF:
-        sense_box(cell, "li", drain - 0.085, 2.6, drain + 0.085, level + 0.085)
-        sense_up(cell, drain, level, 3)
-    else:
-        sense_stack(cell, drain, 2.55, level)
-    sense_box(cell, "li", supply - 0.085, 2.6, supply + 0.085, 4.6)
-    gate_x = x + gate
-    sense_box(cell, "poly", gate_x - 0.165, 1.805, gate_x + 0.165, SENSE_PDIFF)
-    sense_contact(cell, gate_x, SENSE_PGATE, pad_x=0.165, pad_y=0.135)
-    sense_up(cell, gate_x, SENSE_PGATE, 2)
-    sense_box(cell, "met2", gate_x - 0.13, SENSE_PGATE, gate_x + 0.13, 3.0)
-    sense_via(cell, gate_x, 3.0)
-    return gate_x
+# trigger and enable
 
+def sense_trigger(cell, x, charger, pins):
+    # n: tmr trst VSS trip trg trip VSS ths th thold trg | enb enn1 en1 enn2 VSS
+    # p over it: cs sw VDD ltail tail, sw on trst's gate | VDD tpre trg on ths | VDD enp1 enb enp2 VDD on enn1, enn2
+    n, p = NDIFF, PDIFF
+    fet, trip = (0.15, N_W), (TRIP_L, N_W)
+    first = sense_strip(cell, x, n, [fet, trip, trip, fet, fet], lvt=(1, 2), wide=(1, 3), open_columns=(4,))
+    t0, ths, thold = first["gates"][0], first["gates"][3], first["gates"][4]
+    second = sense_strip(cell, first["columns"][-1] + 0.395, n, [fet, fet], open_columns=(1,), gaps={1: (0.25, 0.25)})
+    t5, t6 = second["gates"]
+    switch = sense_strip(cell, t0 - 0.365, p, [(0.15, SWITCH_W), (0.15, TAIL_W)], wide=(1,))
+    precharge = sense_strip(cell, ths - 0.365, p, [(0.15, P_W)])
+    enable = sense_strip(cell, t5 - 0.365, p, [(0.15, P_W), (0.15, ENABLE_P_W)], gaps={1: (0.25, 0.25)})
 
-def sense_logic(cell, left, pins):
-    xm, xb, f = SENSE_XM, SENSE_XB, SENSE_F
-    nmos_top = SENSE_NDIFF + 0.42
-    x2 = left + 0.46
-    x5 = x2 + 1.45
-    x4 = x5 + 1.65
-    x3 = x4 + 1.5
-    x1 = x3 + 1.1
-    right = x1 + 2.83
+    # gates: one line through both rows where the net is shared, the pad below the p row
+    for gate in (t0, ths, t5, t6):
+        sense_box(cell, "poly", gate - 0.075, n + N_W, gate + 0.075, p)
+        sense_pad(cell, gate, TRACK_PG)
+        sense_pin(cell, gate, TRACK_PG)
+    for index in (1, 2, 4):
+        sense_gate(cell, first, index)
+    sense_gate(cell, switch, 1)
 
-    # MATCHB inverter, its input contact moved off the gate line so the output can pass on li
-    for y, width in ((SENSE_NDIFF, 0.42), (SENSE_PDIFF, 0.84)):
-        sense_strip(cell, x2, y, width, 0.15, 1)
-    sense_line(cell, x2 + 0.34, nmos_top, SENSE_PDIFF)
-    sense_box(cell, "poly", x2 + 0.265, 1.685, x2 + 0.6, 1.955)
-    sense_contact(cell, x2 + 0.6, 1.82, pad_x=0.165, pad_y=0.135)
-    sense_stack(cell, x2 + 0.6, 1.82, xb)
-    sense_box(cell, "li", x2 + 0.04, 0.705, x2 + 0.21, 3.085)
-    sense_box(cell, "li", x2 + 0.47, 0.13, x2 + 0.64, 1.0)
-    sense_box(cell, "li", x2 + 0.47, 2.8, x2 + 0.64, 4.6)
-    sense_up(cell, x2 + 0.125, 3.0)
-    pins["MATCHB"] = ("met1", db.DBox(sense_snap(x2 - 0.005), 2.87, sense_snap(x2 + 0.255), 3.13))
+    # supplies
+    for strip, index in ((first, 1), (first, 3), (second, 2), (switch, 1), (precharge, 0), (enable, 0), (enable, 2)):
+        sense_rail(cell, strip, index)
 
-    # keepers over the set stacks, long so that the decision rail overpowers them; each gate contact sits
-    # between the clear and set risers of the stack below
-    xb_gate = sense_keeper(cell, x2 - 4.88, 1, xb, 1.305)
-    xm_gate = sense_keeper(cell, right + 0.35, -1, xm, 3.13)
+    # tmr from the timer finger to the trip gates, past trst's gate
+    sense_contact(cell, first, 0, TRACK_NG)
+    sense_run(cell, TRACK_NG, charger["tmr"], first["gates"][2])
 
-    # holds, their gates contacted over the p-channel row on the MATCHB and MATCH lines
-    hold = sense_strip(cell, x5, SENSE_NDIFF, 0.42, 0.15, 2)
-    gate_b, gate_m = hold["gates"]
-    sense_line(cell, gate_b, nmos_top, 3.165)
-    sense_line(cell, gate_m, nmos_top, 2.665)
-    sense_contact(cell, gate_b, 3.0, pad_y=0.165)
-    sense_up(cell, gate_b, 3.0)
-    sense_contact(cell, gate_m, 2.5, pad_y=0.165)
-    sense_up(cell, gate_m, 2.5)
-    sense_box(cell, "npc", gate_b - 0.185, 2.0, gate_m + 0.185, 3.185)
-    sense_box(cell, "met1", xb_gate - 0.13, 2.87, gate_b + 0.13, 3.13)
-    sense_box(cell, "met1", gate_m - 0.13, 2.34, gate_m + 0.13, 3.13)
-    sense_box(cell, "met1", gate_m - 0.13, 2.87, xm_gate + 0.13, 3.13)
-    held_b, shared, held_m = hold["columns"]
-    sense_up(cell, held_b, 0.87)
-    sense_box(cell, "met1", x5 - 0.35 - 0.13, 0.71, held_b + 0.13, 1.03)
-    sense_stack(cell, x5 - 0.35, 0.87, xb, False)
-    sense_up(cell, shared, 0.87, 2)
-    sense_stack(cell, shared, 0.87, f)
-    sense_up(cell, held_m, 0.87)
-    sense_box(cell, "met1", held_m - 0.13, 0.71, x5 + 1.3 + 0.13, 1.03)
-    sense_stack(cell, x5 + 1.3, 0.87, xm, False)
+    # cs from the switch to the charger's source columns
+    sense_contact(cell, switch, 0, TRACK_P2)
+    sense_run(cell, TRACK_P2, charger["cs"], switch["columns"][0])
 
-    # precharge devices over the two fingers of the f pull-down, all four on SEARCH
-    for y in (SENSE_NDIFF, SENSE_PDIFF):
-        sense_strip(cell, x4, y, 0.42, 0.15, 2)
-    for gate in (x4 + 0.34, x4 + 0.77):
-        sense_line(cell, gate, nmos_top, SENSE_PDIFF)
-    sense_box(cell, "poly", x4 + 0.265, 1.26, x4 + 0.845, 1.53)
-    search = x4 + 0.555
-    sense_contact(cell, search, SENSE_NGATE)
-    sense_up(cell, search, SENSE_NGATE, 2)
-    sense_box(cell, "li", x4 + 0.04, 2.6, x4 + 0.21, xb + 0.085)
-    sense_up(cell, x4 + 0.125, xb, 3)
-    sense_box(cell, "li", x4 + 0.47, 2.6, x4 + 0.64, 4.6)
-    sense_up(cell, x4 + 0.985, 2.55)
-    sense_box(cell, "li", x4 + 0.47, 0.13, x4 + 0.64, 1.0)
-    sense_up(cell, x4 + 0.125, 0.87, 2)
-    sense_up(cell, x4 + 0.985, 0.87)
-    sense_box(cell, "met1", x4 + 0.125, 0.71, x4 + 0.985, 1.03)
-    sense_stack(cell, x4 + 0.125, 0.87, f)
+    # trg: trip and thold drains, tpre, enp2, enn2 and ltail, then on a met3 bus to the latch and the pull-downs
+    for index in (2, 5):
+        sense_contact(cell, first, index, TRACK_N)
+    sense_run(cell, TRACK_N, first["columns"][2], first["columns"][5])
+    trg = sense_contact(cell, precharge, 1, TRACK_P1)
+    sense_jump(cell, trg, TRACK_N, TRACK_P2)
+    sense_via(cell, trg, TRACK_P1)
+    sense_run(cell, TRACK_P1, trg, trg)
+    sense_box(cell, "met1", trg - 0.13, TRACK_P1, trg + 0.13, TRACK_P2)
+    trunk = enable["columns"][2]
+    sense_run(cell, TRACK_PG, t6, trunk)
+    sense_jump(cell, trunk, TRACK_PG, TRACK_P2)
+    switch_gate = switch["gates"][1]
+    tail_gate = (t0 + switch["columns"][2]) / 2
+    sense_run(cell, TRACK_PG, tail_gate, switch_gate)
+    sense_jump(cell, tail_gate, TRACK_PG, TRACK_P2)
+    sense_run(cell, TRACK_P2, tail_gate, trunk)
+    sense_box(cell, "met2", trunk - 0.13, TRG_BUS, trunk + 0.13, TRACK_PG)
+    sense_via2(cell, trunk, TRG_BUS)
 
-    # MATCH inverter, mirror of the MATCHB one
-    for y, width in ((SENSE_NDIFF, 0.42), (SENSE_PDIFF, 0.84)):
-        sense_strip(cell, x3, y, width, 0.15, 1)
-    sense_line(cell, x3 + 0.34, nmos_top, SENSE_PDIFF)
-    sense_box(cell, "poly", x3 + 0.08, 1.685, x3 + 0.415, 1.955)
-    sense_contact(cell, x3 + 0.08, 1.82, pad_x=0.165, pad_y=0.135)
-    sense_stack(cell, x3 + 0.08, 1.82, xm)
-    # the precharge drain joins this riser on met1, clear of the SEARCH strap
-    sense_box(cell, "met1", x4 + 0.985 - 0.13, 2.39, x3 + 0.08 + 0.13, 2.71)
-    sense_box(cell, "met1", x3 + 0.08 - 0.13, 1.82, x3 + 0.08 + 0.13, 2.71)
-    sense_box(cell, "li", x3 + 0.47, 0.705, x3 + 0.64, 3.085)
-    sense_box(cell, "li", x3 + 0.04, 0.13, x3 + 0.21, 1.0)
-    sense_box(cell, "li", x3 + 0.04, 2.8, x3 + 0.21, 4.6)
-    sense_up(cell, x3 + 0.555, 3.0)
-    pins["MATCH"] = ("met1", db.DBox(sense_snap(x3 + 0.425), 2.87, sense_snap(x3 + 0.685), 3.13))
-
-    enable = sense_enable(cell, x1, search, xm, xb)
-
-    sense_box(cell, "met3", x5 + 0.405 - 0.165, f - 0.165, x4 + 0.985 + 0.165, f + 0.165)
-    sense_box(cell, "met3", x5 + 1.3 - 0.165, xm - 0.165, enable["xm"] + 0.165, xm + 0.165)
-    sense_box(cell, "met3", x2 + 0.6 - 0.165, xb - 0.165, enable["xb"] + 0.165, xb + 0.165)
+    # SEARCH on its strap between the n strips, and on a met3 bus to the latch's foot
+    search = first["columns"][-1] + 0.26
+    sense_run(cell, TRACK_PG, ths, t5)
+    sense_via(cell, search, TRACK_PG)
     sense_strap(cell, pins, "SEARCH", search, 0.13)
+    sense_via2(cell, search, SEARCH_BUS)
+
+    # enb: the enable's drains, the switch and trst, then on a met3 bus to the pull-downs
+    enb_n = sense_contact(cell, second, 0, TRACK_N)
+    enb = sense_contact(cell, enable, 1, TRACK_P1)
+    sense_run(cell, TRACK_N, enb_n, enb)
+    sense_jump(cell, enb, TRACK_N, TRACK_P5)
+    sense_via(cell, enb, TRACK_P1)
+    sense_jump(cell, t0, TRACK_PG, TRACK_P5)
+    sense_run(cell, TRACK_P5, t0, enb)
+    sense_box(cell, "met2", enb - 0.14, TRACK_P5, enb + 0.14, ENB_BUS)
+    sense_via2(cell, enb, ENB_BUS)
+
+    # tail: ltail's drain and thold's gate, on TRACK_P3 to the latch
+    tail = sense_contact(cell, switch, 2, TRACK_P1)
+    sense_jump(cell, tail, TRACK_P1, TRACK_P3)
+    tail_down = thold - 0.73
+    sense_run(cell, TRACK_NG, tail_down, thold)
+    sense_jump(cell, tail_down, TRACK_NG, TRACK_P3)
+    sense_run(cell, TRACK_P3, tail, tail_down)
+    return {"trg": trunk, "enb": enb, "search": search, "tail": tail_down,
+            "right_p": enable["columns"][-1] + 0.125, "right_n": second["columns"][-1] + 0.125}
+
+
+# latch
+
+def sense_latch(cell, x, trigger):
+    # p: VDD dummy VDD | db linb tail lina da | VDD dummy VDD | VDD lqa hitb lpa VDD lpb missb lqb VDD
+    # n: VSS lts lts ltl ltl | db lrb VSS ... VSS lra da | ltl lna hitb lna ltl lnb missb lnb ltl
+    n, p = NDIFF, PDIFF
+    fet = (0.15, N_W)
+    foot = sense_strip(cell, x, n, [(0.15, 2 * N_W), (0.15, 2 * N_W)], lvt=(1,), open_columns=(1,), gaps={1: 0.6})
+    lts, ltl = foot["gates"]
+    dummies = [sense_strip(cell, foot["columns"][-1] + 0.52 - 1.475, p, [(INPUT_L, INPUT_W)], lvt=(0,))]
+    pair = sense_strip(cell, dummies[0]["columns"][-1] + 0.395, p, [(INPUT_L, INPUT_W)] * 2, lvt=range(2))
+    dummies.append(sense_strip(cell, pair["columns"][-1] + 0.395, p, [(INPUT_L, INPUT_W)], lvt=(0,)))
+    span = pair["columns"][-1] - pair["columns"][0]
+    reset = sense_strip(cell, pair["columns"][0] - 0.125, n, [fet, fet], gaps={1: span - 0.48 - 0.15})
+    c0 = max(dummies[1]["columns"][-1], reset["columns"][-1]) + 0.395 + 0.35
+    second_p = sense_strip(cell, c0 - 0.125, p, [(0.15, PRECHARGE_W), (0.15, CROSS_P_W), (0.15, CROSS_P_W),
+                                                 (0.15, PRECHARGE_W)], wide=(1, 3))
+    second_n = sense_strip(cell, c0 - 0.125, n, [fet] * 4, lvt=range(4), gaps={1: (0.165, 0.25), 3: (0.25, 0.165)})
+    c, g = second_n["columns"], second_n["gates"]
+    lqa, lqb = second_p["gates"][0], second_p["gates"][3]
+
+    # dummies tied to VDD above their diffusion, so that they are shorted devices
+    top = PDIFF + INPUT_W + 0.32
+    for dummy in dummies:
+        gate = dummy["gates"][0]
+        sense_rail(cell, dummy, 0)
+        sense_rail(cell, dummy, 1)
+        sense_box(cell, "poly", gate - INPUT_L / 2, PDIFF + INPUT_W, gate + INPUT_L / 2, top)
+        sense_pad(cell, gate, top, INPUT_L)
+        sense_box(cell, "li", gate - 0.085, top, gate + 0.085, 4.6)
+
+    # supplies
+    for index in (0, 2, 4):
+        sense_rail(cell, second_p, index)
+    sense_rail(cell, foot, 0)
+    sense_rail(cell, reset, 1)
+
+    # trg: the resets, from the bus below
+    for index in (0, 1):
+        sense_gate(cell, reset, index)
+    sense_run(cell, TRACK_NG, reset["gates"][0], reset["gates"][1])
+    middle = pair["columns"][1]
+    sense_box(cell, "met2", middle - 0.13, TRG_BUS, middle + 0.13, TRACK_NG)
+    sense_via(cell, middle, TRACK_NG)
+    sense_via2(cell, middle, TRG_BUS)
+
+    # tail: pair source and the foot's ltl gate, on TRACK_P3 from the trigger; the foot's pads sit low, clear
+    # of the dummy gate above them
+    pad = NDIFF + 2 * N_W + 0.275
+    sense_contact(cell, pair, 1, TRACK_P2)
+    sense_jump(cell, middle, TRACK_P2, TRACK_P3)
+    for gate in (lts, ltl):
+        sense_box(cell, "poly", gate - 0.075, n + 2 * N_W, gate + 0.075, pad)
+        sense_pad(cell, gate, pad)
+        sense_pin(cell, gate, pad)
+    tail_down = (lts + foot["columns"][2]) / 2
+    sense_run(cell, pad, ltl, tail_down)
+    sense_jump(cell, tail_down, pad, TRACK_P3)
+    sense_run(cell, TRACK_P3, trigger["tail"], middle)
+
+    # SEARCH: the foot's lts from the bus below
+    sense_via(cell, lts, pad)
+    sense_box(cell, "met2", lts - 0.13, SEARCH_BUS, lts + 0.13, pad)
+    sense_via2(cell, lts, SEARCH_BUS)
+    sense_box(cell, "met3", trigger["search"] - 0.165, SEARCH_BUS - 0.165, lts + 0.165, SEARCH_BUS + 0.165)
+
+    # ltl: the second stage's sources and the foot's drain on TRACK_P4
+    for strip, index in ((second_n, 0), (second_n, 2), (second_n, 4), (foot, 2)):
+        column = sense_contact(cell, strip, index, TRACK_N)
+        sense_jump(cell, column, TRACK_N, TRACK_P4)
+    sense_run(cell, TRACK_P4, foot["columns"][2], c[4])
+
+    # inputs up to their buses
+    for index, layer_top in ((0, 4), (1, 3)):
+        gate = pair["gates"][index]
+        sense_gate(cell, pair, index)
+        sense_drop(cell, gate, TRACK_PG, BUS_Y, layer_top)
+
+    # db: input drain, lrb, lqb's gate from its pad beyond the stage
+    db_x = sense_contact(cell, pair, 0, TRACK_P1)
+    sense_contact(cell, reset, 0, TRACK_N)
+    sense_jump(cell, db_x, TRACK_N, TRACK_P5)
+    sense_via(cell, db_x, TRACK_P1)
+    db_pad = c[4] + 0.45
+    sense_box(cell, "poly", lqb - 0.075, TRACK_PG, lqb + 0.075, p)
+    sense_box(cell, "poly", lqb - 0.075, TRACK_PG - 0.075, db_pad, TRACK_PG + 0.075)
+    sense_pad(cell, db_pad, TRACK_PG)
+    sense_pin(cell, db_pad, TRACK_PG)
+    sense_jump(cell, db_pad, TRACK_PG, TRACK_P5)
+    sense_run(cell, TRACK_P5, db_x, db_pad)
+
+    # da: input drain, lra, lqa's gate from its pad before the stage
+    da_x = sense_contact(cell, pair, 2, TRACK_P1)
+    sense_contact(cell, reset, 2, TRACK_N)
+    sense_jump(cell, da_x, TRACK_N, TRACK_P1)
+    sense_via(cell, da_x, TRACK_PG)
+    da_pad = c[0] - 0.45
+    sense_box(cell, "poly", lqa - 0.075, TRACK_PG, lqa + 0.075, p)
+    sense_box(cell, "poly", da_pad, TRACK_PG - 0.075, lqa + 0.075, TRACK_PG + 0.075)
+    sense_pad(cell, da_pad, TRACK_PG)
+    sense_pin(cell, da_pad, TRACK_PG)
+    sense_run(cell, TRACK_PG, da_x, da_pad)
+
+    # cross-coupled pairs: lpa on lna's second finger, lpb on lnb's first, the other fingers on poly bars
+    for index in (1, 2):
+        sense_box(cell, "poly", g[index] - 0.075, n + N_W, g[index] + 0.075, p)
+    for index in (0, 3):
+        sense_box(cell, "poly", g[index] - 0.075, n + N_W, g[index] + 0.075, TRACK_NG)
+    for a, b in ((g[0], g[1]), (g[2], g[3])):
+        sense_box(cell, "poly", a - 0.075, TRACK_NG - 0.165, b + 0.075, TRACK_NG + 0.165)
+    sense_pad(cell, g[0], TRACK_NG)
+    sense_pin(cell, g[0], TRACK_NG)
+    sense_pad(cell, g[2], TRACK_PG)
+    sense_pin(cell, g[2], TRACK_PG)
+
+    # hitb: drains, lnb and lpb, on to the MATCH inverter
+    sense_contact(cell, second_n, 1, TRACK_N)
+    sense_contact(cell, second_p, 1, TRACK_P1)
+    sense_jump(cell, c[1], TRACK_N, TRACK_P2)
+    sense_via(cell, c[1], TRACK_P1)
+    sense_box(cell, "met1", c[1] - 0.13, TRACK_P1, c[1] + 0.13, TRACK_P2)
+    sense_via(cell, c[1], TRACK_PG)
+    sense_run(cell, TRACK_PG, c[1], g[2])
+
+    # missb: drains, lna and lpa, on to the MATCHB inverter
+    sense_contact(cell, second_n, 3, TRACK_N)
+    sense_contact(cell, second_p, 3, TRACK_P1)
+    sense_jump(cell, c[3], TRACK_N, TRACK_P1)
+    sense_via(cell, c[3], TRACK_NG)
+    sense_run(cell, TRACK_NG, g[0], c[3])
+    foot_box = (foot["columns"][0] - 0.3, 0.0, foot["columns"][-1] + 0.3, pad - 0.185)
+    return {"hitb": c[1], "missb": c[3], "right": c[4] + 0.58, "sml": pair["gates"][1], "foot": foot_box,
+            "copy": pair["gates"][0]}
+
+
+# output inverters and match line pull-downs
+
+def sense_outputs(cell, x, latch, pins):
+    # MATCHB VSS MATCH on both rows, gates missb then hitb
+    n, p = NDIFF, PDIFF
+    rows = [sense_strip(cell, x, n, [(0.15, N_W)] * 2), sense_strip(cell, x, p, [(0.15, RAIL_P_W)] * 2)]
+    first, second = rows[0]["gates"]
+    for gate in (first, second):
+        sense_box(cell, "poly", gate - 0.075, n + N_W, gate + 0.075, p)
+    sense_pad(cell, first, TRACK_NG)
+    sense_pin(cell, first, TRACK_NG)
+    sense_pad(cell, second, TRACK_PG)
+    sense_pin(cell, second, TRACK_PG)
+    sense_run(cell, TRACK_NG, latch["missb"], first)
+    middle = rows[0]["columns"][1]
+    sense_run(cell, TRACK_PG, middle, second)
+    sense_jump(cell, middle, TRACK_PG, TRACK_P2)
+    sense_run(cell, TRACK_P2, latch["hitb"], middle)
+    for row in rows:
+        sense_rail(cell, row, 1)
+    outputs = {}
+    for index, name, track in ((0, "MATCHB", TRACK_P3), (2, "MATCH", TRACK_P4)):
+        column = rows[0]["columns"][index]
+        sense_contact(cell, rows[0], index, TRACK_N)
+        sense_contact(cell, rows[1], index, TRACK_P1)
+        sense_jump(cell, column, TRACK_N, track)
+        sense_via(cell, column, TRACK_P1)
+        outputs[name] = (column, track)
+    return outputs, rows[0]["columns"][-1] + 0.125
+
+
+def sense_pulldowns(cell, x, outputs, trigger, pins):
+    # SML half then ML half, each: line, MATCH, VSS, MATCHB, line, enb, node, trg, VSS
+    n = NDIFF
+    fet = (0.15, N_W)
+    halves = []
+    start = x
+    for name in ("SML", "ML"):
+        half = sense_strip(cell, start, n, [fet] * 4, open_columns=(3,))
+        halves.append(half)
+        start = half["columns"][-1] + 0.395
+        for index in (1, 4):
+            sense_rail(cell, half, index)
+        for index in (0, 2):
+            sense_contact(cell, half, index, TRACK_N)
+        for index in range(4):
+            sense_gate(cell, half, index)
+    sml, ml = halves
+
+    # gate nets: MATCH and MATCHB on their tracks above, enb and trg from their buses below
+    for net, index in (("MATCH", 0), ("MATCHB", 1)):
+        column, track = outputs[net]
+        xs = [half["gates"][index] for half in halves]
+        for gate in xs:
+            sense_jump(cell, gate, TRACK_NG, track)
+        sense_run(cell, track, column, xs[-1])
+        pins[net] = ("met1", db.DBox(sense_snap(column - 0.13), track - 0.16, sense_snap(column + 0.13), track + 0.16))
+    for bus, index in ((ENB_BUS, 2), (TRG_BUS, 3)):
+        xs = [half["gates"][index] for half in halves]
+        for gate in xs:
+            sense_box(cell, "met2", gate - 0.14, min(bus, TRACK_NG), gate + 0.14, max(bus, TRACK_NG))
+            sense_via(cell, gate, TRACK_NG)
+            sense_via2(cell, gate, bus)
+    sense_box(cell, "met3", trigger["enb"] - 0.165, ENB_BUS - 0.165, ml["gates"][2] + 0.165, ENB_BUS + 0.165)
+    sense_box(cell, "met3", trigger["trg"] - 0.165, TRG_BUS - 0.165, ml["gates"][3] + 0.165, TRG_BUS + 0.165)
+
+    # lines: SML up from the left of its half, ML from the right of its half
+    sml_x = sml["columns"][0] - 0.4
+    sense_run(cell, TRACK_N, sml_x, sml["columns"][2])
+    sense_drop(cell, sml_x, TRACK_N, BUS_Y)
+    ml_x = ml["columns"][-1] + 0.4
+    sense_run(cell, TRACK_N, ml["columns"][0], ml_x)
+    sense_drop(cell, ml_x, TRACK_N, ML_Y)
+    return ml_x, (sml["columns"][-1] + ml["columns"][0]) / 2
+
+
+def sense_frame(cell, x1, x2):
+    # wells, implants and ties of the logic rows
+    sense_box(cell, "nwell", x1, WELL, x2, ROW_HEIGHT)
+    sense_box(cell, "psdm", x1, 0.0, x2, 0.525)
+    sense_box(cell, "nsdm", x1, 0.525, x2, WELL)
+    sense_box(cell, "psdm", x1, WELL, x2, 4.435)
+    sense_box(cell, "nsdm", x1, 4.435, x2, ROW_HEIGHT)
+    sense_taps(cell, x1 + 0.1, x2 - 0.1, False)
+    sense_taps(cell, x1 + 0.1, x2 - 0.25, True)
 
 
 def draw_sense(layout):
-    # from the right edge: reset and charge switch, BIAS strip, miss comparator, decision logic, hit comparator;
-    # the decision nodes and the foot then stay between the two set stacks
     cell = layout.create_cell("ml_sense_layout")
     pins = {}
-    bias_x = -14.85
-    miss_centre = bias_x - 4.65
-    logic_left = miss_centre - 8.505 - 0.5 - 8.99
-    hit_centre = logic_left + 0.46 - 0.5 - 8.505
-    left = sense_snap(hit_centre - 5.05)
 
-    enb_gate, charge_source = sense_reset(cell)
-    _, drains, levels, bias, supply = sense_bias(cell, bias_x)
-    miss = sense_comparator(cell, miss_centre, -1, False, 1.0, SENSE_TRACKS["SML low"])
-    miss_set = sense_set(cell, miss_centre, -1, SENSE_XB, SENSE_XM)
-    sense_logic(cell, logic_left, pins)
-    hit = sense_comparator(cell, hit_centre, 1, True, 2.0, SENSE_ML_TRACK)
-    hit_set = sense_set(cell, hit_centre, 1, SENSE_XM, SENSE_XB)
+    # copy resistor, its capacitor over it and the charger, which keeps met3 clear of the capacitor
+    copy_x, vmiss_x, res_right = sense_resistor(cell)
+    charger = sense_charger(cell, res_right + 0.48)
+    cap_x = copy_x + 0.19 + 1.36
+    sense_capacitor(cell, cap_x, ((vmiss_x + charger["supply"]) / 2, (charger["supply"] + charger["bias"]) / 2))
+    sense_pin(cell, vmiss_x, 1.3)
+    sense_via(cell, vmiss_x, 1.3)
+    sense_strap(cell, pins, "VMISS", vmiss_x)
+    sense_pin(cell, copy_x, 3.0)
+    sense_drop(cell, copy_x, 3.0, 3.0, 4, tall=True)
+    sense_box(cell, "met4", copy_x - 0.2, 2.8, cap_x + 0.5, 3.2)
+    sense_strap(cell, pins, "BIAS", charger["bias"])
+    sense_strap(cell, pins, "VDD", charger["supply"])
+    sense_via(cell, charger["supply"], 4.83)
 
-    # BIAS mirror drains: charger on met1 to the charge switch, miss tail to its switch on the left
-    for unit, xs in drains.items():
-        sense_box(cell, "met1", min(xs) - 0.13, levels[unit] - 0.13, max(xs) + 0.13, levels[unit] + 0.13)
-    sense_box(cell, "met1", max(drains["C"]), levels["C"] - 0.13, charge_source + 0.13, levels["C"] + 0.13)
-    sense_box(cell, "met1", miss["feed"] - 0.13, levels["M"] - 0.13, min(drains["M"]) + 0.13, levels["M"] + 0.13)
+    # logic
+    trigger = sense_trigger(cell, charger["right"] + 0.57, charger, pins)
+    latch = sense_latch(cell, trigger["right_n"] + 0.27, trigger)
+    outputs, right = sense_outputs(cell, latch["right"] + 0.27, latch, pins)
+    end, tie = sense_pulldowns(cell, right + 0.65, outputs, trigger, pins)
+    width = sense_snap(end + 0.4)
+    if os.environ.get("SENSE_DEBUG"):
+        print("width", width, "offset", -width - WELL_GAP)
 
-    # hit tail on the top track over the decision logic, on a low track over the BIAS strip
-    hit_tail = min(drains["H"])
-    upper = sum(SENSE_TRACKS["ht1"]) / 2
-    lower = sum(SENSE_TRACKS["ht1 bias"]) / 2
-    sense_via(cell, hit_tail, levels["H"])
-    sense_stack(cell, hit_tail, levels["H"], lower, False)
-    turn = hit_centre - 4.7
-    sense_box(cell, "met1", turn - 0.13, SENSE_TAIL_BUS - 0.13, hit["feed"] + 0.13, SENSE_TAIL_BUS + 0.13)
-    sense_stack(cell, turn, SENSE_TAIL_BUS, upper, False)
-    step = miss_centre - 2.0
-    sense_via2(cell, step, upper)
-    sense_box(cell, "met2", step - 0.13, lower, step + 0.13, upper)
-    sense_via2(cell, step, lower)
-    sense_track(cell, "ht1", turn - 0.165, step + 0.165)
-    sense_track(cell, "ht1 bias", step - 0.165, hit_tail + 0.165)
+    # ML from the charger's drains, SML and the copy to the latch's inputs, a VSS shield between the lines
+    ml_x = cap_x + COPY_CAP + 1.52
+    sense_run(cell, ML_Y, charger["ml"], ml_x)
+    sense_drop(cell, ml_x, ML_Y, ML_Y)
+    sense_box(cell, "met3", ml_x - 0.165, ML_TRACK[0], width, ML_TRACK[1])
+    sense_box(cell, "met3", latch["sml"] - 0.165, SML_TRACK[0], width, SML_TRACK[1])
+    sense_box(cell, "met4", cap_x, BUS_Y - 0.2, latch["copy"] + 0.2, BUS_Y + 0.2)
+    sense_box(cell, "met3", latch["sml"] - 0.165, SHIELD_TRACK[0], width, SHIELD_TRACK[1])
+    sense_via2(cell, tie, SHIELD_Y)
+    sense_box(cell, "met2", tie - 0.13, 0.17, tie + 0.13, SHIELD_Y)
+    sense_via(cell, tie, 0.17)
 
-    # ML rises over the BIAS strip and the miss comparator, SML drops to the bottom track there
-    rise, fall, pull_sml = -1.435, miss_centre, -0.575
-    low, high = SENSE_ML_TRACK[0], SENSE_TRACKS["ML over"][1]
-    sense_track(cell, "ML", hit["input"] - 0.165, fall + 0.165)
-    sense_box(cell, "met3", fall - 0.165, low, fall + 0.165, high)
-    sense_track(cell, "ML over", fall - 0.165, rise + 0.165)
-    sense_box(cell, "met3", rise - 0.165, low, rise + 0.165, high)
-    sense_track(cell, "ML", rise - 0.165, 0.0)
-    sense_track(cell, "SML low", miss["input"] - 0.165, pull_sml + 0.165)
-    sense_track(cell, "SML", pull_sml - 0.375, 0.0)
-    sense_track(cell, "enb", hit["switch"] - 0.165, hit_set["clear"] + 0.165)
-    sense_track(cell, "enb over", hit_set["clear"] - 0.165, miss_set["clear"] + 0.165)
-    sense_track(cell, "enb", miss_set["clear"] - 0.165, enb_gate + 0.165)
-
-    # decision nodes and the foot between the two set stacks
-    for level, ends in ((SENSE_F, (hit_set[SENSE_F], miss_set[SENSE_F])),
-                        (SENSE_XM, (hit_set[SENSE_XM], miss_set[SENSE_XM])),
-                        (SENSE_XB, (hit_set[SENSE_XB], miss_set[SENSE_XB]))):
-        sense_box(cell, "met3", min(ends[0]) - 0.165, level - 0.165, max(ends[1]) + 0.165, level + 0.165)
-
-    sense_rails(cell, left)
-    sense_strap(cell, pins, "VHIT", hit["strap"])
-    sense_strap(cell, pins, "VMISS", miss["strap"])
-    sense_strap(cell, pins, "BIAS", bias)
-    sense_strap(cell, pins, "VDD", supply)
-    sense_via(cell, supply, 4.83)
-    # one nitride cut over all gate contacts, which sit in the band between the two rows
-    sense_box(cell, "npc", left + 0.3, 1.21, -0.45, 2.155)
+    # rails, wells and implants
+    sense_frame(cell, charger["right"] + 0.18, width - 0.3)
+    sense_box(cell, "met1", 0.0, VSS_RAIL[0], width, VSS_RAIL[1])
+    sense_box(cell, "met1", 0.0, VDD_RAIL[0], width - 0.3, VDD_RAIL[1])
+    sense_box(cell, "boundary", 0.0, 0.0, width, ROW_HEIGHT)
     sense_merge(cell, "lvtn", 0.4)
+    band = db.Region(db.DBox(charger["right"] + 0.18, 1.21, width - 0.3, 2.155).to_itype(layout.dbu))
+    band -= db.Region(db.DBox(*latch["foot"]).to_itype(layout.dbu))
+    cell.shapes(layer(layout, "npc")).insert(band)
+    sense_merge(cell, "npc", 0.3)
+
+    shift = db.DTrans(db.DVector(-width, 0))
+    for index in layout.layer_indexes():
+        cell.shapes(index).transform(shift.to_itype(layout.dbu))
+    pins = {name: (name_layer, shift * pin_box) for name, (name_layer, pin_box) in pins.items()}
     pins["ML"] = ("met3", db.DBox(-0.4, SENSE_ML_TRACK[0], 0.0, SENSE_ML_TRACK[1]))
     pins["SML"] = ("met3", db.DBox(-0.4, SENSE_SML_TRACK[0], 0.0, SENSE_SML_TRACK[1]))
     pins["VSS"] = ("met1", db.DBox(-0.4, VSS_RAIL[0], 0.0, VSS_RAIL[1]))
     return cell, pins
-
-
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/cam_row.gds"
     layout = db.Layout()
