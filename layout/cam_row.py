@@ -345,8 +345,8 @@ TRACK_P1, TRACK_P2, TRACK_P3, TRACK_P4, TRACK_P5 = 2.55, 3.0, 3.45, 3.9, 4.35
 BUS_Y = (SML_TRACK[0] + SML_TRACK[1]) / 2
 ML_Y = (ML_TRACK[0] + ML_TRACK[1]) / 2
 SHIELD_Y = (SHIELD_TRACK[0] + SHIELD_TRACK[1]) / 2
-# met3 buses below SML and above ML
-TRG_BUS, SEARCH_BUS, ENB_BUS = 0.8, 1.45, 4.48
+# met3 buses below SML, enb on met4 above ML
+TRG_BUS, SEARCH_BUS, ENB_BUS = 0.8, 1.45, 4.5
 
 
 def sense_snap(value):
@@ -477,24 +477,27 @@ def sense_via2(cell, x, y):
     sense_square(cell, "met3", x, y, 0.165)
 
 
-def sense_via3(cell, x, y, tall=False):
-    # the met3 pad needs 0.24 um2; tall keeps it narrow beside the capacitor, flat keeps it clear of the buses
+def sense_via3(cell, x, y, shape="flat"):
+    # the met3 pad needs 0.24 um2: tall keeps it narrow beside the capacitor, flat and thin keep it clear of
+    # the buses above and below
     sense_square(cell, "via3", x, y, 0.1)
-    if tall:
+    if shape == "tall":
         sense_box(cell, "met3", x - 0.16, y - 0.4, x + 0.19, y + 0.4)
+    elif shape == "thin":
+        sense_square(cell, "met3", x, y, 0.36, 0.17)
     else:
         sense_square(cell, "met3", x, y, 0.3, 0.2)
     sense_square(cell, "met4", x, y, 0.2)
 
 
-def sense_drop(cell, x, y, bus_y, layer=3, tall=False):
+def sense_drop(cell, x, y, bus_y, layer=3, shape="flat"):
     # from a met1 pin up to a met3 bus, or through it to met4
     sense_via(cell, x, y)
     sense_box(cell, "met2", x - 0.13, min(y, bus_y) - 0.16, x + 0.13, max(y, bus_y) + 0.16)
     sense_via2(cell, x, bus_y)
     sense_box(cell, "met2", x - 0.14, min(y, bus_y), x + 0.14, max(y, bus_y))
     if layer == 4:
-        sense_via3(cell, x, bus_y, tall)
+        sense_via3(cell, x, bus_y, shape)
 
 
 def sense_strap(cell, pins, name, x, half=0.15):
@@ -691,15 +694,19 @@ def sense_trigger(cell, x, charger, pins):
     sense_run(cell, TRACK_P5, t0, enb)
     sense_box(cell, "met2", enb - 0.14, TRACK_P5, enb + 0.14, ENB_BUS)
     sense_via2(cell, enb, ENB_BUS)
+    sense_via3(cell, enb, ENB_BUS, "thin")
 
     # tail: ltail's drain and thold's gate, on TRACK_P3 to the latch
+    # tail: ltail's drain and thold's gate, on TRACK_P4 clear of the trg trunk, to the latch
     tail = sense_contact(cell, switch, 2, TRACK_P1)
-    sense_jump(cell, tail, TRACK_P1, TRACK_P3)
+    sense_jump(cell, tail, TRACK_P1, TRACK_P4)
     tail_down = thold - 0.73
     sense_run(cell, TRACK_NG, tail_down, thold)
-    sense_jump(cell, tail_down, TRACK_NG, TRACK_P3)
-    sense_run(cell, TRACK_P3, tail, tail_down)
-    return {"trg": trunk, "enb": enb, "search": search, "tail": tail_down,
+    sense_jump(cell, tail_down, TRACK_NG, TRACK_P4)
+    tail_end = second["columns"][-1] + 0.4
+    sense_run(cell, TRACK_P4, tail, tail_end)
+    sense_jump(cell, tail_end, TRACK_P4, TRACK_P3)
+    return {"trg": trunk, "enb": enb, "search": search, "tail": tail_end,
             "right_p": enable["columns"][-1] + 0.125, "right_n": second["columns"][-1] + 0.125}
 
 
@@ -707,7 +714,7 @@ def sense_trigger(cell, x, charger, pins):
 
 def sense_latch(cell, x, trigger):
     # p: VDD dummy VDD | db linb tail lina da | VDD dummy VDD | VDD lqa hitb lpa VDD lpb missb lqb VDD
-    # n: VSS lts lts ltl ltl | db lrb VSS ... VSS lra da | ltl lna hitb lna ltl lnb missb lnb ltl
+    # n: VSS lts lts ltl ltl | db lrb VSS ... VSS lra da | ML line resets SML | ltl lna hitb lna ltl lnb missb lnb ltl
     n, p = NDIFF, PDIFF
     fet = (0.15, N_W)
     foot = sense_strip(cell, x, n, [(0.15, 2 * N_W), (0.15, 2 * N_W)], lvt=(1,), open_columns=(1,), gaps={1: 0.6})
@@ -717,7 +724,8 @@ def sense_latch(cell, x, trigger):
     dummies.append(sense_strip(cell, pair["columns"][-1] + 0.395, p, [(INPUT_L, INPUT_W)], lvt=(0,)))
     span = pair["columns"][-1] - pair["columns"][0]
     reset = sense_strip(cell, pair["columns"][0] - 0.125, n, [fet, fet], gaps={1: span - 0.48 - 0.15})
-    c0 = max(dummies[1]["columns"][-1], reset["columns"][-1]) + 0.395 + 0.35
+    lines = sense_strip(cell, reset["columns"][-1] + 0.395 + 0.45, n, [fet] * 4, open_columns=(1, 3))
+    c0 = max(dummies[1]["columns"][-1], lines["columns"][-1] + 0.45) + 0.395 + 0.35
     second_p = sense_strip(cell, c0 - 0.125, p, [(0.15, PRECHARGE_W), (0.15, CROSS_P_W), (0.15, CROSS_P_W),
                                                  (0.15, PRECHARGE_W)], wide=(1, 3))
     second_n = sense_strip(cell, c0 - 0.125, n, [fet] * 4, lvt=range(4), gaps={1: (0.165, 0.25), 3: (0.25, 0.165)})
@@ -748,6 +756,29 @@ def sense_latch(cell, x, trigger):
     sense_box(cell, "met2", middle - 0.13, TRG_BUS, middle + 0.13, TRACK_NG)
     sense_via(cell, middle, TRACK_NG)
     sense_via2(cell, middle, TRG_BUS)
+
+    # ML and SML held low while enb and trg are both high: ML rmlr rml rmlrs VSS rsmlrs rsml rsmlr SML
+    lc, lg = lines["columns"], lines["gates"]
+    sense_rail(cell, lines, 2)
+    for index in range(4):
+        sense_gate(cell, lines, index)
+    sense_run(cell, TRACK_NG, lg[1], lg[2])
+    sense_box(cell, "met2", lc[2] - 0.13, TRG_BUS, lc[2] + 0.13, TRACK_NG)
+    sense_via(cell, lc[2], TRACK_NG)
+    sense_via2(cell, lc[2], TRG_BUS)
+    sense_box(cell, "met3", trigger["trg"] - 0.165, TRG_BUS - 0.165, lc[2] + 0.165, TRG_BUS + 0.165)
+    enb_up = (lc[0] - 0.45, lc[4] + 0.45)
+    for gate, up in zip((lg[0], lg[3]), enb_up):
+        sense_run(cell, TRACK_NG, gate, up)
+        sense_box(cell, "met2", up - 0.14, TRACK_NG, up + 0.14, ENB_BUS)
+        sense_via(cell, up, TRACK_NG)
+        sense_via2(cell, up, ENB_BUS)
+        sense_via3(cell, up, ENB_BUS, "thin")
+    sense_box(cell, "met4", trigger["enb"] - 0.2, ENB_BUS - 0.2, enb_up[1] + 0.2, ENB_BUS + 0.2)
+    sense_contact(cell, lines, 0, TRACK_N)
+    sense_drop(cell, lc[0], TRACK_N, ML_Y)
+    sense_contact(cell, lines, 4, TRACK_N)
+    sense_drop(cell, lc[4], TRACK_N, BUS_Y)
 
     # tail: pair source and the foot's ltl gate, on TRACK_P3 from the trigger; the foot's pads sit low, clear
     # of the dummy gate above them
@@ -869,50 +900,24 @@ def sense_outputs(cell, x, latch, pins):
     return outputs, rows[0]["columns"][-1] + 0.125
 
 
-def sense_pulldowns(cell, x, outputs, trigger, pins):
-    # SML half then ML half, each: line, MATCH, VSS, MATCHB, line, enb, node, trg, VSS
-    n = NDIFF
-    fet = (0.15, N_W)
-    halves = []
-    start = x
-    for name in ("SML", "ML"):
-        half = sense_strip(cell, start, n, [fet] * 4, open_columns=(3,))
-        halves.append(half)
-        start = half["columns"][-1] + 0.395
-        for index in (1, 4):
-            sense_rail(cell, half, index)
-        for index in (0, 2):
-            sense_contact(cell, half, index, TRACK_N)
-        for index in range(4):
-            sense_gate(cell, half, index)
-    sml, ml = halves
-
-    # gate nets: MATCH and MATCHB on their tracks above, enb and trg from their buses below
-    for net, index in (("MATCH", 0), ("MATCHB", 1)):
-        column, track = outputs[net]
-        xs = [half["gates"][index] for half in halves]
-        for gate in xs:
-            sense_jump(cell, gate, TRACK_NG, track)
-        sense_run(cell, track, column, xs[-1])
-        pins[net] = ("met1", db.DBox(sense_snap(column - 0.13), track - 0.16, sense_snap(column + 0.13), track + 0.16))
-    for bus, index in ((ENB_BUS, 2), (TRG_BUS, 3)):
-        xs = [half["gates"][index] for half in halves]
-        for gate in xs:
-            sense_box(cell, "met2", gate - 0.14, min(bus, TRACK_NG), gate + 0.14, max(bus, TRACK_NG))
-            sense_via(cell, gate, TRACK_NG)
-            sense_via2(cell, gate, bus)
-    sense_box(cell, "met3", trigger["enb"] - 0.165, ENB_BUS - 0.165, ml["gates"][2] + 0.165, ENB_BUS + 0.165)
-    sense_box(cell, "met3", trigger["trg"] - 0.165, TRG_BUS - 0.165, ml["gates"][3] + 0.165, TRG_BUS + 0.165)
-
-    # lines: SML up from the left of its half, ML from the right of its half
-    sml_x = sml["columns"][0] - 0.4
-    sense_run(cell, TRACK_N, sml_x, sml["columns"][2])
-    sense_drop(cell, sml_x, TRACK_N, BUS_Y)
-    ml_x = ml["columns"][-1] + 0.4
-    sense_run(cell, TRACK_N, ml["columns"][0], ml_x)
-    sense_drop(cell, ml_x, TRACK_N, ML_Y)
-    return ml_x, (sml["columns"][-1] + ml["columns"][0]) / 2
-
+def sense_pulldowns(cell, x, outputs, pins):
+    # ML rmlm VSS rsmlm SML rsmlb VSS rmlb ML, gates MATCH MATCH MATCHB MATCHB
+    strip = sense_strip(cell, x, NDIFF, [(0.15, N_W)] * 4)
+    c, g = strip["columns"], strip["gates"]
+    for index in (1, 3):
+        sense_rail(cell, strip, index)
+    for index in range(4):
+        sense_gate(cell, strip, index)
+    for net, pair, column in (("MATCH", (0, 1), 1), ("MATCHB", (2, 3), 3)):
+        source, track = outputs[net]
+        sense_run(cell, TRACK_NG, g[pair[0]], g[pair[1]])
+        sense_jump(cell, c[column], TRACK_NG, track)
+        sense_run(cell, track, source, c[column])
+        pins[net] = ("met1", db.DBox(sense_snap(source - 0.13), track - 0.16, sense_snap(source + 0.13), track + 0.16))
+    for index, y in ((0, ML_Y), (2, BUS_Y), (4, ML_Y)):
+        sense_contact(cell, strip, index, TRACK_N)
+        sense_drop(cell, c[index], TRACK_N, y)
+    return c[4], c[4] + 0.45
 
 def sense_frame(cell, x1, x2):
     # wells, implants and ties of the logic rows
@@ -938,7 +943,7 @@ def draw_sense(layout):
     sense_via(cell, vmiss_x, 1.3)
     sense_strap(cell, pins, "VMISS", vmiss_x)
     sense_pin(cell, copy_x, 3.0)
-    sense_drop(cell, copy_x, 3.0, 3.0, 4, tall=True)
+    sense_drop(cell, copy_x, 3.0, 3.0, 4, "tall")
     sense_box(cell, "met4", copy_x - 0.2, 2.8, cap_x + 0.5, 3.2)
     sense_strap(cell, pins, "BIAS", charger["bias"])
     sense_strap(cell, pins, "VDD", charger["supply"])
@@ -948,8 +953,8 @@ def draw_sense(layout):
     trigger = sense_trigger(cell, charger["right"] + 0.57, charger, pins)
     latch = sense_latch(cell, trigger["right_n"] + 0.27, trigger)
     outputs, right = sense_outputs(cell, latch["right"] + 0.27, latch, pins)
-    end, tie = sense_pulldowns(cell, right + 0.65, outputs, trigger, pins)
-    width = sense_snap(end + 0.4)
+    end, tie = sense_pulldowns(cell, right + 0.65, outputs, pins)
+    width = sense_snap(tie + 0.3)
     if os.environ.get("SENSE_DEBUG"):
         print("width", width, "offset", -width - WELL_GAP)
 
