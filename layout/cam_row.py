@@ -326,10 +326,11 @@ SENSE_SML_TRACK = SML_TRACK
 # device sizes
 SWITCH_W = 1.0
 CHARGER_FINGERS, TIMER_FINGERS, CHARGE_FINGER_W, CHARGE_L = 5, 1, 3.0, 0.35
-TRIP_FINGERS, TRIP_L = 2, 0.5
+TRIP_L = 0.5
 INPUT_W, INPUT_L = 1.0, 0.5
 TAIL_W = 1.68
 CROSS_P_W, PRECHARGE_W = 0.84, 0.42
+FOOT_W = 0.84
 ENABLE_P_W = 0.84
 RAIL_P_W = 0.84
 N_W = 0.42
@@ -713,11 +714,11 @@ def sense_trigger(cell, x, charger, pins):
 # latch
 
 def sense_latch(cell, x, trigger):
-    # p: VDD dummy VDD | db linb tail lina da | VDD dummy VDD | VDD lqa hitb lpa VDD lpb missb lqb VDD
-    # n: VSS lts lts ltl ltl | db lrb VSS ... VSS lra da | ML line resets SML | ltl lna hitb lna ltl lnb missb lnb ltl
+    # p: VDD dummy VDD | db linb tail lina da | VDD dummy VDD | VDD lqb missb lpb VDD lpa hitb lqa VDD
+    # n: VSS lts lts ltl ltl | db lrb VSS ... VSS lra da | ML line resets SML | ltl lnb missb lnb ltl lna hitb lna ltl
     n, p = NDIFF, PDIFF
     fet = (0.15, N_W)
-    foot = sense_strip(cell, x, n, [(0.15, 2 * N_W), (0.15, 2 * N_W)], lvt=(1,), open_columns=(1,), gaps={1: 0.6})
+    foot = sense_strip(cell, x, n, [(0.15, FOOT_W), (0.15, FOOT_W)], lvt=(1,), open_columns=(1,), gaps={1: 0.6})
     lts, ltl = foot["gates"]
     dummies = [sense_strip(cell, foot["columns"][-1] + 0.52 - 1.475, p, [(INPUT_L, INPUT_W)], lvt=(0,))]
     pair = sense_strip(cell, dummies[0]["columns"][-1] + 0.395, p, [(INPUT_L, INPUT_W)] * 2, lvt=range(2))
@@ -725,12 +726,12 @@ def sense_latch(cell, x, trigger):
     span = pair["columns"][-1] - pair["columns"][0]
     reset = sense_strip(cell, pair["columns"][0] - 0.125, n, [fet, fet], gaps={1: span - 0.48 - 0.15})
     lines = sense_strip(cell, reset["columns"][-1] + 0.395 + 0.45, n, [fet] * 4, open_columns=(1, 3))
-    c0 = max(dummies[1]["columns"][-1], lines["columns"][-1] + 0.45) + 0.395 + 0.35
+    c0 = max(dummies[1]["columns"][-1], lines["columns"][-1] + 0.45) + 0.395 + 0.55
     second_p = sense_strip(cell, c0 - 0.125, p, [(0.15, PRECHARGE_W), (0.15, CROSS_P_W), (0.15, CROSS_P_W),
                                                  (0.15, PRECHARGE_W)], wide=(1, 3))
     second_n = sense_strip(cell, c0 - 0.125, n, [fet] * 4, lvt=range(4), gaps={1: (0.165, 0.25), 3: (0.25, 0.165)})
     c, g = second_n["columns"], second_n["gates"]
-    lqa, lqb = second_p["gates"][0], second_p["gates"][3]
+    lqb, lqa = second_p["gates"][0], second_p["gates"][3]
 
     # dummies tied to VDD above their diffusion, so that they are shorted devices
     top = PDIFF + INPUT_W + 0.32
@@ -782,11 +783,11 @@ def sense_latch(cell, x, trigger):
 
     # tail: pair source and the foot's ltl gate, on TRACK_P3 from the trigger; the foot's pads sit low, clear
     # of the dummy gate above them
-    pad = NDIFF + 2 * N_W + 0.275
+    pad = NDIFF + FOOT_W + 0.275
     sense_contact(cell, pair, 1, TRACK_P2)
     sense_jump(cell, middle, TRACK_P2, TRACK_P3)
     for gate in (lts, ltl):
-        sense_box(cell, "poly", gate - 0.075, n + 2 * N_W, gate + 0.075, pad)
+        sense_box(cell, "poly", gate - 0.075, n + FOOT_W, gate + 0.075, pad)
         sense_pad(cell, gate, pad)
         sense_pin(cell, gate, pad)
     tail_down = (lts + foot["columns"][2]) / 2
@@ -812,32 +813,26 @@ def sense_latch(cell, x, trigger):
         sense_gate(cell, pair, index)
         sense_drop(cell, gate, TRACK_PG, BUS_Y, layer_top)
 
-    # db: input drain, lrb, lqb's gate from its pad beyond the stage
+    # db and da: input drains and resets to the precharge gates at the stage's two ends, db on TRACK_P5 and da
+    # on TRACK_P3; db's track lies nearer the VDD rail, so its shorter run carries about da's capacitance
     db_x = sense_contact(cell, pair, 0, TRACK_P1)
     sense_contact(cell, reset, 0, TRACK_N)
     sense_jump(cell, db_x, TRACK_N, TRACK_P5)
     sense_via(cell, db_x, TRACK_P1)
-    db_pad = c[4] + 0.45
-    sense_box(cell, "poly", lqb - 0.075, TRACK_PG, lqb + 0.075, p)
-    sense_box(cell, "poly", lqb - 0.075, TRACK_PG - 0.075, db_pad, TRACK_PG + 0.075)
-    sense_pad(cell, db_pad, TRACK_PG)
-    sense_pin(cell, db_pad, TRACK_PG)
-    sense_jump(cell, db_pad, TRACK_PG, TRACK_P5)
-    sense_run(cell, TRACK_P5, db_x, db_pad)
-
-    # da: input drain, lra, lqa's gate from its pad before the stage
     da_x = sense_contact(cell, pair, 2, TRACK_P1)
     sense_contact(cell, reset, 2, TRACK_N)
-    sense_jump(cell, da_x, TRACK_N, TRACK_P1)
-    sense_via(cell, da_x, TRACK_PG)
-    da_pad = c[0] - 0.45
-    sense_box(cell, "poly", lqa - 0.075, TRACK_PG, lqa + 0.075, p)
-    sense_box(cell, "poly", da_pad, TRACK_PG - 0.075, lqa + 0.075, TRACK_PG + 0.075)
-    sense_pad(cell, da_pad, TRACK_PG)
-    sense_pin(cell, da_pad, TRACK_PG)
-    sense_run(cell, TRACK_PG, da_x, da_pad)
+    sense_jump(cell, da_x, TRACK_N, TRACK_P3)
+    sense_via(cell, da_x, TRACK_P1)
+    for gate, pad, track, start in ((lqb, c[0] - 0.45, TRACK_P5, db_x), (lqa, c[4] + 0.45, TRACK_P3, da_x)):
+        sense_box(cell, "poly", gate - 0.075, TRACK_PG, gate + 0.075, p)
+        sense_box(cell, "poly", min(gate, pad) - 0.075, TRACK_PG - 0.075, max(gate, pad) + 0.075, TRACK_PG + 0.075)
+        sense_pad(cell, pad, TRACK_PG)
+        sense_pin(cell, pad, TRACK_PG)
+        sense_jump(cell, pad, TRACK_PG, track)
+    sense_run(cell, TRACK_P3, da_x, c[4] + 0.45)
+    sense_run(cell, TRACK_P5, db_x, c[0] - 0.45)
 
-    # cross-coupled pairs: lpa on lna's second finger, lpb on lnb's first, the other fingers on poly bars
+    # cross-coupled pairs: lpb on lnb's second finger, lpa on lna's first, the other fingers on poly bars
     for index in (1, 2):
         sense_box(cell, "poly", g[index] - 0.075, n + N_W, g[index] + 0.075, p)
     for index in (0, 3):
@@ -849,7 +844,7 @@ def sense_latch(cell, x, trigger):
     sense_pad(cell, g[2], TRACK_PG)
     sense_pin(cell, g[2], TRACK_PG)
 
-    # hitb: drains, lnb and lpb, on to the MATCH inverter
+    # missb: drains, lna and lpa, on to the MATCHB inverter
     sense_contact(cell, second_n, 1, TRACK_N)
     sense_contact(cell, second_p, 1, TRACK_P1)
     sense_jump(cell, c[1], TRACK_N, TRACK_P2)
@@ -858,21 +853,21 @@ def sense_latch(cell, x, trigger):
     sense_via(cell, c[1], TRACK_PG)
     sense_run(cell, TRACK_PG, c[1], g[2])
 
-    # missb: drains, lna and lpa, on to the MATCHB inverter
+    # hitb: drains, lnb and lpb, on to the MATCH inverter
     sense_contact(cell, second_n, 3, TRACK_N)
     sense_contact(cell, second_p, 3, TRACK_P1)
     sense_jump(cell, c[3], TRACK_N, TRACK_P1)
     sense_via(cell, c[3], TRACK_NG)
     sense_run(cell, TRACK_NG, g[0], c[3])
     foot_box = (foot["columns"][0] - 0.3, 0.0, foot["columns"][-1] + 0.3, pad - 0.185)
-    return {"hitb": c[1], "missb": c[3], "right": c[4] + 0.58, "sml": pair["gates"][1], "foot": foot_box,
+    return {"hitb": c[3], "missb": c[1], "right": c[4] + 0.58, "sml": pair["gates"][1], "foot": foot_box,
             "copy": pair["gates"][0]}
 
 
 # output inverters and match line pull-downs
 
 def sense_outputs(cell, x, latch, pins):
-    # MATCHB VSS MATCH on both rows, gates missb then hitb
+    # MATCH VSS MATCHB on both rows, gates hitb then missb
     n, p = NDIFF, PDIFF
     rows = [sense_strip(cell, x, n, [(0.15, N_W)] * 2), sense_strip(cell, x, p, [(0.15, RAIL_P_W)] * 2)]
     first, second = rows[0]["gates"]
@@ -882,15 +877,15 @@ def sense_outputs(cell, x, latch, pins):
     sense_pin(cell, first, TRACK_NG)
     sense_pad(cell, second, TRACK_PG)
     sense_pin(cell, second, TRACK_PG)
-    sense_run(cell, TRACK_NG, latch["missb"], first)
+    sense_run(cell, TRACK_NG, latch["hitb"], first)
     middle = rows[0]["columns"][1]
     sense_run(cell, TRACK_PG, middle, second)
     sense_jump(cell, middle, TRACK_PG, TRACK_P2)
-    sense_run(cell, TRACK_P2, latch["hitb"], middle)
+    sense_run(cell, TRACK_P2, latch["missb"], middle)
     for row in rows:
         sense_rail(cell, row, 1)
     outputs = {}
-    for index, name, track in ((0, "MATCHB", TRACK_P3), (2, "MATCH", TRACK_P4)):
+    for index, name, track in ((0, "MATCH", TRACK_P3), (2, "MATCHB", TRACK_P4)):
         column = rows[0]["columns"][index]
         sense_contact(cell, rows[0], index, TRACK_N)
         sense_contact(cell, rows[1], index, TRACK_P1)
@@ -955,8 +950,6 @@ def draw_sense(layout):
     outputs, right = sense_outputs(cell, latch["right"] + 0.27, latch, pins)
     end, tie = sense_pulldowns(cell, right + 0.65, outputs, pins)
     width = sense_snap(tie + 0.3)
-    if os.environ.get("SENSE_DEBUG"):
-        print("width", width, "offset", -width - WELL_GAP)
 
     # ML from the charger's drains, SML and the copy to the latch's inputs, a VSS shield between the lines
     ml_x = cap_x + COPY_CAP + 1.52
