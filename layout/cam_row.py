@@ -348,6 +348,8 @@ ML_Y = (ML_TRACK[0] + ML_TRACK[1]) / 2
 SHIELD_Y = (SHIELD_TRACK[0] + SHIELD_TRACK[1]) / 2
 # met3 buses below SML, enb on met4 above ML
 TRG_BUS, SEARCH_BUS, ENB_BUS = 0.8, 1.45, 4.5
+# db's run on past its drop, for da's capacitance
+DB_STUB = 3.0
 
 
 def sense_snap(value):
@@ -714,8 +716,9 @@ def sense_trigger(cell, x, charger, pins):
 # latch
 
 def sense_latch(cell, x, trigger):
-    # p: VDD dummy VDD | db linb tail lina da | VDD dummy VDD | VDD lqb missb lpb VDD lpa hitb lqa VDD
-    # n: VSS lts lts ltl ltl | db lrb VSS ... VSS lra da | ML line resets SML | ltl lnb missb lnb ltl lna hitb lna ltl
+    # p: VDD dummy VDD | db linb tail lina da | VDD dummy VDD | VDD mbp MATCHB | VDD lqb missb lpb VDD lpa hitb lqa VDD
+    # n: VSS lts lts ltl ltl | db lrb VSS ... VSS lra da | ML line resets SML | VSS mbn MATCHB | ltl lnb missb lnb ltl
+    #    lna hitb lna ltl
     n, p = NDIFF, PDIFF
     fet = (0.15, N_W)
     foot = sense_strip(cell, x, n, [(0.15, FOOT_W), (0.15, FOOT_W)], lvt=(1,), open_columns=(1,), gaps={1: 0.6})
@@ -726,10 +729,16 @@ def sense_latch(cell, x, trigger):
     span = pair["columns"][-1] - pair["columns"][0]
     reset = sense_strip(cell, pair["columns"][0] - 0.125, n, [fet, fet], gaps={1: span - 0.48 - 0.15})
     lines = sense_strip(cell, reset["columns"][-1] + 0.395 + 0.45, n, [fet] * 4, open_columns=(1, 3))
-    c0 = max(dummies[1]["columns"][-1], lines["columns"][-1] + 0.45) + 0.395 + 0.55
+    # the MATCHB inverter left of the second stage mirrors the MATCH one on its right, so that hitb and missb
+    # carry the same wire
+    inverter_x = max(dummies[1]["columns"][-1] + 0.27, lines["columns"][-1] + 0.45 + 0.275)
+    inverter = [sense_strip(cell, inverter_x, n, [(0.15, N_W)]), sense_strip(cell, inverter_x, p, [(0.15, RAIL_P_W)])]
+    matchb = inverter[0]["columns"][1]
+    c0 = matchb + 0.85
     second_p = sense_strip(cell, c0 - 0.125, p, [(0.15, PRECHARGE_W), (0.15, CROSS_P_W), (0.15, CROSS_P_W),
-                                                 (0.15, PRECHARGE_W)], wide=(1, 3))
-    second_n = sense_strip(cell, c0 - 0.125, n, [fet] * 4, lvt=range(4), gaps={1: (0.165, 0.25), 3: (0.25, 0.165)})
+                                                 (0.15, PRECHARGE_W)], wide=(1, 3), gaps={2: 0.36})
+    second_n = sense_strip(cell, c0 - 0.125, n, [fet] * 4, lvt=range(4),
+                           gaps={1: (0.165, 0.25), 2: 0.36, 3: (0.25, 0.165)})
     c, g = second_n["columns"], second_n["gates"]
     lqb, lqa = second_p["gates"][0], second_p["gates"][3]
 
@@ -784,8 +793,7 @@ def sense_latch(cell, x, trigger):
     # tail: pair source and the foot's ltl gate, on TRACK_P3 from the trigger; the foot's pads sit low, clear
     # of the dummy gate above them
     pad = NDIFF + FOOT_W + 0.275
-    sense_contact(cell, pair, 1, TRACK_P2)
-    sense_jump(cell, middle, TRACK_P2, TRACK_P3)
+    sense_contact(cell, pair, 1, TRACK_P3)
     for gate in (lts, ltl):
         sense_box(cell, "poly", gate - 0.075, n + FOOT_W, gate + 0.075, pad)
         sense_pad(cell, gate, pad)
@@ -813,24 +821,25 @@ def sense_latch(cell, x, trigger):
         sense_gate(cell, pair, index)
         sense_drop(cell, gate, TRACK_PG, BUS_Y, layer_top)
 
-    # db and da: input drains and resets to the precharge gates at the stage's two ends, db on TRACK_P5 and da
-    # on TRACK_P3; db's track lies nearer the VDD rail, so its shorter run carries about da's capacitance
+    # db and da: input drains and resets to the precharge gates at the stage's two ends, db on TRACK_P2 and da
+    # on TRACK_P3; db's run goes on past its drop so that both carry the same wire
     db_x = sense_contact(cell, pair, 0, TRACK_P1)
     sense_contact(cell, reset, 0, TRACK_N)
-    sense_jump(cell, db_x, TRACK_N, TRACK_P5)
+    sense_jump(cell, db_x, TRACK_N, TRACK_P2)
     sense_via(cell, db_x, TRACK_P1)
+    sense_box(cell, "met1", db_x - 0.13, TRACK_P1, db_x + 0.13, TRACK_P2)
     da_x = sense_contact(cell, pair, 2, TRACK_P1)
     sense_contact(cell, reset, 2, TRACK_N)
     sense_jump(cell, da_x, TRACK_N, TRACK_P3)
     sense_via(cell, da_x, TRACK_P1)
-    for gate, pad, track, start in ((lqb, c[0] - 0.45, TRACK_P5, db_x), (lqa, c[4] + 0.45, TRACK_P3, da_x)):
+    for gate, pad, track in ((lqb, c[0] - 0.45, TRACK_P2), (lqa, c[4] + 0.45, TRACK_P3)):
         sense_box(cell, "poly", gate - 0.075, TRACK_PG, gate + 0.075, p)
         sense_box(cell, "poly", min(gate, pad) - 0.075, TRACK_PG - 0.075, max(gate, pad) + 0.075, TRACK_PG + 0.075)
         sense_pad(cell, pad, TRACK_PG)
         sense_pin(cell, pad, TRACK_PG)
         sense_jump(cell, pad, TRACK_PG, track)
     sense_run(cell, TRACK_P3, da_x, c[4] + 0.45)
-    sense_run(cell, TRACK_P5, db_x, c[0] - 0.45)
+    sense_run(cell, TRACK_P2, db_x, c[0] - 0.45 + DB_STUB)
 
     # cross-coupled pairs: lpb on lnb's second finger, lpa on lna's first, the other fingers on poly bars
     for index in (1, 2):
@@ -839,59 +848,63 @@ def sense_latch(cell, x, trigger):
         sense_box(cell, "poly", g[index] - 0.075, n + N_W, g[index] + 0.075, TRACK_NG)
     for a, b in ((g[0], g[1]), (g[2], g[3])):
         sense_box(cell, "poly", a - 0.075, TRACK_NG - 0.165, b + 0.075, TRACK_NG + 0.165)
-    sense_pad(cell, g[0], TRACK_NG)
-    sense_pin(cell, g[0], TRACK_NG)
+    hitb_pad = g[1] + 0.08
+    sense_pad(cell, hitb_pad, TRACK_NG)
+    sense_pin(cell, hitb_pad, TRACK_NG)
     sense_pad(cell, g[2], TRACK_PG)
     sense_pin(cell, g[2], TRACK_PG)
 
-    # missb: drains, lna and lpa, on to the MATCHB inverter
+    # MATCHB inverter: VSS and VDD on the left, MATCHB on TRACK_P5 to the pull-downs
+    gate = inverter[0]["gates"][0]
+    sense_box(cell, "poly", gate - 0.075, n + N_W, gate + 0.075, p)
+    sense_pad(cell, gate, TRACK_NG)
+    sense_pin(cell, gate, TRACK_NG)
+    for row in inverter:
+        sense_rail(cell, row, 0)
+    sense_contact(cell, inverter[0], 1, TRACK_N)
+    sense_contact(cell, inverter[1], 1, TRACK_P1)
+    sense_jump(cell, matchb, TRACK_N, TRACK_P5)
+    sense_via(cell, matchb, TRACK_P1)
+
+    # missb: drains, lna and lpa on the p gate track, the MATCHB inverter on the n gate track
     sense_contact(cell, second_n, 1, TRACK_N)
     sense_contact(cell, second_p, 1, TRACK_P1)
-    sense_jump(cell, c[1], TRACK_N, TRACK_P2)
-    sense_via(cell, c[1], TRACK_P1)
-    sense_box(cell, "met1", c[1] - 0.13, TRACK_P1, c[1] + 0.13, TRACK_P2)
+    sense_jump(cell, c[1], TRACK_N, TRACK_P1)
     sense_via(cell, c[1], TRACK_PG)
+    sense_via(cell, c[1], TRACK_NG)
     sense_run(cell, TRACK_PG, c[1], g[2])
+    sense_run(cell, TRACK_NG, gate, c[1])
 
-    # hitb: drains, lnb and lpb, on to the MATCH inverter
+    # hitb: drains, lnb and lpb, and the MATCH inverter, all on the n gate track
     sense_contact(cell, second_n, 3, TRACK_N)
     sense_contact(cell, second_p, 3, TRACK_P1)
     sense_jump(cell, c[3], TRACK_N, TRACK_P1)
     sense_via(cell, c[3], TRACK_NG)
-    sense_run(cell, TRACK_NG, g[0], c[3])
+    sense_run(cell, TRACK_NG, hitb_pad, c[3])
     foot_box = (foot["columns"][0] - 0.3, 0.0, foot["columns"][-1] + 0.3, pad - 0.185)
-    return {"hitb": c[3], "missb": c[1], "right": c[4] + 0.58, "sml": pair["gates"][1], "foot": foot_box,
+    return {"hitb": c[3], "matchb": matchb, "right": c[4] + 0.58, "sml": pair["gates"][1], "foot": foot_box,
             "copy": pair["gates"][0]}
 
 
 # output inverters and match line pull-downs
 
 def sense_outputs(cell, x, latch, pins):
-    # MATCH VSS MATCHB on both rows, gates hitb then missb
+    # MATCH VSS on both rows, gate hitb
     n, p = NDIFF, PDIFF
-    rows = [sense_strip(cell, x, n, [(0.15, N_W)] * 2), sense_strip(cell, x, p, [(0.15, RAIL_P_W)] * 2)]
-    first, second = rows[0]["gates"]
-    for gate in (first, second):
-        sense_box(cell, "poly", gate - 0.075, n + N_W, gate + 0.075, p)
-    sense_pad(cell, first, TRACK_NG)
-    sense_pin(cell, first, TRACK_NG)
-    sense_pad(cell, second, TRACK_PG)
-    sense_pin(cell, second, TRACK_PG)
-    sense_run(cell, TRACK_NG, latch["hitb"], first)
-    middle = rows[0]["columns"][1]
-    sense_run(cell, TRACK_PG, middle, second)
-    sense_jump(cell, middle, TRACK_PG, TRACK_P2)
-    sense_run(cell, TRACK_P2, latch["missb"], middle)
+    rows = [sense_strip(cell, x, n, [(0.15, N_W)]), sense_strip(cell, x, p, [(0.15, RAIL_P_W)])]
+    gate = rows[0]["gates"][0]
+    sense_box(cell, "poly", gate - 0.075, n + N_W, gate + 0.075, p)
+    sense_pad(cell, gate, TRACK_NG)
+    sense_pin(cell, gate, TRACK_NG)
+    sense_run(cell, TRACK_NG, latch["hitb"], gate)
     for row in rows:
         sense_rail(cell, row, 1)
-    outputs = {}
-    for index, name, track in ((0, "MATCH", TRACK_P3), (2, "MATCHB", TRACK_P4)):
-        column = rows[0]["columns"][index]
-        sense_contact(cell, rows[0], index, TRACK_N)
-        sense_contact(cell, rows[1], index, TRACK_P1)
-        sense_jump(cell, column, TRACK_N, track)
-        sense_via(cell, column, TRACK_P1)
-        outputs[name] = (column, track)
+    column = rows[0]["columns"][0]
+    sense_contact(cell, rows[0], 0, TRACK_N)
+    sense_contact(cell, rows[1], 0, TRACK_P1)
+    sense_jump(cell, column, TRACK_N, TRACK_P3)
+    sense_via(cell, column, TRACK_P1)
+    outputs = {"MATCH": (column, TRACK_P3), "MATCHB": (latch["matchb"], TRACK_P5)}
     return outputs, rows[0]["columns"][-1] + 0.125
 
 
