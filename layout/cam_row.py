@@ -349,7 +349,7 @@ SHIELD_Y = (SHIELD_TRACK[0] + SHIELD_TRACK[1]) / 2
 # met3 buses below SML, enb on met4 above ML
 TRG_BUS, SEARCH_BUS, ENB_BUS = 0.8, 1.45, 4.5
 # db's run on past its drop, for da's capacitance
-DB_STUB = 3.0
+DB_STUB = 1.8
 
 
 def sense_snap(value):
@@ -821,8 +821,9 @@ def sense_latch(cell, x, trigger):
         sense_gate(cell, pair, index)
         sense_drop(cell, gate, TRACK_PG, BUS_Y, layer_top)
 
-    # db and da: input drains and resets to the precharge gates at the stage's two ends, db on TRACK_P2 and da
-    # on TRACK_P3; db's run goes on past its drop so that both carry the same wire
+    # db and da: input drains and resets to the precharge gates at the stage's two ends. da crosses the stage
+    # on TRACK_P3, high enough to couple to missb and hitb alike; db stays clear of the stage, and its run goes
+    # on to the left for da's capacitance
     db_x = sense_contact(cell, pair, 0, TRACK_P1)
     sense_contact(cell, reset, 0, TRACK_N)
     sense_jump(cell, db_x, TRACK_N, TRACK_P2)
@@ -838,8 +839,8 @@ def sense_latch(cell, x, trigger):
         sense_pad(cell, pad, TRACK_PG)
         sense_pin(cell, pad, TRACK_PG)
         sense_jump(cell, pad, TRACK_PG, track)
+    sense_run(cell, TRACK_P2, db_x - DB_STUB, c[0] - 0.45)
     sense_run(cell, TRACK_P3, da_x, c[4] + 0.45)
-    sense_run(cell, TRACK_P2, db_x, c[0] - 0.45 + DB_STUB)
 
     # cross-coupled pairs: lpb on lnb's second finger, lpa on lna's first, the other fingers on poly bars
     for index in (1, 2):
