@@ -926,7 +926,7 @@ def sense_pulldowns(cell, x, outputs, pins):
     for index, y in ((0, ML_Y), (2, BUS_Y), (4, ML_Y)):
         sense_contact(cell, strip, index, TRACK_N)
         sense_drop(cell, c[index], TRACK_N, y)
-    return c[4], c[4] + 0.45
+    return c[4] + 0.45
 
 def sense_frame(cell, x1, x2):
     # wells, implants and ties of the logic rows
@@ -962,7 +962,7 @@ def draw_sense(layout):
     trigger = sense_trigger(cell, charger["right"] + 0.57, charger, pins)
     latch = sense_latch(cell, trigger["right_n"] + 0.27, trigger)
     outputs, right = sense_outputs(cell, latch["right"] + 0.27, latch, pins)
-    end, tie = sense_pulldowns(cell, right + 0.65, outputs, pins)
+    tie = sense_pulldowns(cell, right + 0.65, outputs, pins)
     width = sense_snap(tie + 0.3)
 
     # ML from the charger's drains, SML and the copy to the latch's inputs, a VSS shield between the lines
@@ -983,6 +983,8 @@ def draw_sense(layout):
     sense_box(cell, "met1", 0.0, VDD_RAIL[0], width - 0.3, VDD_RAIL[1])
     sense_box(cell, "boundary", 0.0, 0.0, width, ROW_HEIGHT)
     sense_merge(cell, "lvtn", 0.4)
+
+    # one nitride cut band over the gate contacts, cut back where the foot's taller diffusion reaches into it
     band = db.Region(db.DBox(charger["right"] + 0.18, 1.21, width - 0.3, 2.155).to_itype(layout.dbu))
     band -= db.Region(db.DBox(*latch["foot"]).to_itype(layout.dbu))
     cell.shapes(layer(layout, "npc")).insert(band)
@@ -996,6 +998,8 @@ def draw_sense(layout):
     pins["SML"] = ("met3", db.DBox(-0.4, SENSE_SML_TRACK[0], 0.0, SENSE_SML_TRACK[1]))
     pins["VSS"] = ("met1", db.DBox(-0.4, VSS_RAIL[0], 0.0, VSS_RAIL[1]))
     return cell, pins
+
+
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/cam_row.gds"
     layout = db.Layout()
