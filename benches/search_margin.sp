@@ -1,5 +1,6 @@
 Search margins of one word row under mismatch: one-bit mismatches in bits chosen from the sample's seed, and all-match
 .include search_setup.spice
+.include search_probes.spice
 
 * stored word b4d2 (search_setup.spice); searches: a one-bit mismatch in bit_a after the longest idle, all-match,
 * then one-bit mismatches in bit_b and bit_c, each key set at the start of the reset phase before its search.
@@ -25,27 +26,61 @@ Vk13 k13_in 0 PWL(0 {kb(1,13,-1)} {edge} {kb(1,13,bit_a)} {cycle+idle} {kb(1,13,
 Vk14 k14_in 0 PWL(0 {kb(0,14,-1)} {edge} {kb(0,14,bit_a)} {cycle+idle} {kb(0,14,bit_a)} {cycle+idle+edge} {kb(0,14,-1)} {2*cycle+idle} {kb(0,14,-1)} {2*cycle+idle+edge} {kb(0,14,bit_b)} {3*cycle+idle} {kb(0,14,bit_b)} {3*cycle+idle+edge} {kb(0,14,bit_c)})
 Vk15 k15_in 0 PWL(0 {kb(1,15,-1)} {edge} {kb(1,15,bit_a)} {cycle+idle} {kb(1,15,bit_a)} {cycle+idle+edge} {kb(1,15,-1)} {2*cycle+idle} {kb(1,15,-1)} {2*cycle+idle+edge} {kb(1,15,bit_b)} {3*cycle+idle} {kb(1,15,bit_b)} {3*cycle+idle+edge} {kb(1,15,bit_c)})
 
-* search_row's settings, 10 ps largest step and no device bypass: with search_mc's 40 ps step and bypass,
-* search_row at ff_hot read the race margin 33 to 35 mV high (0.097 to 0.112 V against 0.064 to 0.077 V)
+* G of every bit in both spellings, as in search_probes.spice, so the deck runs on either row
+Rg0_s xword.xrow.xbit0.g 0 1T
+Rg0_e xword.xrow.xbit0_g 0 1T
+Bg0 g0 0 V = v(xword.xrow.xbit0.g) + v(xword.xrow.xbit0_g)
+Rg1_s xword.xrow.xbit1.g 0 1T
+Rg1_e xword.xrow.xbit1_g 0 1T
+Bg1 g1 0 V = v(xword.xrow.xbit1.g) + v(xword.xrow.xbit1_g)
+Rg2_s xword.xrow.xbit2.g 0 1T
+Rg2_e xword.xrow.xbit2_g 0 1T
+Bg2 g2 0 V = v(xword.xrow.xbit2.g) + v(xword.xrow.xbit2_g)
+Rg3_s xword.xrow.xbit3.g 0 1T
+Rg3_e xword.xrow.xbit3_g 0 1T
+Bg3 g3 0 V = v(xword.xrow.xbit3.g) + v(xword.xrow.xbit3_g)
+Rg4_s xword.xrow.xbit4.g 0 1T
+Rg4_e xword.xrow.xbit4_g 0 1T
+Bg4 g4 0 V = v(xword.xrow.xbit4.g) + v(xword.xrow.xbit4_g)
+Rg5_s xword.xrow.xbit5.g 0 1T
+Rg5_e xword.xrow.xbit5_g 0 1T
+Bg5 g5 0 V = v(xword.xrow.xbit5.g) + v(xword.xrow.xbit5_g)
+Rg6_s xword.xrow.xbit6.g 0 1T
+Rg6_e xword.xrow.xbit6_g 0 1T
+Bg6 g6 0 V = v(xword.xrow.xbit6.g) + v(xword.xrow.xbit6_g)
+Rg7_s xword.xrow.xbit7.g 0 1T
+Rg7_e xword.xrow.xbit7_g 0 1T
+Bg7 g7 0 V = v(xword.xrow.xbit7.g) + v(xword.xrow.xbit7_g)
+Rg8_s xword.xrow.xbit8.g 0 1T
+Rg8_e xword.xrow.xbit8_g 0 1T
+Bg8 g8 0 V = v(xword.xrow.xbit8.g) + v(xword.xrow.xbit8_g)
+Rg9_s xword.xrow.xbit9.g 0 1T
+Rg9_e xword.xrow.xbit9_g 0 1T
+Bg9 g9 0 V = v(xword.xrow.xbit9.g) + v(xword.xrow.xbit9_g)
+Rg10_s xword.xrow.xbit10.g 0 1T
+Rg10_e xword.xrow.xbit10_g 0 1T
+Bg10 g10 0 V = v(xword.xrow.xbit10.g) + v(xword.xrow.xbit10_g)
+Rg11_s xword.xrow.xbit11.g 0 1T
+Rg11_e xword.xrow.xbit11_g 0 1T
+Bg11 g11 0 V = v(xword.xrow.xbit11.g) + v(xword.xrow.xbit11_g)
+Rg12_s xword.xrow.xbit12.g 0 1T
+Rg12_e xword.xrow.xbit12_g 0 1T
+Bg12 g12 0 V = v(xword.xrow.xbit12.g) + v(xword.xrow.xbit12_g)
+Rg13_s xword.xrow.xbit13.g 0 1T
+Rg13_e xword.xrow.xbit13_g 0 1T
+Bg13 g13 0 V = v(xword.xrow.xbit13.g) + v(xword.xrow.xbit13_g)
+Rg14_s xword.xrow.xbit14.g 0 1T
+Rg14_e xword.xrow.xbit14_g 0 1T
+Bg14 g14 0 V = v(xword.xrow.xbit14.g) + v(xword.xrow.xbit14_g)
+Rg15_s xword.xrow.xbit15.g 0 1T
+Rg15_e xword.xrow.xbit15_g 0 1T
+Bg15 g15 0 V = v(xword.xrow.xbit15.g) + v(xword.xrow.xbit15_g)
 
-.save v(search) v(match) v(matchb) v(vrow) i(vsa) v(xword.ml) v(xword.sml) v(vhit) v(vmiss) v(xreference.grep)
-.save v(xword.xrow.xbit0_g) v(xword.xrow.xbit1_g) v(xword.xrow.xbit2_g) v(xword.xrow.xbit3_g) v(xword.xrow.xbit4_g) v(xword.xrow.xbit5_g) v(xword.xrow.xbit6_g) v(xword.xrow.xbit7_g) v(xword.xrow.xbit8_g) v(xword.xrow.xbit9_g) v(xword.xrow.xbit10_g) v(xword.xrow.xbit11_g) v(xword.xrow.xbit12_g) v(xword.xrow.xbit13_g) v(xword.xrow.xbit14_g) v(xword.xrow.xbit15_g)
-.save @m.xword.xrow.xbit0.xms.msky130_fd_pr__nfet_01v8_lvt[vth]
-.save @m.xword.xrow.xbit1.xms.msky130_fd_pr__nfet_01v8_lvt[vth]
-.save @m.xword.xrow.xbit2.xms.msky130_fd_pr__nfet_01v8_lvt[vth]
-.save @m.xword.xrow.xbit3.xms.msky130_fd_pr__nfet_01v8_lvt[vth]
-.save @m.xword.xrow.xbit4.xms.msky130_fd_pr__nfet_01v8_lvt[vth]
-.save @m.xword.xrow.xbit5.xms.msky130_fd_pr__nfet_01v8_lvt[vth]
-.save @m.xword.xrow.xbit6.xms.msky130_fd_pr__nfet_01v8_lvt[vth]
-.save @m.xword.xrow.xbit7.xms.msky130_fd_pr__nfet_01v8_lvt[vth]
-.save @m.xword.xrow.xbit8.xms.msky130_fd_pr__nfet_01v8_lvt[vth]
-.save @m.xword.xrow.xbit9.xms.msky130_fd_pr__nfet_01v8_lvt[vth]
-.save @m.xword.xrow.xbit10.xms.msky130_fd_pr__nfet_01v8_lvt[vth]
-.save @m.xword.xrow.xbit11.xms.msky130_fd_pr__nfet_01v8_lvt[vth]
-.save @m.xword.xrow.xbit12.xms.msky130_fd_pr__nfet_01v8_lvt[vth]
-.save @m.xword.xrow.xbit13.xms.msky130_fd_pr__nfet_01v8_lvt[vth]
-.save @m.xword.xrow.xbit14.xms.msky130_fd_pr__nfet_01v8_lvt[vth]
-.save @m.xword.xrow.xbit15.xms.msky130_fd_pr__nfet_01v8_lvt[vth]
+* search_row's settings, 10 ps largest step and no device bypass: search_mc's 40 ps step and bypass moved the
+* first revision's race margin by up to 35 mV at ff_hot
+
+.save v(search) v(match) v(matchb) v(vrow) i(vsa) v(xword.ml) v(xword.sml) v(vmiss) v(vcopy) v(latch) v(vt_ms) v(xreference.grep)
+.save v(g0) v(g1) v(g2) v(g3) v(g4) v(g5) v(g6) v(g7) v(g8) v(g9) v(g10) v(g11) v(g12) v(g13) v(g14) v(g15)
 
 .control
 * a run is one sample; signoff keeps its mismatch across alterparam and reset
@@ -61,12 +96,9 @@ tran 10p $&stop_time 0 10p
 echo "mismatch_bit_a = $&bit_a"
 echo "mismatch_bit_b = $&bit_b"
 echo "mismatch_bit_c = $&bit_c"
-* node names built from the bits; a variable name ends only where another $ starts
 set bita = "$&bit_a"
 set bitb = "$&bit_b"
 set bitc = "$&bit_c"
-set gtail = ".g"
-set vtail = ".xms.msky130_fd_pr__nfet_01v8_lvt[vth]"
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
@@ -77,16 +109,15 @@ let vdd = v(vrow)
 let isa = -i(vsa)
 let ml = v(xword.ml)
 let sml = v(xword.sml)
-let g_a = v(xword.xrow.xbit$bita$gtail)
-let g_b = v(xword.xrow.xbit$bitb$gtail)
-let g_c = v(xword.xrow.xbit$bitc$gtail)
-let vth_a = @m.xword.xrow.xbit$bita$vtail
-let vth_b = @m.xword.xrow.xbit$bitb$vtail
-let vth_c = @m.xword.xrow.xbit$bitc$vtail
-let vhit = v(vhit)
+let g_a = v(g$bita)
+let g_b = v(g$bitb)
+let g_c = v(g$bitc)
+let vt_ms = v(vt_ms)
 let vmiss = v(vmiss)
+let vcopy = v(vcopy)
+let latch = v(latch)
 let g_replica = v(xreference.grep)
-wrdata search.txt search match matchb vdd isa ml sml g_a g_b g_c vth_a vth_b vth_c vhit vmiss g_replica
+wrdata search.txt search match matchb vdd isa ml sml g_a g_b g_c vt_ms vmiss vcopy latch g_replica
 .endc
 
 .end

@@ -1,9 +1,10 @@
 Search path of one word row, a one-bit mismatch after idle, all-match, and one-bit mismatch in the first and last bit
 .include search_setup.spice
 .include search_keys.spice
+.include search_probes.spice
 
-.save v(search) v(match) v(matchb) v(vrow) i(vsa) v(xword.ml) v(xword.sml) v(xword.xrow.xbit0_g) v(xword.xrow.xbit15_g)
-.save v(vhit) v(vmiss) v(xreference.grep)
+.save v(search) v(match) v(matchb) v(vrow) i(vsa) v(xword.ml) v(xword.sml) v(g_first) v(g_last) v(vt_ms)
+.save v(vmiss) v(vcopy) v(latch) v(xreference.grep)
 
 .control
 tran 10p $&stop_time 0 10p
@@ -17,12 +18,14 @@ let vdd = v(vrow)
 let isa = -i(vsa)
 let ml = v(xword.ml)
 let sml = v(xword.sml)
-let g_first = v(xword.xrow.xbit0_g)
-let g_last = v(xword.xrow.xbit15_g)
-let vhit = v(vhit)
+let g_first = v(g_first)
+let g_last = v(g_last)
+let vt_ms = v(vt_ms)
 let vmiss = v(vmiss)
+let vcopy = v(vcopy)
+let latch = v(latch)
 let g_replica = v(xreference.grep)
-wrdata search.txt search match matchb vdd isa ml sml g_first g_last vhit vmiss g_replica
+wrdata search.txt search match matchb vdd isa ml sml g_first g_last vt_ms vmiss vcopy latch g_replica
 .endc
 
 .end

@@ -63,37 +63,69 @@ Xdriver15 k15 sl15 slb15 vrow 0 sl_driver
 Xload sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 vrow 0 row_load
 
 * row under test, word and read lines idle, bit lines held high
-Xword 0 0 vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow search bias vhit vmiss match matchb vsa vrow 0 word_row
+Xword 0 0 vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow search bias vmiss match matchb vsa vrow 0 word_row
 
 * one reference for the sixteen rows, 74 um of wire on each of its nodes
-Xreference bias vhit vmiss vrow 0 charge_reference
+Xreference bias vmiss vrow 0 charge_reference
 Cbias bias 0 14.8f
-Cvhit vhit 0 14.8f
 Cvmiss vmiss 0 14.8f
 
 * sense amplifiers of the other fifteen rows, one of them a match row
-Xsense1 search_load bias vhit vmiss match1 matchb1 vrow vrow 0 sense_load
-Xsense2 search_load bias vhit vmiss match2 matchb2 vrow vrow 0 sense_load
-Xsense3 search_load bias vhit vmiss match3 matchb3 vrow vrow 0 sense_load
-Xsense4 search_load bias vhit vmiss match4 matchb4 vrow vrow 0 sense_load
-Xsense5 search_load bias vhit vmiss match5 matchb5 vrow vrow 0 sense_load
-Xsense6 search_load bias vhit vmiss match6 matchb6 vrow vrow 0 sense_load
-Xsense7 search_load bias vhit vmiss match7 matchb7 vrow vrow 0 sense_load
-Xsense8 search_load bias vhit vmiss match8 matchb8 vrow vrow 0 sense_load
-Xsense9 search_load bias vhit vmiss match9 matchb9 vrow vrow 0 sense_load
-Xsense10 search_load bias vhit vmiss match10 matchb10 vrow vrow 0 sense_load
-Xsense11 search_load bias vhit vmiss match11 matchb11 vrow vrow 0 sense_load
-Xsense12 search_load bias vhit vmiss match12 matchb12 vrow vrow 0 sense_load
-Xsense13 search_load bias vhit vmiss match13 matchb13 vrow vrow 0 sense_load
-Xsense14 search_load bias vhit vmiss match14 matchb14 vrow vrow 0 sense_load
-Xsense15 search_load bias vhit vmiss match15 matchb15 0 vrow 0 sense_load
+Xsense1 search_load bias vmiss match1 matchb1 vrow vrow 0 sense_load
+Xsense2 search_load bias vmiss match2 matchb2 vrow vrow 0 sense_load
+Xsense3 search_load bias vmiss match3 matchb3 vrow vrow 0 sense_load
+Xsense4 search_load bias vmiss match4 matchb4 vrow vrow 0 sense_load
+Xsense5 search_load bias vmiss match5 matchb5 vrow vrow 0 sense_load
+Xsense6 search_load bias vmiss match6 matchb6 vrow vrow 0 sense_load
+Xsense7 search_load bias vmiss match7 matchb7 vrow vrow 0 sense_load
+Xsense8 search_load bias vmiss match8 matchb8 vrow vrow 0 sense_load
+Xsense9 search_load bias vmiss match9 matchb9 vrow vrow 0 sense_load
+Xsense10 search_load bias vmiss match10 matchb10 vrow vrow 0 sense_load
+Xsense11 search_load bias vmiss match11 matchb11 vrow vrow 0 sense_load
+Xsense12 search_load bias vmiss match12 matchb12 vrow vrow 0 sense_load
+Xsense13 search_load bias vmiss match13 matchb13 vrow vrow 0 sense_load
+Xsense14 search_load bias vmiss match14 matchb14 vrow vrow 0 sense_load
+Xsense15 search_load bias vmiss match15 matchb15 0 vrow 0 sense_load
 
 * outputs load the output latches, transparent
 Xlatchm match 0 match_q vrow 0 out_latch
 Xlatchmb matchb 0 matchb_q vrow 0 out_latch
 
-* stored word
-.ic v(xword.xrow.xbit0_q)=0 v(xword.xrow.xbit0_qb)={vdd} v(xword.xrow.xbit1_q)={vdd} v(xword.xrow.xbit1_qb)=0 v(xword.xrow.xbit2_q)=0 v(xword.xrow.xbit2_qb)={vdd} v(xword.xrow.xbit3_q)=0 v(xword.xrow.xbit3_qb)={vdd}
-.ic v(xword.xrow.xbit4_q)={vdd} v(xword.xrow.xbit4_qb)=0 v(xword.xrow.xbit5_q)=0 v(xword.xrow.xbit5_qb)={vdd} v(xword.xrow.xbit6_q)={vdd} v(xword.xrow.xbit6_qb)=0 v(xword.xrow.xbit7_q)={vdd} v(xword.xrow.xbit7_qb)=0
-.ic v(xword.xrow.xbit8_q)=0 v(xword.xrow.xbit8_qb)={vdd} v(xword.xrow.xbit9_q)=0 v(xword.xrow.xbit9_qb)={vdd} v(xword.xrow.xbit10_q)={vdd} v(xword.xrow.xbit10_qb)=0 v(xword.xrow.xbit11_q)=0 v(xword.xrow.xbit11_qb)={vdd}
-.ic v(xword.xrow.xbit12_q)={vdd} v(xword.xrow.xbit12_qb)=0 v(xword.xrow.xbit13_q)={vdd} v(xword.xrow.xbit13_qb)=0 v(xword.xrow.xbit14_q)=0 v(xword.xrow.xbit14_qb)={vdd} v(xword.xrow.xbit15_q)={vdd} v(xword.xrow.xbit15_qb)=0
+* stored word b4d2, written by holding the low storage node of each cell to ground through the operating
+* point and letting go in the first 0.1 ns; .ic can't serve both rows, because the extracted row names the
+* node xbit0_q and the schematic one xbit0.q, and ngspice stops on an .ic node that does not exist.
+* Each node is held in both spellings, and the one the netlist lacks is a node of its own.
+Vinit init 0 PWL(0 1 50p 1 100p 0)
+.model init_switch sw vt=0.5 vh=0.1 ron=100 roff=1e13
+Sinit0s xword.xrow.xbit0.q 0 init 0 init_switch
+Sinit0e xword.xrow.xbit0_q 0 init 0 init_switch
+Sinit1s xword.xrow.xbit1.qb 0 init 0 init_switch
+Sinit1e xword.xrow.xbit1_qb 0 init 0 init_switch
+Sinit2s xword.xrow.xbit2.q 0 init 0 init_switch
+Sinit2e xword.xrow.xbit2_q 0 init 0 init_switch
+Sinit3s xword.xrow.xbit3.q 0 init 0 init_switch
+Sinit3e xword.xrow.xbit3_q 0 init 0 init_switch
+Sinit4s xword.xrow.xbit4.qb 0 init 0 init_switch
+Sinit4e xword.xrow.xbit4_qb 0 init 0 init_switch
+Sinit5s xword.xrow.xbit5.q 0 init 0 init_switch
+Sinit5e xword.xrow.xbit5_q 0 init 0 init_switch
+Sinit6s xword.xrow.xbit6.qb 0 init 0 init_switch
+Sinit6e xword.xrow.xbit6_qb 0 init 0 init_switch
+Sinit7s xword.xrow.xbit7.qb 0 init 0 init_switch
+Sinit7e xword.xrow.xbit7_qb 0 init 0 init_switch
+Sinit8s xword.xrow.xbit8.q 0 init 0 init_switch
+Sinit8e xword.xrow.xbit8_q 0 init 0 init_switch
+Sinit9s xword.xrow.xbit9.q 0 init 0 init_switch
+Sinit9e xword.xrow.xbit9_q 0 init 0 init_switch
+Sinit10s xword.xrow.xbit10.qb 0 init 0 init_switch
+Sinit10e xword.xrow.xbit10_qb 0 init 0 init_switch
+Sinit11s xword.xrow.xbit11.q 0 init 0 init_switch
+Sinit11e xword.xrow.xbit11_q 0 init 0 init_switch
+Sinit12s xword.xrow.xbit12.qb 0 init 0 init_switch
+Sinit12e xword.xrow.xbit12_qb 0 init 0 init_switch
+Sinit13s xword.xrow.xbit13.qb 0 init 0 init_switch
+Sinit13e xword.xrow.xbit13_qb 0 init 0 init_switch
+Sinit14s xword.xrow.xbit14.q 0 init 0 init_switch
+Sinit14e xword.xrow.xbit14_q 0 init 0 init_switch
+Sinit15s xword.xrow.xbit15.qb 0 init 0 init_switch
+Sinit15e xword.xrow.xbit15_qb 0 init 0 init_switch

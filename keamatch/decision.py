@@ -8,12 +8,14 @@ run, in the order given; earlier pulses only warm the row up.
 The charge current is the magnitude of the sense amplifier's supply current 1 ns after the decision.
 Current flowing back into the supply counts as much as current drawn.
 
-With the compare nodes, each case also gets the margins of the sense path: for a mismatch, VHIT minus ML
-when MATCHB crosses VDD/2 (the race margin), dML/dSML where SML first crosses VMISS, and the SML peak
-minus VMISS; for an all-match row, the SML rise from SEARCH until MATCH crosses VDD/2 and VMISS minus
-that rise; for every case, the replica compare node and a cell's G at SEARCH rise. Given a threshold
-column for a case, it also prints G minus that threshold (the match device's, with its body effect) at the
-decision, or at SEARCH fall when no rail rose.
+With the compare nodes, each case also gets the margins of the sense path, read when the latch fires, which is
+the first moment one of its first-stage nodes (the column latch) crosses VDD/2; by then its clocked source has
+risen and both inputs carry its kick. For a mismatch that is the level margin, SML minus the copy of VMISS at
+the latch's other input (vcopy), and the SML peak minus VMISS; for an all-match row the all-match margin, vcopy
+minus SML, and the SML rise from SEARCH until MATCH crosses VDD/2 with VMISS minus that rise; for every case,
+the replica compare node and a cell's G at SEARCH rise. Given a threshold column for a case, it also prints G
+minus that threshold (the match device's, with its body effect) at the decision, or at SEARCH fall when no
+rail rose.
 """
 
 import argparse
@@ -28,8 +30,9 @@ import numpy
 RIGHT_RAIL = {"first_search": "matchb", "match": "match", "miss_first": "matchb", "miss_last": "matchb"}
 COMPARE_NODE = {"first_search": ("g_last",), "miss_first": ("g_first",), "miss_last": ("g_last",), "match": ("g_first", "g_last")}
 NEEDED = ("search", "match", "matchb", "vdd", "isa")
-COMPARE_NEEDED = ("ml", "sml", "vhit", "vmiss", "g_replica")
-SLOPE_WINDOW_S = 20e-12
+COMPARE_NEEDED = ("ml", "sml", "vmiss", "vcopy", "latch", "g_replica")
+# a probe that reads below this throughout is not connected
+PROBE_FLOOR_V = 1e-3
 CHARGE_SAMPLE_S = 1e-9
 OTHER_RAIL_SHARE = 0.3
 
@@ -48,8 +51,8 @@ class Case:
     sml_peak_v: float = math.nan
     ml_minus_sml_v: float = math.nan
     replica_v: float = math.nan
-    race_margin_v: float = math.nan
-    race_slope: float = math.nan
+    level_margin_v: float = math.nan
+    match_margin_v: float = math.nan
     sml_margin_v: float = math.nan
     match_sml_rise_v: float = math.nan
     match_sml_margin_v: float = math.nan
@@ -103,29 +106,25 @@ def trough(time, wave, start, stop):
     return min(float(numpy.min(wave[inside], initial=math.inf)), at(time, wave, stop))
 
 
-def slope_ratio(time, upper, lower, moment):
-    """dUPPER/dLOWER at a moment, from central differences over SLOPE_WINDOW_S."""
-    before, after = moment - SLOPE_WINDOW_S, moment + SLOPE_WINDOW_S
-    rise = at(time, lower, after) - at(time, lower, before)
-    if rise <= 0:
-        return math.nan
-    return (at(time, upper, after) - at(time, upper, before)) / rise
+def fired(table, rise, fall, half):
+    """When the latch fires within one pulse: its first-stage nodes' first rise through VDD/2, or nan."""
+    moments = [moment for moment in crossings(table["time"], table["latch"], half, True) if rise <= moment <= fall]
+    return moments[0] if moments else math.nan
 
 
-def margins(case, table, rise, fall, decided):
+def margins(case, table, rise, fall, decided, fire):
     """The sense-path margins of one case, filled into it."""
     time = table["time"]
     vmiss = at(time, table["vmiss"], rise)
+    gap = math.nan if math.isnan(fire) else at(time, table["sml"], fire) - at(time, table["vcopy"], fire)
     if RIGHT_RAIL[case.name] == "matchb":
         case.sml_margin_v = case.sml_peak_v - vmiss
+        case.level_margin_v = gap
+    else:
+        case.match_margin_v = -gap
         if case.right:
-            case.race_margin_v = at(time, table["vhit"], decided) - at(time, table["ml"], decided)
-        cross = [moment for moment in crossings(time, table["sml"] - table["vmiss"], 0, True) if rise <= moment <= fall]
-        if cross:
-            case.race_slope = slope_ratio(time, table["ml"], table["sml"], cross[0])
-    elif case.right:
-        case.match_sml_rise_v = peak(time, table["sml"], rise, decided) - at(time, table["sml"], rise)
-        case.match_sml_margin_v = vmiss - case.match_sml_rise_v
+            case.match_sml_rise_v = peak(time, table["sml"], rise, decided) - at(time, table["sml"], rise)
+            case.match_sml_margin_v = vmiss - case.match_sml_rise_v
 
 
 def pulses(table, half):
@@ -161,6 +160,10 @@ def judge(table, cases, deadline_s, compare_nodes=False, nodes=None, thresholds=
     vdd = float(numpy.median(table["vdd"]))
     if not 0.5 < vdd < 5:
         raise BadInput(f"the supply reads {vdd:g} V")
+    if compare_nodes:
+        for probe in ("vcopy", "latch"):
+            if numpy.max(numpy.abs(table[probe])) < PROBE_FLOOR_V:
+                raise BadInput(f"{probe} reads 0 V throughout, so its probe is not connected to the sense amplifier")
     found = pulses(table, vdd / 2)
     if len(found) < len(cases):
         raise BadInput(f"{len(found)} whole SEARCH pulses for {len(cases)} cases")
@@ -197,7 +200,10 @@ def judge(table, cases, deadline_s, compare_nodes=False, nodes=None, thresholds=
             case.sml_peak_v = peak(time, table["sml"], rise, fall)
             if not math.isnan(decided):
                 case.ml_minus_sml_v = at(time, table["ml"], decided) - at(time, table["sml"], decided)
-            margins(case, table, rise, fall, decided)
+            fire = fired(table, rise, fall, vdd / 2)
+            if case.right and math.isnan(fire):
+                raise BadInput(f"{right} rose in case {name} but the latch probe never crossed VDD/2")
+            margins(case, table, rise, fall, decided, fire)
         results.append(case)
     return results
 
@@ -215,8 +221,8 @@ def report(results, compare_nodes=False):
                       f"sml_peak_v = {case.sml_peak_v:.6g}", f"g_replica_v = {case.replica_v:.6g}"]
             if RIGHT_RAIL[case.name] == "matchb":
                 lines.append(f"replica_minus_g_v = {case.replica_v - case.compare_node_v:.6g}")
-            optional = (("ml_minus_sml_v", case.ml_minus_sml_v), ("race_margin_v", case.race_margin_v),
-                        ("race_slope", case.race_slope), ("sml_margin_v", case.sml_margin_v),
+            optional = (("ml_minus_sml_v", case.ml_minus_sml_v), ("level_margin_v", case.level_margin_v),
+                        ("match_margin_v", case.match_margin_v), ("sml_margin_v", case.sml_margin_v),
                         ("match_sml_rise_v", case.match_sml_rise_v), ("match_sml_margin_v", case.match_sml_margin_v),
                         ("headroom_v", case.headroom_v))
             lines += [f"{name} = {value:.6g}" for name, value in optional if not math.isnan(value)]

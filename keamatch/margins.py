@@ -2,19 +2,19 @@
 
 Each search_margin sample is one row with the kit's mismatch on every device of the row, the reference, the
 drivers and the other fifteen sense amplifiers, searched with a one-bit mismatch after idle, all-match and two
-more one-bit mismatches, in bits set by the sample's seed. Its post script prints, case by case, the race margin
-(VHIT minus ML when MATCHB rises), the SML peak minus VMISS, VMISS minus the all-match SML rise and G minus the
-match device's threshold. block_ml_sense gives each sample's comparator offsets.
+more one-bit mismatches, in bits set by the sample's seed. Its post script prints, case by case, the level
+margin (SML minus the latch's copy of VMISS when the latch fires), the all-match margin (the copy minus SML
+then), the SML peak minus VMISS and G minus the match device's threshold minus SML at the decision (the
+headroom). block_ml_sense gives each sample's latch offset.
 
-The race margin and the SML margin are read against VHIT and VMISS themselves, so the offset of the comparator
-that compares them is not in the row's draw; its sigma from block_ml_sense at the same corner is added in
-quadrature. The miss comparator's offset is in the race margin's draw, because it sets when MATCHB rises.
+The margins are read at the latch's inputs, so the latch's own offset is not in the row's draw; its sigma from
+block_ml_sense at the same corner is added in quadrature to each margin that it decides.
 
-    race margin in sigma   mean / sqrt(sigma_race^2 + sigma_hit^2)       at least 6
-    SML margin in sigma    mean / sqrt(sigma_sml^2 + sigma_miss^2)       at least 6
-    match margin in sigma  mean / sqrt(sigma_match^2 + sigma_miss^2)     at least 6
-    headroom in sigma      (mean - 0.25 V) / sigma_headroom              at least 3
-    comparator offset      sigma of each comparator's offset             at most 12 mV
+    level margin in sigma   mean / sqrt(sigma_level^2 + sigma_offset^2)   at least 6
+    match margin in sigma   mean / sqrt(sigma_match^2 + sigma_offset^2)   at least 6
+    SML margin in sigma     mean / sqrt(sigma_sml^2 + sigma_offset^2)     at least 6
+    headroom in sigma       mean / sigma_headroom                         at least 6
+    latch offset            its sigma                                     at most 12 mV
 """
 
 import argparse
@@ -28,8 +28,7 @@ import numpy
 FIGURE = re.compile(r"^([a-z_]\w*) = (\S+)$")
 CASE = re.compile(r"^\* (\w+): (right|wrong)")
 MISS_CASES = ("first_search", "miss_first", "miss_last")
-HEADROOM_FLOOR_V = 0.25
-SIGMA_BARS = {"race": 6.0, "sml": 6.0, "match": 6.0, "headroom": 3.0}
+SIGMA_BARS = {"level": 6.0, "match": 6.0, "sml": 6.0, "headroom": 6.0}
 OFFSET_BAR_MV = 12.0
 
 
@@ -95,7 +94,7 @@ def sample_folders(root, bench, corner, samples):
 
 def collect(root, corner, samples):
     """Per-sample values of every margin, and the bits each mismatch case used."""
-    values = {name: [] for name in ("race", "sml", "match", "headroom", "hit", "miss")}
+    values = {name: [] for name in ("level", "match", "sml", "headroom", "offset")}
     bits, wrong = [], 0
     for folder in sample_folders(root / "rows", "search_margin", corner, samples):
         cases, sample_wrong = read_cases(folder / "post.log")
@@ -107,22 +106,18 @@ def collect(root, corner, samples):
                 raise MarginError(f"{folder / 'post.log'} has no case {name}")
         for name in MISS_CASES:
             case = cases[name]
-            for key, field in (("sml", "sml_margin_v"), ("headroom", "headroom_v")):
+            for key, field in (("sml", "sml_margin_v"), ("headroom", "headroom_v"), ("level", "level_margin_v")):
                 if field not in case:
                     raise MarginError(f"{folder / 'post.log'}: case {name} prints no {field}")
                 values[key].append(case[field])
-            if case["right"]:
-                if "race_margin_v" not in case:
-                    raise MarginError(f"{folder / 'post.log'}: case {name} prints no race_margin_v")
-                values["race"].append(case["race_margin_v"])
-        if cases["match"]["right"]:
-            values["match"].append(cases["match"]["match_sml_margin_v"])
+        if "match_margin_v" not in cases["match"]:
+            raise MarginError(f"{folder / 'post.log'}: case match prints no match_margin_v")
+        values["match"].append(cases["match"]["match_margin_v"])
     for folder in sample_folders(root / "offsets", "block_ml_sense", corner, samples):
-        offsets = read_figures(folder / "run.log", ("offset_hit_mv", "offset_miss_mv", "wrong_rails"))
+        offsets = read_figures(folder / "run.log", ("offset_mv", "wrong_rails"))
         if offsets["wrong_rails"] != 0:
             raise MarginError(f"{folder / 'run.log'}: the offset bench raised the wrong rail")
-        values["hit"].append(offsets["offset_hit_mv"] * 1e-3)
-        values["miss"].append(offsets["offset_miss_mv"] * 1e-3)
+        values["offset"].append(offsets["offset_mv"] * 1e-3)
     return {name: numpy.array(array) for name, array in values.items()}, bits, wrong
 
 
@@ -136,22 +131,19 @@ def spread(values, name):
 
 
 def summarise(values):
-    """Each margin's mean, sigmas and size in sigma."""
-    sigma_hit, sigma_miss = spread(values["hit"], "the hit offset")[1], spread(values["miss"], "the miss offset")[1]
+    """Each margin's mean, sigmas and size in sigma, and the latch offset's sigma."""
+    sigma_offset = spread(values["offset"], "the latch offset")[1]
     rows = {}
-    for name, added in (("race", sigma_hit), ("sml", sigma_miss), ("match", sigma_miss)):
+    for name, added in (("level", sigma_offset), ("match", sigma_offset), ("sml", sigma_offset), ("headroom", 0.0)):
         mean, sigma = spread(values[name], f"the {name} margin")
         joint = math.hypot(sigma, added)
         rows[name] = {"mean_v": mean, "sigma_v": sigma, "added_v": added, "joint_v": joint, "sigmas": mean / joint,
                       "smallest_v": float(numpy.min(values[name]))}
-    mean, sigma = spread(values["headroom"], "the headroom")
-    rows["headroom"] = {"mean_v": mean, "sigma_v": sigma, "added_v": 0.0, "joint_v": sigma,
-                        "sigmas": (mean - HEADROOM_FLOOR_V) / sigma, "smallest_v": float(numpy.min(values["headroom"]))}
-    return rows, sigma_hit, sigma_miss
+    return rows, sigma_offset
 
 
-def report(corner, samples, rows, sigma_hit, sigma_miss, bits, wrong, counts):
-    lines = [f"margins at {corner}, {samples} samples; {counts['race']} race margins of right one-bit mismatches, "
+def report(corner, samples, rows, sigma_offset, bits, wrong, counts):
+    lines = [f"margins at {corner}, {samples} samples; {counts['level']} level margins of one-bit mismatches, "
              f"mismatched bits {min(bits)} to {max(bits)}, each bit {min(bits.count(b) for b in range(16))} "
              f"to {max(bits.count(b) for b in range(16))} times",
              f"{'margin':<10} {'mean V':>9} {'sigma V':>9} {'added V':>9} {'joint V':>9} {'in sigma':>9} {'bar':>5} "
@@ -160,13 +152,11 @@ def report(corner, samples, rows, sigma_hit, sigma_miss, bits, wrong, counts):
         verdict = "met" if row["sigmas"] >= SIGMA_BARS[name] else "NOT met"
         lines.append(f"{name:<10} {row['mean_v']:>9.4f} {row['sigma_v']:>9.4f} {row['added_v']:>9.4f} "
                      f"{row['joint_v']:>9.4f} {row['sigmas']:>9.2f} {SIGMA_BARS[name]:>5g} {row['smallest_v']:>11.4f}  {verdict}")
-    for name, sigma in (("hit", sigma_hit), ("miss", sigma_miss)):
-        verdict = "met" if 1e3 * sigma <= OFFSET_BAR_MV else "NOT met"
-        lines.append(f"{name} comparator offset, one sigma: {1e3 * sigma:.2f} mV (at most {OFFSET_BAR_MV:g})  {verdict}")
+    verdict = "met" if 1e3 * sigma_offset <= OFFSET_BAR_MV else "NOT met"
+    lines.append(f"latch offset, one sigma: {1e3 * sigma_offset:.2f} mV (at most {OFFSET_BAR_MV:g})  {verdict}")
     lines.append(f"wrong decisions: {wrong}")
     lines += [f"{name}_margin_sigmas = {row['sigmas']:.4g}" for name, row in rows.items()]
-    lines += [f"offset_hit_sigma_mv = {1e3 * sigma_hit:.4g}", f"offset_miss_sigma_mv = {1e3 * sigma_miss:.4g}",
-              f"wrong_decisions = {wrong}"]
+    lines += [f"offset_sigma_mv = {1e3 * sigma_offset:.4g}", f"wrong_decisions = {wrong}"]
     return lines
 
 
@@ -178,12 +168,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         values, bits, wrong = collect(Path(args.root), args.corner, args.samples)
-        rows, sigma_hit, sigma_miss = summarise(values)
+        rows, sigma_offset = summarise(values)
     except MarginError as error:
         print(f"margins: {error}", file=sys.stderr)
         return 2
     counts = {name: len(array) for name, array in values.items()}
-    print("\n".join(report(args.corner, args.samples, rows, sigma_hit, sigma_miss, bits, wrong, counts)))
+    print("\n".join(report(args.corner, args.samples, rows, sigma_offset, bits, wrong, counts)))
     return 0
 
 

@@ -92,7 +92,7 @@ def body(supply, drawn_rows):
     lines += inverter("Mlck2", "latch_clk", "latch_clkb", 1.26, 2.52, latch)
     lines.append(wire("latch_clk", "latch_clk", ARRAY_WIDTH_UM + SENSE_WIDTH_UM + ARRAY_HEIGHT_UM))
 
-    lines += ["", "* shared references for every row", f"Xreference bias vhit vmiss {reference} VSS charge_reference"]
+    lines += ["", "* shared references for every row", f"Xreference bias vmiss {reference} VSS charge_reference"]
 
     lines += ["", "* columns"]
     for bit in range(BITS):
@@ -104,7 +104,7 @@ def body(supply, drawn_rows):
     lines += ["", "* rows", f"Xdecoder {bus('A', 4)} WE RE CLK {bus('wl', WORDS)} {bus('rwl', WORDS)} {clock} VSS row_decoder"]
     columns = " ".join([bus("bl"), bus("blb"), bus("sl"), bus("slb"), bus("rbl")])
     for row in range(WORDS):
-        lines.append(f"Xrow{row} wl{row} rwl{row} {columns} search{row} bias vhit vmiss "
+        lines.append(f"Xrow{row} wl{row} rwl{row} {columns} search{row} bias vmiss "
                      f"match_raw{row} matchb_raw{row} {sense} {cell} VSS "
                      + ("word_row" if row in drawn_rows else "word_row_schematic"))
         lines.append(f"Xmlatch{row} match_raw{row} latch_clk MATCH{row} {latch} VSS out_latch")

@@ -72,7 +72,7 @@ Cslb15 SLB15 VSS 28.21f
 
 .ends row_load
 
-.subckt sense_load SEARCH BIAS VHIT VMISS MATCH MATCHB K VDD VSS
+.subckt sense_load SEARCH BIAS VMISS MATCH MATCHB K VDD VSS
 
 * match lines of another row, the drawn row's extracted wiring (spice/wire_load.spice, from spice/make_wire_load.py)
 Cml ml VSS 26.12f
@@ -82,6 +82,6 @@ Cml_sml ml sml 0.8301f
 * K high stands for a many-bit mismatch, K low for a match row
 Xms ml K sml VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.55 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-Xsense ml sml SEARCH BIAS VHIT VMISS MATCH MATCHB VDD VSS ml_sense
+Xsense ml sml SEARCH BIAS VMISS MATCH MATCHB VDD VSS ml_sense
 
 .ends sense_load

@@ -19,9 +19,10 @@ def waveforms(*cases, vdd=VDD):
     """Synthetic runs: one warm-up pulse, then one pulse for each case (match delay, matchb delay, current after)."""
     period = RESET + EVALUATE
     time = numpy.arange(0, period * (len(cases) + 1) + RESET, STEP)
-    table = {name: numpy.zeros_like(time) for name in ("search", "match", "matchb", "isa", "ml", "sml", "g_first", "g_last")}
+    names = ("search", "match", "matchb", "isa", "ml", "sml", "g_first", "g_last", "latch")
+    table = {name: numpy.zeros_like(time) for name in names}
     table["time"], table["vdd"] = time, numpy.full_like(time, vdd)
-    table["vhit"], table["vmiss"] = numpy.full_like(time, 1.0), numpy.full_like(time, 0.25)
+    table["vmiss"], table["vcopy"] = numpy.full_like(time, 0.25), numpy.full_like(time, 0.25)
     table["g_replica"] = numpy.full_like(time, 0.95)
     for index, case in enumerate(((None, None, 5e-6),) + cases):
         match_at, matchb_at, current = case[:3]
@@ -35,6 +36,8 @@ def waveforms(*cases, vdd=VDD):
         table["isa"] += numpy.where(inside, 40e-6, 0)
         decided = min([moment for moment in (match_at, matchb_at) if moment is not None], default=EVALUATE)
         table["isa"][(time >= rise + decided + 0.5e-9) & inside] = current
+        # the latch's first stage crosses VDD/2 0.2 ns before the decision
+        table["latch"] += numpy.where(inside, ramp(time, rise + max(decided - 0.2e-9, 0.1e-9) - 25e-12, vdd), 0)
         table["ml"] += numpy.where(inside, numpy.clip((time - rise) / 2e-9, 0, 1) * 1.2, 0)
         table["sml"] += numpy.where(inside, numpy.clip((time - rise) / 2e-9, 0, 1) * 0.4, 0)
         settled = (time >= rise - 1e-9) & (time < fall)
@@ -71,32 +74,58 @@ def test_right_decisions_give_delays_and_current():
 
 
 def test_sense_margins_have_known_answers():
-    # ml rises 0.6 V/ns and sml 0.2 V/ns, vhit 1.0 V, vmiss 0.25 V, replica 0.95 V
+    # sml rises 0.2 V/ns, vmiss and vcopy 0.25 V, replica 0.95 V; the latch fires 0.2 ns before each decision
     table = waveforms((1.0e-9, None, 0), (None, 1.5e-9, 0), (None, 0.5e-9, 0))
     results = decision.judge(table, CASES, 3.6e-9, compare_nodes=True)
     match, first, last = results
     assert match.match_sml_rise_v == pytest.approx(0.2, abs=0.005)
     assert match.match_sml_margin_v == pytest.approx(0.05, abs=0.005)
-    assert math.isnan(match.race_margin_v) and math.isnan(first.match_sml_rise_v)
-    assert first.race_margin_v == pytest.approx(0.1, abs=0.01)
-    assert last.race_margin_v == pytest.approx(0.7, abs=0.01)
-    assert first.race_slope == pytest.approx(3.0, rel=0.01) and last.race_slope == pytest.approx(3.0, rel=0.01)
+    assert match.match_margin_v == pytest.approx(0.25 - 0.16, abs=0.005)
+    assert math.isnan(match.level_margin_v) and math.isnan(first.match_sml_rise_v) and math.isnan(first.match_margin_v)
+    assert first.level_margin_v == pytest.approx(0.26 - 0.25, abs=0.005)
+    assert last.level_margin_v == pytest.approx(0.06 - 0.25, abs=0.005)
     assert first.sml_margin_v == pytest.approx(0.15, abs=0.001)
     found = figures(decision.report(results, compare_nodes=True))
     assert found["g_replica_v"] == pytest.approx([0.95] * 3)
     assert found["replica_minus_g_v"] == pytest.approx([0.95 - 0.92, 0.95 - 0.83])
-    assert found["race_margin_v"] == pytest.approx([0.1, 0.7], abs=0.01)
+    assert found["level_margin_v"] == pytest.approx([0.01, -0.19], abs=0.005)
+    assert found["match_margin_v"] == pytest.approx([0.09], abs=0.005)
     assert found["match_sml_margin_v"] == pytest.approx([0.05], abs=0.005)
 
 
-def test_race_slope_is_ml_over_sml_not_the_inverse():
+def test_margins_are_read_against_the_copy_not_vmiss():
     table = waveforms((1.0e-9, None, 0), (None, 1.5e-9, 0), (None, 1.5e-9, 0))
-    table["ml"], table["sml"] = table["sml"] * 1.0, table["ml"] / 3
-    results = decision.judge(table, CASES, 3.6e-9, compare_nodes=True)
-    assert results[1].race_slope == pytest.approx(1.0, rel=0.01)
+    table["vcopy"] = table["vcopy"] + 0.03
+    match, first, _ = decision.judge(table, CASES, 3.6e-9, compare_nodes=True)
+    assert match.match_margin_v == pytest.approx(0.09 + 0.03, abs=0.005)
+    assert first.level_margin_v == pytest.approx(0.01 - 0.03, abs=0.005)
+    assert first.sml_margin_v == pytest.approx(0.15, abs=0.001)
+
+
+def test_margins_are_taken_when_the_latch_fires():
     table = waveforms((1.0e-9, None, 0), (None, 1.5e-9, 0), (None, 1.5e-9, 0))
-    table["sml"] = table["sml"] * 2
-    assert decision.judge(table, CASES, 3.6e-9, compare_nodes=True)[1].race_slope == pytest.approx(1.5, rel=0.01)
+    early = decision.judge(table, CASES, 3.6e-9, compare_nodes=True)[1].level_margin_v
+    rise = 2 * (RESET + EVALUATE) + RESET
+    inside = (table["time"] >= rise) & (table["time"] < rise + EVALUATE)
+    table["latch"][inside] = ramp(table["time"][inside], rise + 0.8e-9 - 25e-12, VDD)
+    late = decision.judge(table, CASES, 3.6e-9, compare_nodes=True)[1].level_margin_v
+    assert early == pytest.approx(0.01, abs=0.005) and late == pytest.approx(0.16 - 0.25, abs=0.005)
+
+
+def test_unconnected_probes_fail():
+    table = waveforms((1.0e-9, None, 0), (None, 1.5e-9, 0), (None, 1.5e-9, 0))
+    table["vcopy"] = numpy.zeros_like(table["time"])
+    with pytest.raises(decision.BadInput, match="vcopy reads 0 V"):
+        decision.judge(table, CASES, 3.6e-9, compare_nodes=True)
+    table = waveforms((1.0e-9, None, 0), (None, 1.5e-9, 0), (None, 1.5e-9, 0))
+    table["latch"] = numpy.zeros_like(table["time"])
+    with pytest.raises(decision.BadInput, match="latch reads 0 V"):
+        decision.judge(table, CASES, 3.6e-9, compare_nodes=True)
+    table = waveforms((1.0e-9, None, 0), (None, 1.5e-9, 0), (None, 1.5e-9, 0))
+    table["latch"] = numpy.minimum(table["latch"], 0.4 * VDD)
+    with pytest.raises(decision.BadInput, match="never crossed VDD/2"):
+        decision.judge(table, CASES, 3.6e-9, compare_nodes=True)
+    assert len(decision.judge(table, CASES, 3.6e-9)) == 3
 
 
 def test_match_compare_node_is_the_higher_in_either_order():

@@ -60,8 +60,8 @@ Xdriver14 k14 sl14 slb14 vrow 0 sl_driver
 Xdriver15 k15 sl15 slb15 vrow 0 sl_driver
 
 * row alone, word and read lines idle, bit lines held high
-Xrow 0 0 vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow search bias vhit vmiss match matchb ml sml vsa vrow 0 cam_row
-Xreference bias vhit vmiss vrow 0 charge_reference
+Xrow 0 0 vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15 slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15 vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow vrow search bias vmiss match matchb ml sml vsa vrow 0 cam_row
+Xreference bias vmiss vrow 0 charge_reference
 
 * each rail into its output latch, whose clock closes 0.2 ns before search falls, as in the core
 Vlatch latch_clk_in 0 PULSE({vdd} 0 {reset} {edge} {edge} {evaluate-edge-0.2n} {cycle})

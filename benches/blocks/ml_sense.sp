@@ -1,10 +1,9 @@
-ml_sense comparator offsets: ML ramped through VHIT in one search, SML through VMISS in the next
+ml_sense latch offset: SML stepped against VMISS search by search through a copy of the VMISS copy's resistor and capacitor, and a decision check
 .include ../../spice/ml_sense.spice
 .include ../../spice/charge_reference.spice
 .include ../../spice/out_latch.spice
 
 .param vdd=1.8
-.param ramp=0.12
 .csparam half={vdd/2}
 .csparam other_rail={0.3*vdd}
 
@@ -12,49 +11,80 @@ ml_sense comparator offsets: ML ramped through VHIT in one search, SML through V
 Vdd vdd 0 {vdd}
 Vbuf vbuf 0 {vdd}
 
-* two searches of 12 ns after a 4 ns reset phase each
-Vsearch search_in 0 PULSE(0 {vdd} 4n 100p 100p 11.9n 16n)
+* one search of 4 ns after a 3 ns reset phase, from the operating point
+Vsearch search_in 0 PULSE(0 {vdd} 3n 100p 100p 3.9n 8n)
 Xsearch search_in 0 0 vbuf vbuf search sky130_fd_sc_hd__buf_4
 
-Xref bias vhit vmiss vdd 0 charge_reference
+Xref bias vmiss vdd 0 charge_reference
 Cbias bias 0 14.8f
-Cvhit vhit 0 14.8f
 Cvmiss vmiss 0 14.8f
 
-* first search: SML at ground; ML starts at ground as in a search, reaches VHIT - ramp 1.5 ns after SEARCH,
-* then rises to VHIT + ramp in 10 ns (24 mV/ns). A comparator switched on with ML already near VHIT trips
-* at once at ff_hot, which no search does, so ML must start low.
-* second search: SML from ground to VMISS - ramp in 1.5 ns, then to VMISS + ramp in 10 ns, ML 50 mV above it
-* and far below VHIT
-* sources force ML and SML, so the charger's current flows into them
-Vhr hr 0 PWL(0 -1 4.1n -1 5.5n {-ramp} 15.5n {ramp})
-Vmr mr 0 PWL(0 -1 20.1n -1 21.5n {-ramp} 31.5n {ramp})
-Vsel sel 0 PWL(0 0 18n 0 18.1n 1)
-Bsml sml 0 V = 'V(sel) * max(V(vmiss) + V(mr), 0)'
-Bml ml 0 V = '(1 - V(sel)) * max(V(vhit) + V(hr), 0) + V(sel) * (V(sml) + 0.05)'
+* ML as in an all-match row, the drawn row's 27 fF, so the charger and the timer run as in a search
+Cml ml 0 27f
 
-Xdut ml sml search bias vhit vmiss match matchb vdd 0 ml_sense
+* SML held at VMISS plus the step through the same resistor and capacitor as the sense amplifier's copy of
+* VMISS, so the latch kicks both inputs alike and the step at which the rails swap is its own offset
+Vstep step 0 0
+Esml sml_source step vmiss 0 1
+Xrsml sml_source sml 0 sky130_fd_pr__res_high_po w=0.35 l=14
+Xcsml sml 0 sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+
+Xdut ml sml search bias vmiss match matchb vdd 0 ml_sense
+
+* the wiring budgeted for the drawn sense amplifier's own nets
+Cw_trg xdut.trg 0 3f
+Cw_fire xdut.fire 0 3f
+Cw_enb xdut.enb 0 3f
+Cw_tail xdut.tail 0 3f
+Cw_hitb xdut.hitb 0 3f
+Cw_missb xdut.missb 0 3f
+Cw_da xdut.da 0 1.5f
+Cw_db xdut.db 0 1.5f
+Cw_tmr xdut.tmr 0 1.5f
 Xlatchm match 0 match_q vdd 0 out_latch
 Xlatchmb matchb 0 matchb_q vdd 0 out_latch
 
 .option method=gear klu
-.save v(ml) v(sml) v(vhit) v(vmiss) v(match) v(matchb)
+.save v(match) v(matchb)
 
 .control
-tran 10p 32n 0 10p
-meas tran t_hit when v(match)=$&half rise=1
-meas tran t_miss when v(matchb)=$&half rise=1
-meas tran ml_trip find v(ml) at=t_hit
-meas tran vhit_trip find v(vhit) at=t_hit
-meas tran sml_trip find v(sml) at=t_miss
-meas tran vmiss_trip find v(vmiss) at=t_miss
-meas tran matchb_first max v(matchb) from=4n to=16n
-meas tran match_second max v(match) from=20n to=32n
-* the offset includes the comparator's delay times the ramp, the same in every sample
-let offset_hit_mv = 1e3 * (ml_trip - vhit_trip)
-let offset_miss_mv = 1e3 * (sml_trip - vmiss_trip)
-let wrong_rails = (t_hit gt 16n) + (t_miss lt 20n) + (matchb_first gt other_rail) + (match_second gt other_rail)
-print offset_hit_mv offset_miss_mv wrong_rails
+* decision check: 60 mV either side of VMISS must raise the right rail and leave the other low
+set wrong_rails = 0
+foreach side -1 1
+  let volts = 0.06 * $side
+  alter vstep dc = $&volts
+  tran 10p 7n 0 10p
+  meas tran match_peak max v(match) from=3n to=7n
+  meas tran matchb_peak max v(matchb) from=3n to=7n
+  meas tran match_end find v(match) at=6.9n
+  meas tran matchb_end find v(matchb) at=6.9n
+  if $side lt 0
+    let wrong = $wrong_rails + (match_end lt $&half) + (matchb_peak gt $&other_rail)
+  else
+    let wrong = $wrong_rails + (matchb_end lt $&half) + (match_peak gt $&other_rail)
+  end
+  set wrong_rails = "$&wrong"
+
+end
+
+* offset: the step where MATCHB takes over from MATCH, by bisection to 0.4 mV between -100 and +100 mV
+* the bounds are variables, because each tran starts a plot of its own
+set lower = -0.1
+set upper = 0.1
+repeat 9
+  let volts = ($lower + $upper) / 2
+  alter vstep dc = $&volts
+  tran 10p 7n 0 10p
+  meas tran miss_end find v(matchb) at=6.9n
+  if miss_end gt $&half
+    set upper = "$&volts"
+  else
+    set lower = "$&volts"
+  end
+end
+let offset_mv = 1e3 * ($lower + $upper) / 2
+let wrong_rails = $wrong_rails
+print offset_mv wrong_rails
 .endc
 
 .end
