@@ -209,7 +209,7 @@ The CI run of commit a74fd6f, with three signoff runs at once, did not end withi
 Second-revision drawing: rule and LVS slips
 -------------------------------------------
 
-The second drawing of the second-revision sense amplifier (layout/cam_row.py, kept in the history beside the first revision, doc/open_rows.rst) met these failures through ``signoff run signoff/cam_row.toml`` before it was DRC and LVS clean:
+The second drawing of the second-revision sense amplifier (layout/cam_row.py at commit 71a1563, kept in the history beside the first revision, doc/open_rows.rst) met these failures through ``signoff run signoff/cam_row.toml`` before it was DRC and LVS clean:
 
 - Dummies beside the latch's input pair with source and drain on the pair's drains were counted by LVS as extra lvt devices. The dummies are islands with source, drain and gate all on VDD.
 - Magic extracts a res_high_po only where psdm and npc both cover its body, so the VMISS copy's resistor was first missing from the netlist. One npc box covers the whole resistor.

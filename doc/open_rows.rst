@@ -198,7 +198,7 @@ The first revision takes about 214 fJ per search at tt on the schematic (10.25 f
 
 Drawn and extracted, the last prototype decides every one-bit mismatch right but reads the all-match row as a miss at every corner (``signoff sim signoff/keamatch.toml search_row --corner CORNER`` on the drawn row). At tt the latch fires 1.2 ns after SEARCH with SML 0.10 V below the VMISS copy, the kick lifts SML by 0.09 V and the copy by 0.07 V, and the latch, whose outputs carry 5 to 6 fF of wire, takes 0.8 ns to resolve. Meanwhile the charger keeps raising ML to 1.7 V, SML follows it through 2.1 fF of coupling, and the copy settles back through its resistor, so the gap closes to 13 mV and the latch falls the wrong way. The charge current reaches 8.2 uA at ss_cold, where the decision comes 3.5 ns after SEARCH; what draws it was not traced. Two schematic runs with the drawn sense amplifier's wiring added as capacitors (5 to 6.6 fF on hit, miss, hitb, missb, enb and arm, 1.3 fF on the timer node and 2.1 fF from ML to SML) show where the time goes. With the wiring alone the all-match search is right but takes 1.92 ns at tt and 3.73 ns at ss_cold, against 1.25 and 2.29 ns without it. A second supply-side switch in series with the first, gated by the armed stage so that the charger stops when the latch fires, made it slower still (2.20 and 4.20 ns), because the two switches in series starve the charger. The next attempt therefore keeps one supply-side switch and gates it from the armed stage as well as from the enable, and draws the latch, its output inverters and the enable gate together so that their nodes carry 2 to 3 fF each.
 
-A third schematic prototype keeps the charge timer and the supply-side switch but lets the enable open that one switch as soon as the trigger fires, so the charger stops at the decision, and it replaces the latch by two stages: a first stage clocked by the trigger that charges one node (da) from SML's side and one (db) from the VMISS copy's side, and a second stage whose foot engages from the first stage's common node. The copy's capacitor is a MIM capacitor to VSS. This prototype was drawn a second time (29.5 um long, row 97.65 um and 488 um2), DRC, LVS and pex clean, and run in block_cam_row with the schematic as it stood then (``signoff run signoff/cam_row.toml``, the drawing and its schematic kept in the history, not in the tree):
+A third schematic prototype keeps the charge timer and the supply-side switch but lets the enable open that one switch as soon as the trigger fires, so the charger stops at the decision, and it replaces the latch by two stages: a first stage clocked by the trigger that charges one node (da) from SML's side and one (db) from the VMISS copy's side, and a second stage whose foot engages from the first stage's common node. The copy's capacitor is a MIM capacitor to VSS. This prototype was drawn a second time (29.5 um long, row 97.65 um and 488 um2), DRC, LVS and pex clean, and run in block_cam_row with the schematic as it stood then (``signoff run signoff/cam_row.toml``, the drawing and its schematic kept in the history at commit 71a1563, not in the tree):
 
 .. list-table:: Second drawing of the second revision, block_cam_row, extracted
    :header-rows: 1
