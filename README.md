@@ -116,20 +116,19 @@ The planted circuit fault tests/faults/thresholds_swapped.patch swaps VHIT and V
 
 ### Run times
 
-Each bench run is one single-threaded ngspice process. The times below are the seconds from start to end of each run (one core each, so about its CPU time) in one `make test` on a clean clone (commit 5523379, `CI=true bash .ci/run` with an empty HOME, exit 0 in 5,740 s), six runs at a time on eight cores (the Makefile's slots of 3.9 GB on 24 GB), with the drawn row extracted.
+Each bench run is one single-threaded ngspice process. The times below are the seconds from start to end of each run in one `make test` on a clean clone (commit 764b7e1, `CI=true bash .ci/run` with an empty HOME, exit 0 in 2,672 s, SIGNOFF OPEN with every failure on signoff/pending), four runs at a time on eight cores, with the drawn row extracted.
 
 | Bench | Runs | Seconds a run | Seconds in all |
 |---|---|---|---|
-| search_row | 5 corners | 115 to 132 | 617 |
-| search_mc | 150 samples | 31 to 48, median 39 | 5,858 |
-| macro_test at 125 MHz | 5 corners | 2,338 (ff_hot), 2,402 (tt), 2,408 (sf_hot), 2,717 (ss_cold), 2,984 (fs_cold) | 12,849 |
-| macro_test at 200 MHz | tt | 2,257 | 2,257 |
-| macro_test at 250 MHz (stretch) | tt | 2,072 | 2,072 |
-| search_energy (reltol 1e-4, no bypass; transient 1,299 CPU-s; all sixteen rows drawn) | tt | 1,635 | 1,635 |
-| planted circuit fault (search_row on a patched copy) | 5 corners | about 125 | 158 wall for the five |
-| signoff/cam_row.toml (DRC, LVS, extraction, block_cam_row at three corners, the layout fault) | 1 | | about 40 wall |
+| search_row | 5 corners | 44 to 55 | 250 |
+| search_mc | 150 samples | 12 to 22, median 16 | 2,468 |
+| macro_test at 125 MHz | 5 corners | 881 (sf_hot), 914 (ff_hot), 916 (tt), 1,038 (ss_cold), 1,089 (fs_cold) | 4,838 |
+| macro_test at 200 MHz | tt | 833 | 833 |
+| macro_test at 250 MHz (stretch) | tt | 777 | 777 |
+| search_energy (all sixteen rows drawn) | tt | 666 | 666 |
+| planted circuit fault | 5 corners | | 82 wall for the five |
 
-Together that is about 26,000 CPU-s, or 433 CPU-minutes, against the plan's budget of 200, so the CPU budget is not met (doc/open_rows.rst). The transient of macro_test takes 12.1 (ff_hot) to 14.3 (fs_cold) CPU-s per simulated cycle (186 cycles) at 125 MHz, 11.5 at 200 MHz and 10.3 at 250 MHz, against the budget of 6. On this eight-core machine the whole run took 96 minutes: search_mc ended 19 minutes in, the six macro runs of the first wave (125 MHz at five corners and 200 MHz) took 38 to 50 minutes, and the 250 MHz run and search_energy followed. The run of commit ad75c9e, with all sixteen rows of macro_test drawn, five slots of 4.5 GB and ``.ic`` on both storage nodes of every cell, took about 575 CPU-minutes and 138 minutes, more than CI's 120 (doc/design_failures.rst). `make margins` is outside CI and not counted. The last run on the schematic (commit 0730fab) took about 375 CPU-minutes and 93 minutes.
+Together that is about 9,800 CPU-s, or 164 CPU-minutes, within the plan's 200; the whole run took 45 minutes. The run of commit 5523379 with six runs at once took 433 CPU-minutes and 96 minutes (doc/simulation.rst, Parallel runs). `make margins` is outside CI and not counted.
 
 ## Set-up
 
