@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before any circuit was designed (R1 to R10), again after the first cut had run at every corner (R11 to R23), and a third time after the word row was drawn and extracted (R24 to R36). The benches and the user port were also reviewed against the plan (S1 and S2). Every finding changed the plan, a circuit or a bench, and no limit of the specification was eased for any of them. The last column names the run that shows each finding closed, or the step that will bring that run.
+The plan was reviewed before any circuit was designed (R1 to R10), again after the first cut had run at every corner (R11 to R23), and a third time after the word row was drawn and extracted (R24 to R36). The benches and the user port were also reviewed against the plan (S1 and S2), and the macro's interface timing against the macro_test runs (S3). Every finding changed the plan, a circuit, a bench or the stated interface timing, and no limit of the specification was eased for any of them. The last column names the run that shows each finding closed, or the step that will bring that run.
 
 Findings of the first review
 ----------------------------
@@ -244,3 +244,8 @@ Findings on the benches and the user port
      - serious
      - Search benches use the macro's 4 ns reset phase and an 8 ns evaluate phase, so SEARCH stays high past the charge-current sample. A decision later than 3.6 ns after SEARCH (the 4.0 ns latch closing less the 0.4 ns clock-to-SEARCH budget) counts as wrong.
      - search_row and search_mc at every corner. The decision measurement refuses a bench whose evaluate phase ends before the sample.
+   * - S3
+     - At ss_cold and 125 MHz MATCH settles after CLK rises, so a sequencer clocked with the CLK pin misses all-match searches.
+     - serious
+     - The README requires the sequencer to be clocked no earlier than the macro_test clock tree.
+     - macro_test, ``capture_margin_ns``
