@@ -118,19 +118,19 @@ The planted circuit fault tests/faults/thresholds_swapped.patch swaps VHIT and V
 
 ### Run times
 
-Each bench run is one single-threaded ngspice process. The times below are the seconds from start to end of each run in one `make test` on a clean clone (commit 764b7e1, `CI=true bash .ci/run` with an empty HOME, exit 0 in 2,672 s, SIGNOFF OPEN with every failure on signoff/pending), four runs at a time on eight cores, with the drawn row extracted.
+Each bench run is one single-threaded ngspice process. The times below are the seconds from start to end of each run in one `make test` on a clean clone (commit a3ed266, `CI=true bash .ci/run` with an empty HOME, exit 0 in 3,824 s, SIGNOFF OPEN with every failure on signoff/pending), four runs at a time on eight cores, with the drawn row extracted.
 
 | Bench | Runs | Seconds a run | Seconds in all |
 |---|---|---|---|
-| search_row | 5 corners | 44 to 55 | 250 |
-| search_mc | 150 samples | 12 to 22, median 16 | 2,468 |
-| macro_test at 125 MHz | 5 corners | 881 (sf_hot), 914 (ff_hot), 916 (tt), 1,038 (ss_cold), 1,089 (fs_cold) | 4,838 |
-| macro_test at 200 MHz | tt | 833 | 833 |
-| macro_test at 250 MHz (stretch) | tt | 777 | 777 |
-| search_energy (all sixteen rows drawn) | tt | 666 | 666 |
-| planted circuit fault | 5 corners | | 82 wall for the five |
+| search_row | 5 corners | 60 to 74 | 350 |
+| search_mc | 150 samples | 14 to 45, median 24 | 3,784 |
+| macro_test at 125 MHz | 5 corners | 1,121 (sf_hot), 1,303 (tt), 1,343 (ff_hot), 1,458 (ss_cold), 1,554 (fs_cold) | 6,779 |
+| macro_test at 200 MHz | tt | 1,062 | 1,062 |
+| macro_test at 250 MHz (stretch) | tt | 1,046 | 1,046 |
+| search_energy (all sixteen rows drawn) | tt | 836 | 836 |
+| planted circuit fault | 5 corners | | 113 wall for the five |
 
-Together that is about 9,800 CPU-s, or 164 CPU-minutes, within the plan's 200; the whole run took 45 minutes. The run of commit 5523379 with six runs at once took 433 CPU-minutes and 96 minutes (doc/simulation.rst, Parallel runs). `make margins` is outside CI and not counted.
+Together that is about 13,860 CPU-s, or 231 CPU-minutes, over the plan's 200, and the whole run took 64 minutes. The benches, netlists and layout script are those of commit 764b7e1, and macro_test gave the same errors and capture margins as that run, but each bench run took about 25 to 50% longer than there (9,800 CPU-s and 45 minutes in all). The cause was not traced. The run of commit 5523379 with six runs at once took 433 CPU-minutes and 96 minutes (doc/simulation.rst, Parallel runs). `make margins` is outside CI and not counted.
 
 ## Set-up
 
