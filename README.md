@@ -34,7 +34,7 @@ The technique follows "A Self-Disabled Sensing Technique for Content-Addressable
 
 CLK high is the reset phase (word lines low, ML, SML and the sense outputs low, read bit lines precharged) and CLK low the evaluate phase. The CLK low phase lasts half the period (4.0 ns at 125 MHz), as every bench that drives CLK gives it. A, D, K, WE, RE and SE change at the start of the CLK high phase, as the sequencer and every bench apply them. With TEST_EN low the USER_* inputs reach the core through the sequencer's multiplexer with no register, so the user's logic must apply them the same way. The compare nodes charge slowly after a key change (design review R7), and a key that changes late in the high phase can decide a one-bit mismatch as a match. The output latches close at CLK rise, before any reset reaches them, so the outputs hold from when they settle until CLK falls.
 
-The sequencer's flip-flops must be clocked no earlier than the macro_test clock tree clocks them, about 0.3 ns after the core's CLK pin at tt. At ss_cold and 125 MHz the outputs settle only after CLK rises: row 0's MATCH in an all-match search settles 4.07 ns after CLK falls, with 5 fF on each core output (macro_test in the clean-clone `make test` run of commit 5523379). A sequencer clocked together with the core's CLK pin therefore misses searches at that corner.
+The sequencer's flip-flops must be clocked no earlier than the macro_test clock tree clocks them, about 0.3 ns after the core's CLK pin at tt (macro_test, tt). At ss_cold and 125 MHz the outputs settle only after CLK rises: row 0's MATCH in an all-match search settles 4.07 ns after CLK falls, with 5 fF on each core output (macro_test at ss_cold, drawn row 0 extracted, in the clean-clone `make test` run of commit 5523379). A sequencer clocked together with the core's CLK pin therefore misses searches at that corner.
 
 The test pattern has 180 operations. Each of two checkerboard backgrounds is written, read back, searched with both of its words and then with 32 keys one bit away from them (every bit, from 0x5555 and from 0xAAAA). An address pass writes sixteen different words, searches with each and reads them back. PASS is sampled at the 181st CLK rise after reset release, and the tester strobes it one cycle before and at that cycle.
 
